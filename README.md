@@ -1,0 +1,43 @@
+# Midrib
+
+Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. The library is proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current.
+
+The only process is `$PDK_ROOT/sky130A`.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and view that exists so far into `build/` (now the GDS of each leaf cell) |
+| `make test` | runs the unit tests, builds everything, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
+
+Other targets are `leaves`, `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification, configured in `signoff/*.toml` |
+| Magic | layout, GDS, extraction, DRC |
+| Netgen | LVS, called by `signoff` |
+| KLayout with its Python module | our own layout checks, and the kit's DRC deck through `signoff` |
+| ngspice | simulation |
+| xschem, OpenVAF | the symbol and the Verilog-A model, in later work |
+| Python 3, GNU make | the build, the hand analysis and the unit tests; `requirements.txt` pins the Python packages |
+
+Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the machine image. `.ci/run` stops with a message naming any of them that is missing.
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` judges what the project has built, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, the one list of what is not yet met or built. The specification is locked. Its copies under `signoff/` and `tests/cases/` equal the locked files, and `signoff run` compares them.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it; `leaf/README.md` gives pins and pitch |
+| `layout/` | Magic Tcl scripts |
+| `checks/` | our own layout checks |
+| `signoff/` | sign-off configurations, locked limits and `pending` |
+| `doc/` | design notes and the design review |
+| `tests/` | unit tests and locked cases |
