@@ -1,0 +1,281 @@
+Design review
+=============
+
+This page keeps the findings of the plan's design review (Design review of
+the architecture) and, for each, the test or run in this project that covers
+it. The plan is Midrib architecture, cited below as "the plan" with its
+section. The table follows the review's numbering.
+
+At the time of writing no finding is covered by a test that runs. Each row
+names the step of the plan's Order of work that builds its test, and the row
+of ``signoff/pending`` that holds it open until then. A row leaves the
+pending list only when its test runs and passes.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 22 7 22 16 14
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - Status
+   * - R1
+     - The op-amp tail leaves saturation at 125 °C.
+     - With one lvt W 2 L 2 unit per side the pair needs 0.38 to 0.40 V of
+       VGS, and a W 1 L 1 tail keeps 13 to 29 mV against the 50 mV row.
+     - high
+     - Four or more lvt units per side and a tail of W/L 4 or more, which
+       gives about 100 mV of margin. The plan, section Headroom.
+     - ``sat`` bench in the ``sat_margin`` row at every corner and
+       temperature, naming the tail.
+     - Step 6, benches on the schematic, then step 7 after extraction.
+       Pending under ``ztcref:spec:sat_margin*``.
+   * - R2
+     - The native output was characterised as one unit but is built as a
+       chain.
+     - A chain sits 15 to 25 mV above a single unit at equal current per
+       square, more than the 20 mV prediction budget.
+     - high
+     - Sweep and fit the chain as built, with a unit of W 0.7. The plan,
+       sections First-order numbers and Hand analysis.
+     - The prediction test on all three outputs, and the ``tc_nvt`` row.
+     - Step 5, hand analysis, and step 6. Pending under
+       ``midrib:analysis:ztc_sweep`` and ``midrib:analysis:vref_agreement``.
+       ``tc_nvt`` is a stretch row and has no pending row.
+   * - R3
+     - The sizing was centred on a simulator artefact.
+     - ngspice drops the temperature coefficient of ``res_xhigh_po``. Under
+       the card's law the planned W/L 0.23 gives 399 ppm/°C, and the supply
+       current at 125 °C, ff, res low is 10.9 µA.
+     - high
+     - Outputs at 0.5 µA, every sizing step under both laws, and both laws
+       in the datasheet. The plan, sections The reference block and Hand
+       analysis.
+     - The analysis test under both laws, and the datasheet table. See also
+       the second review, case 2.
+     - Step 5 and step 8. Pending under ``midrib:analysis:solve``,
+       ``midrib:analysis:size`` and ``midrib:view:datasheet``.
+   * - R4
+     - The planned loop compensation cannot fit the area.
+     - With ``pbias`` as the dominant pole the capacitor must be 380 pF or
+       more, about 0.19 mm².
+     - high
+     - The first-stage node is dominant, with a Miller capacitor of about
+       1.5 pF and a nulling resistor of about 260 kΩ. ``pbias`` stays under
+       about 0.6 pF, and each output has 0.5 pF or more. The plan, section
+       Loop.
+     - ``phase_margin`` and ``psr10m_*`` rows.
+     - Step 6, then step 7 after extraction. Pending under
+       ``ztcref:spec:phase_margin*`` and ``ztcref:spec:psr10m_*``.
+   * - R5
+     - The feedback polarity was stated ambiguously.
+     - Read as the inverting input, the resistor side closes a positive
+       loop, because the PMOS mirror inverts.
+     - high
+     - The resistor-side node drives the non-inverting input. The plan,
+       section The reference block.
+     - ``phase_margin`` and ``startup_final`` rows.
+     - Step 6. Pending under ``ztcref:spec:phase_margin*`` and
+       ``ztcref:spec:startup_final*``.
+   * - R6
+     - No gating check after extraction can see an unstable loop or a core
+       that never starts.
+     - The DC and AC benches pass with right-half-plane poles. The start-up
+       figure was judged against the transient's own end value, which is
+       0 V when the core stays off.
+     - medium
+     - Binding ``phase_margin``, with the loop broken at ``pbias``, and
+       binding ``startup_final``, judged against the running state found
+       with ``.nodeset``. The plan, sections Benches and Specification and
+       sign-off.
+     - Those two rows at every corner and temperature. See also the second
+       review, case 1.
+     - Step 6, then step 7 after extraction. Pending under
+       ``ztcref:spec:phase_margin*`` and ``ztcref:spec:startup_final*``.
+   * - R7
+     - The ``sat`` bench cannot probe the extracted devices.
+     - Extraction renumbers the devices, so ``@m`` probes in a plain deck
+       void every run.
+     - medium
+     - ``sat`` is a ``command`` bench that finds each device by its terminal
+       nets in ``$SIGNOFF_NETLIST``. The plan, section Benches.
+     - A unit test on a fixture netlist, with one case just past 50 mV and
+       both orders of two margins.
+     - Step 6. Pending under ``ztcref:spec:sat_margin*``.
+   * - R8
+     - The deep n-well ring cannot abut.
+     - Two touching deep n-well rings leave 0.8 µm where nwell.7 and
+       dnwell.3 ask for 4.5 µm and 6.3 µm.
+     - medium
+     - The ring's bounding box keeps 4.1 µm free outside its n-well band.
+       The plan, section Conventions.
+     - DRC of abutted pairs in x and in y, a deep n-well ring with another,
+       with a mirror and with the PNP array.
+     - Step 2 for the ring and step 3 for the abutted pairs, the PNP array
+       pair after step 4. Pending under ``midrib:primitive:ring_dnwell``,
+       ``midrib:primitive:abutted`` and ``midrib:primitive:pnp_array``.
+   * - R9
+     - The ring check passes an open tap ring.
+     - Merged layers pass a tap gap under continuous li, which is DRC and
+       LVS clean. Deleting a ring in a script also deleted its declaration.
+     - medium
+     - Tap and li must each be closed, and the rings are declared in
+       ``tests/cases/rings.tsv`` apart from the scripts. The plan, section
+       Own layout checks.
+     - Tests for a tap-only gap, an li-only gap, a one-grid-step gap, a
+       missing ring and a garbled file, and the ring-deleted fault.
+     - Step 2, the fault in step 8. Pending under ``midrib:check:ring`` and
+       ``midrib:fault:ring_deleted``.
+   * - R10
+     - The centroid check cannot use Magic's ``.ext``.
+     - A gate's reference box does not turn with the device, so a rotated
+       W 0.92 L 4 unit moves by 1.54 µm. Grouping by nets splits a series
+       chain, so a correct D ABBA D series pair fails.
+     - medium
+     - Geometry from the layout with KLayout, devices from the nets of a
+       flat extraction, series chains merged, groups in
+       ``tests/cases/matched.tsv``. The plan, section Own layout checks.
+     - Tests in which a series pair and a series resistor pass, a swapped
+       unit fails, and a rotated unit is placed right.
+     - Step 3. Pending under ``midrib:check:centroid``.
+   * - R11
+     - CI runs over its budget.
+     - Slow ngspice starts, many runs, the flip-flop aggressor and a PNP
+       fault that reran every row gave 50 to 65 minutes.
+     - medium
+     - Each fault names one row, the aggressor runs 2 µs from the DC point
+       and saves only what it needs, and we plan for 45 minutes. The plan,
+       section CI and budgets.
+     - CI time printed by ``.ci/run``.
+     - ``.ci/run`` prints its time now, but the time means little until the
+       benches and faults exist, from step 6 to step 8. Pending under
+       ``midrib:fault:pnp_ratio`` and ``midrib:bench:aggressor``. No row
+       holds the time itself.
+   * - R12
+     - The cascode bias is tight at low supply.
+     - At -40 °C, ss and 1.6 V, ``pbias`` is 0.37 V, so ``pcasc`` must reach
+       0.15 V or lower.
+     - medium
+     - Stated in the headroom table. The ``sat`` bench covers the cascodes,
+       and the line sweep and the crossing study cover 1.6 V. The plan,
+       section Headroom.
+     - ``sat_margin`` rows, ``ls_*`` rows at -40 °C, and the crossing
+       study.
+     - Steps 6 to 8. Pending under ``ztcref:spec:sat_margin*``,
+       ``ztcref:spec:ls_*`` and ``midrib:study:crossings``.
+
+Second review
+-------------
+
+A later reading of the plan raised two more cases. Neither is covered yet.
+
+Case 1, start-up with a slow supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up circuit pulls only ``pbias``. While no current flows, the
+cascode bias branch sinks nothing, so ``pcasc`` follows VDD and the cascodes
+stay off. The core may then never start. The ``startup`` bench has one fast
+ramp, 0 to 1.8 V in 10 µs, and that ramp alone can kick the loop on, because
+it drives 0.27 µA through the 1.5 pF Miller capacitor. So
+``startup_final`` can pass while a slow supply or a brown-out leaves every
+output dead.
+
+The rule we take is that the start-up circuit pulls ``pcasc`` down as well as
+``pbias`` until the core runs. The ``startup`` bench runs a 100 ms ramp from
+0 to 1.8 V, and a supply dip and return, beside the 10 µs ramp, and each is
+held to the 1 % limit.
+
+Nothing was run. The reference and its ``startup`` bench do not exist yet,
+so there is nothing to simulate.
+
+Status: not built yet, on the pending list under
+``ztcref:spec:startup_final*``.
+
+Case 2, the resistor's temperature law
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice holds ``res_xhigh_po`` flat over temperature, so the ``tc_svt`` row
+sees a PTAT current that rises as T. A chip follows the model card
+(tc1 = -2.47e-3/K, tc2 = 2.7e-6/K²), and its current rises faster. The low
+resistor corner raises the current by a further 1/0.85. A W/L chosen under
+one law may miss 250 ppm/°C under the other, or at one resistor corner.
+
+The rule we take is that our own temperature and mismatch runs use the
+card-law resistor at all three corners as well as the flat one, are held to
+250 ppm/°C, and choose the W/L. If no size fits both laws, we mix in a
+resistor of opposite temperature coefficient.
+
+We ran one small probe on single devices. A diode-connected ``nfet_01v8``
+of L 4 is fed by an ideal current source of I0 (T/300.15 K), times
+1/(1 + tc1 ΔT + tc2 ΔT²) for the card law, with ΔT = T - 300.15 K. I0 is
+0.5 µA divided by the corner's sheet factor (1 for res tt, 1.15 for res high,
+0.85 for res low), and each process corner takes the resistor corner that the
+specification pairs with it. Two widths are run. W/L 0.33 is the size of
+finding R3, and W/L 0.165 carries the same current per square at 0.5 µA as
+W/L 0.33 did at the 1 µA that R3 was found at. Temperature runs from -40 to
+125 °C in 5 °C steps, and TC_eff follows equation 10 of A 0.3-1.2V
+Schottky-Based CMOS ZTC Voltage Reference, with VREF taken at 27 °C.
+
+.. list-table:: TC_eff in ppm/°C, and VREF at 27 °C
+   :header-rows: 1
+
+   * - Corner
+     - W/L
+     - VREF (V)
+     - Flat law
+     - Card law
+   * - tt, res tt
+     - 0.33
+     - 0.659
+     - 411
+     - 149
+   * - tt, res tt
+     - 0.165
+     - 0.712
+     - 151
+     - 223
+   * - ss, res high
+     - 0.33
+     - 0.677
+     - 401
+     - 146
+   * - ss, res high
+     - 0.165
+     - 0.740
+     - 134
+     - 229
+   * - ff, res low
+     - 0.33
+     - 0.642
+     - 408
+     - 140
+   * - ff, res low
+     - 0.165
+     - 0.688
+     - 140
+     - 247
+
+The figures come from ``ngspice -b card_law_svt_tt.sp`` and its ``_ss`` and
+``_ff`` twins, run in ``analysis/study`` with ``PDK_ROOT`` set, at the commit
+that adds them. ``card_law_svt_check.sp`` runs the same circuit at 1 µA and
+tt, and gives 155 ppm/°C flat and 205 ppm/°C card at W/L 0.33, against the
+149 and 212 of finding R3. That agreement cross-checks the current sources
+and the TC_eff arithmetic.
+
+At W/L 0.33 and 0.5 µA the device runs below its ZTC current density, so
+VREF falls with temperature and only the card law's steeper current passes.
+R3's size was found at 1 µA, and halving the output current halves the W/L
+that matches it. At W/L 0.165 both laws pass at tt, but the card law is worst
+at the low-resistor corner, at 247 ppm/°C against the 250 ppm/°C limit with
+no mismatch yet. So the case holds. The card law at ff and res low is the
+corner that sizes the standard-VT device, and the sign-off rows, which see
+only the flat law, cannot show it. The hand analysis makes the choice.
+
+Status: not built yet, on the pending list under ``ztcref:spec:tc_svt*``,
+``ztcref:spec:mismatch_tc_svt*`` and ``midrib:analysis:size``.
