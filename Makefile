@@ -14,17 +14,23 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all leaves test unit signoff signoff-primitives signoff-ztcref pending venv clean
+.PHONY: all leaves tiles test unit signoff signoff-primitives signoff-ztcref pending venv clean
 
-all: leaves
+all: leaves tiles
 
 leaves: $(LEAVES:%=build/gds/%.gds)
+
+tiles: $(LEAVES:%=build/mag/tile_%.mag)
 
 # One run folder per cell, so that make -j keeps Magic's files apart.
 build/gds/%.gds: leaf/%.mag layout/write_gds.tcl
 	@mkdir -p build/gds build/run/gds/$*
 	cd build/run/gds/$* && MIDRIB_CELL=$* MIDRIB_GDS=$(CURDIR)/$@ MIDRIB_MAG_PATH=$(CURDIR)/leaf \
 	  $(MAGIC) $(CURDIR)/layout/write_gds.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+
+build/mag/tile_%.mag: leaf/%.mag layout/leaf_tile.py checks/leafpins.py
+	@mkdir -p build/mag
+	python3 layout/leaf_tile.py $< $@
 
 venv: $(PYTHON)
 
@@ -40,7 +46,7 @@ unit: $(PYTHON)
 signoff: signoff-primitives signoff-ztcref
 
 # signoff empties and owns build/signoff/NAME, one folder per configuration.
-signoff-primitives:
+signoff-primitives: tiles
 	signoff run signoff/primitives.toml
 
 signoff-ztcref:

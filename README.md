@@ -8,10 +8,10 @@ The only process is `$PDK_ROOT/sky130A`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and view that exists so far into `build/` (now the GDS of each leaf cell) |
+| `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell and the test tile of each leaf |
 | `make test` | runs the unit tests, builds everything, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
 
-Other targets are `leaves`, `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
+Other targets are `leaves`, `tiles`, `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 ## Tools
 
@@ -35,8 +35,9 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 
 | Path | Contents |
 |---|---|
-| `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it; `leaf/README.md` gives pins and pitch |
-| `layout/` | Magic Tcl scripts |
+| `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it, and `leaf/README.md` with pins and pitch |
+| `layout/` | scripts that build GDS and test instances |
+| `cells/` | schematics of the test instances |
 | `checks/` | our own layout checks |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `doc/` | design notes and the design review |

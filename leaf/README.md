@@ -36,4 +36,4 @@ Magic grows some layers past the box when it writes GDS. The p-tap implant reach
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Sign-off judges each leaf alone. The tiling rules above were checked with Magic's full DRC on arrays of each leaf during design, and that run is not part of CI.
+`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. It also signs off one test tile of each leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. The tiles hold every abutment above except the gate-to-gate one, which is not allowed.
