@@ -262,8 +262,7 @@ Schottky-Based CMOS ZTC Voltage Reference, with VREF taken at 27 °C.
      - 247
 
 The figures come from ``ngspice -b card_law_svt_tt.sp`` and its ``_ss`` and
-``_ff`` twins, run in ``analysis/study`` with ``PDK_ROOT`` set, at the commit
-that adds them. ``card_law_svt_check.sp`` runs the same circuit at 1 µA and
+``_ff`` twins, run in ``analysis/study`` with ``PDK_ROOT`` set, at commit 537ce67. ``card_law_svt_check.sp`` runs the same circuit at 1 µA and
 tt, and gives 155 ppm/°C flat and 205 ppm/°C card at W/L 0.33, against the
 149 and 212 of finding R3. That agreement cross-checks the current sources
 and the TC_eff arithmetic.

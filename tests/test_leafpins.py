@@ -48,86 +48,53 @@ def test_nfet_alone_agrees(tmp_path, nfet_case):
     assert run(tmp_path, readme, {"nfet_01v8_unit": mag}) == 0
 
 
-def test_label_one_grid_step_off_fails(tmp_path, nfet_case, capsys):
+LAYOUT_EDITS = {
+    "label one grid step off": ("flabel metal1 s 292 156 338 356", "flabel metal1 s 293 156 338 356",
+                                "D is at 1.465"),
+    "box one grid step larger": ("FIXED_BBOX 0 0 372 450", "FIXED_BBOX 0 0 373 450", "box is 0.000 0.000 1.865"),
+    "label off its metal": ("rect 34 156 80 356\n", "rect 34 157 80 356\n", "label S is not on one metal1 rectangle"),
+    "label on li": ("flabel metal1 s 0 36 372 94", "flabel locali s 0 36 372 94", "label B is on locali"),
+    "missing label": ("flabel metal1 s 118 382 254 440 0 FreeSans 160 0 0 0 G\n", "", "no label G"),
+    "garbled rectangle": ("rect 86 156 286 356", "rect 86 156 286", "unexpected 'rect 86 156 286'"),
+    "truncated file": ("<< end >>\n", "", "file ends without"),
+}
+
+TABLE_EDITS = {
+    "one grid step off": ("| 0.59 1.91 1.27 2.20 |", "| 0.59 1.91 1.27 2.205 |", "G is at 0.590 1.910 1.270 2.200"),
+    "off the grid": ("| 0.59 1.91 1.27 2.20 |", "| 0.59 1.91 1.27 2.2001 |", "off the 0.005 um grid"),
+    "three numbers": ("| 1.46 0.78 1.69 1.78 |", "| 1.46 0.78 1.69 |", "expected x1 y1 x2 y2"),
+    "no table": ("| Cell | Box | D | G | S | B |", "| Cell | Size |", "pin table not found"),
+}
+
+
+@pytest.mark.parametrize("old, new, says", LAYOUT_EDITS.values(), ids=LAYOUT_EDITS.keys())
+def test_layout_edit_fails(tmp_path, nfet_case, capsys, old, new, says):
     readme, mag = nfet_case
-    moved = mag.replace("flabel metal1 s 292 156 338 356", "flabel metal1 s 293 156 338 356")
-    assert moved != mag
-    assert run(tmp_path, readme, {"nfet_01v8_unit": moved}) == 1
-    assert "D is at 1.465" in capsys.readouterr().out
+    edited = mag.replace(old, new, 1)
+    assert edited != mag
+    assert run(tmp_path, readme, {"nfet_01v8_unit": edited}) == 1
+    assert says in capsys.readouterr().out
 
 
-def test_table_one_grid_step_off_fails(tmp_path, nfet_case):
+@pytest.mark.parametrize("old, new, says", TABLE_EDITS.values(), ids=TABLE_EDITS.keys())
+def test_table_edit_fails(tmp_path, nfet_case, capsys, old, new, says):
     readme, mag = nfet_case
-    shifted = readme.replace("| 0.59 1.91 1.27 2.20 |", "| 0.59 1.91 1.27 2.205 |")
-    assert shifted != readme
-    assert run(tmp_path, shifted, {"nfet_01v8_unit": mag}) == 1
+    edited = readme.replace(old, new)
+    assert edited != readme
+    assert run(tmp_path, edited, {"nfet_01v8_unit": mag}) == 1
+    assert says in capsys.readouterr().out
 
 
-def test_table_off_grid_fails(tmp_path, nfet_case, capsys):
-    readme, mag = nfet_case
-    off = readme.replace("| 0.59 1.91 1.27 2.20 |", "| 0.59 1.91 1.27 2.2001 |")
-    assert off != readme
-    assert run(tmp_path, off, {"nfet_01v8_unit": mag}) == 1
-    assert "off the 0.005 um grid" in capsys.readouterr().out
-
-
-def test_box_one_grid_step_larger_fails(tmp_path, nfet_case):
-    readme, mag = nfet_case
-    wider = mag.replace("FIXED_BBOX 0 0 372 450", "FIXED_BBOX 0 0 373 450")
-    assert wider != mag
-    assert run(tmp_path, readme, {"nfet_01v8_unit": wider}) == 1
-
-
-def test_label_off_its_metal_fails(tmp_path, nfet_case, capsys):
-    readme, mag = nfet_case
-    shrunk = mag.replace("rect 34 156 80 356\n", "rect 34 157 80 356\n", 1)
-    assert shrunk != mag
-    assert run(tmp_path, readme, {"nfet_01v8_unit": shrunk}) == 1
-    assert "label S is not on one metal1 rectangle" in capsys.readouterr().out
-
-
-def test_missing_label_fails(tmp_path, nfet_case):
-    readme, mag = nfet_case
-    lines = [line for line in mag.splitlines() if not line.endswith(" 0 G")]
-    assert run(tmp_path, readme, {"nfet_01v8_unit": "\n".join(lines) + "\n"}) == 1
-
-
-def test_label_on_li_fails(tmp_path, nfet_case):
-    readme, mag = nfet_case
-    moved = mag.replace("flabel metal1 s 0 36 372 94", "flabel locali s 0 36 372 94")
-    assert run(tmp_path, readme, {"nfet_01v8_unit": moved}) == 1
-
-
-def test_garbled_mag_fails(tmp_path, nfet_case):
-    readme, mag = nfet_case
-    garbled = mag.replace("rect 86 156 286 356", "rect 86 156 286")
-    assert run(tmp_path, readme, {"nfet_01v8_unit": garbled}) == 1
-
-
-def test_truncated_mag_fails(tmp_path, nfet_case):
-    readme, mag = nfet_case
-    assert run(tmp_path, readme, {"nfet_01v8_unit": mag.split("<< labels >>")[0]}) == 1
-
-
-def test_cell_missing_from_table_fails(tmp_path, nfet_case):
+def test_cell_missing_from_table_fails(tmp_path, nfet_case, capsys):
     readme, mag = nfet_case
     assert run(tmp_path, readme, {"nfet_01v8_unit": mag, "pfet_01v8_unit": mag}) == 1
+    assert "pfet_01v8_unit: not in the pin table" in capsys.readouterr().out
 
 
-def test_table_row_without_layout_fails(tmp_path):
+def test_table_row_without_layout_fails(tmp_path, capsys):
     mags = {p.stem: p.read_text() for p in (ROOT / "leaf").glob("*.mag") if p.stem != "pfet_01v8_unit"}
     assert run(tmp_path, README.read_text(), mags) == 1
-
-
-def test_missing_table_fails(tmp_path, nfet_case):
-    _, mag = nfet_case
-    assert run(tmp_path, "# Leaf cells\n\nNo table here.\n", {"nfet_01v8_unit": mag}) == 1
-
-
-def test_garbled_table_fails(tmp_path, nfet_case):
-    readme, mag = nfet_case
-    garbled = readme.replace("| 1.46 0.78 1.69 1.78 |", "| 1.46 0.78 1.69 |")
-    assert run(tmp_path, garbled, {"nfet_01v8_unit": mag}) == 1
+    assert "pfet_01v8_unit: in the pin table but no .mag was given" in capsys.readouterr().out
 
 
 def test_missing_mag_file_fails(tmp_path):

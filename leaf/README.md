@@ -32,7 +32,7 @@ The subcircuit port order is `D G S B`. Each port is a label on metal1 in the le
 
 The pitch is the box. Leaves of one kind abut in x, plain or mirrored about a vertical axis, and their taps and body rails then merge into one rail. In y they abut plain, or mirrored so that two body rails face each other. Two gate heads must never face each other: a leaf mirrored so that its gate contact meets its neighbour's fails li.3, met1.2 and poly.2.
 
-Magic grows some layers past the box when it writes GDS. The p-tap implant reaches 0.125 µm past the left and right sides of the nfet leaves. On the native unit the thick-oxide layer reaches 0.53 µm past the left and right sides and 0.095 µm below, so a primitive keeps thin-oxide devices clear of it. The pfet leaf's n-well is exactly its box, and abutted pfet leaves share one well.
+Magic grows some layers past the box when it writes GDS. In the GDS that `make leaves` wrote at commit 03f29a0, read in KLayout, the p-tap implant reaches 0.125 µm past the left and right sides of the nfet leaves. On the native unit the thick-oxide layer reaches 0.53 µm past the left and right sides and 0.095 µm below, so a primitive keeps thin-oxide devices clear of it. The pfet leaf's n-well is exactly its box, and abutted pfet leaves share one well.
 
 ## Sign-off
 
