@@ -200,8 +200,8 @@ Status: not built yet, on the pending list under
 Case 2, the resistor's temperature law
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ngspice holds ``res_xhigh_po`` flat over temperature, so the ``tc_svt`` row
-sees a PTAT current that rises as T. A chip follows the model card
+The plan notes that ngspice holds ``res_xhigh_po`` flat over temperature,
+so the ``tc_svt`` row sees a PTAT current that rises as T. A chip follows the model card
 (tc1 = -2.47e-3/K, tc2 = 2.7e-6/K²), and its current rises faster. The low
 resistor corner raises the current by a further 1/0.85. A W/L chosen under
 one law may miss 250 ppm/°C under the other, or at one resistor corner.
@@ -232,49 +232,71 @@ Schottky-Based CMOS ZTC Voltage Reference, with VREF taken at 27 °C.
      - Card law
    * - tt, res tt
      - 0.33
-     - 0.659
-     - 411
-     - 149
+     - 0.658
+     - 417
+     - 155
    * - tt, res tt
      - 0.165
-     - 0.712
-     - 151
-     - 223
+     - 0.715
+     - 148
+     - 222
    * - ss, res high
      - 0.33
-     - 0.677
-     - 401
-     - 146
+     - 0.669
+     - 437
+     - 178
    * - ss, res high
      - 0.165
-     - 0.740
-     - 134
-     - 229
+     - 0.730
+     - 167
+     - 193
    * - ff, res low
      - 0.33
-     - 0.642
-     - 408
-     - 140
+     - 0.648
+     - 386
+     - 126
    * - ff, res low
      - 0.165
-     - 0.688
-     - 140
-     - 247
+     - 0.703
+     - 116
+     - 267
 
 The figures come from ``ngspice -b card_law_svt_tt.sp`` and its ``_ss`` and
-``_ff`` twins, run in ``analysis/study`` with ``PDK_ROOT`` set, at commit 537ce67. ``card_law_svt_check.sp`` runs the same circuit at 1 µA and
-tt, and gives 155 ppm/°C flat and 205 ppm/°C card at W/L 0.33, against the
-149 and 212 of finding R3. That agreement cross-checks the current sources
-and the TC_eff arithmetic.
+``_ff`` twins, run in ``analysis/study`` with ``PDK_ROOT`` set, at commit
+fafc615. The decks use the kit's continuous models
+(``libs.tech/combined/sky130.lib.spice``), which are the models that
+``signoff`` simulates with. ``card_law_svt_check.sp`` runs the same circuit
+at 1 µA and tt, and gives 156 ppm/°C flat and 205 ppm/°C card at W/L 0.33,
+against the 149 and 212 of finding R3. That agreement cross-checks the
+current sources and the TC_eff arithmetic.
 
 At W/L 0.33 and 0.5 µA the device runs below its ZTC current density, so
 VREF falls with temperature and only the card law's steeper current passes.
 R3's size was found at 1 µA, and halving the output current halves the W/L
-that matches it. At W/L 0.165 both laws pass at tt, but the card law is worst
-at the low-resistor corner, at 247 ppm/°C against the 250 ppm/°C limit with
-no mismatch yet. So the case holds. The card law at ff and res low is the
-corner that sizes the standard-VT device, and the sign-off rows, which see
-only the flat law, cannot show it. The hand analysis makes the choice.
+that matches it. At W/L 0.165 the flat law passes at every corner, but the
+card law gives 267 ppm/°C at ff with res low, past the 250 ppm/°C limit
+before any mismatch. So the case holds. The card law at ff and res low is
+the corner that sizes the standard-VT device, and the sign-off rows, which
+see only the flat law, cannot show it. The hand analysis makes the choice.
 
 Status: not built yet, on the pending list under ``ztcref:spec:tc_svt*``,
 ``ztcref:spec:mismatch_tc_svt*`` and ``midrib:analysis:size``.
+
+Found while building
+--------------------
+
+The kit holds two model sets, and they differ on the native device. The
+older library ``libs.tech/ngspice/sky130.lib.spice`` is micro-binned, and for
+``nfet_03v3_nvt`` it has nine fixed sizes, with L of 0.5, 0.6 or 0.8 µm only.
+There the native unit of W 0.7 and L 0.9 stops ngspice with "could not find a
+valid modelname". The continuous models in
+``libs.tech/combined/sky130.lib.spice`` cover L from 0.5 to 0.908 µm, and
+``signoff`` simulates with them. So the unit keeps the plan's size, and every
+deck of ours includes the continuous library.
+
+The ``leaf`` bench of ``signoff/primitives.toml`` simulates the extracted
+netlist of each leaf, diode-connected at 1 µA, at all three corners. Its rows
+are measured only, so a unit with no model shows as "not measured" in the
+sign-off report but does not fail it. The binding rows of the reference will
+fail on such a unit once they simulate it.
+

@@ -13,7 +13,7 @@ All four leaves share one plan. The channel runs along x, with the source on the
 | `nfet_03v3_nvt_unit` | sky130_fd_pr__nfet_03v3_nvt | 0.7 | 0.9 | thick-oxide p-tap | 1.82 x 2.05 |
 | `pfet_01v8_unit` | sky130_fd_pr__pfet_01v8 | 2 | 2 | n-tap, n-well over the whole box | 2.94 x 3.30 |
 
-The native unit is drawn in Magic's thick-oxide native types (`nnfet` over `mvndiff`, with an `mvpsubdiff` tap), so the GDS that Magic writes carries the thick-oxide, native and 3.3 V implant layers around it. Its W and L sit inside the model bins, which end at W 0.42 and L 0.908.
+The native unit is drawn in Magic's thick-oxide native types (`nnfet` over `mvndiff`, with an `mvpsubdiff` tap), so the GDS that Magic writes carries the thick-oxide, native and 3.3 V implant layers around it. Its W and L sit inside the kit's continuous models (`libs.tech/combined/sky130.lib.spice`), whose native bins end at L 0.908, and these are the models that sign-off simulates with. The older micro-binned library in `libs.tech/ngspice` has no native model at L 0.9.
 
 ## Ports
 
@@ -36,4 +36,4 @@ Magic grows some layers past the box when it writes GDS. In the GDS that `make l
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. It also signs off one test tile of each leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. The tiles hold every abutment above except the gate-to-gate one, which is not allowed.
+`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Its `leaf` bench simulates each leaf's extracted netlist, diode-connected at 1 µA, at the three corners, and prints the gate voltages as measured rows that gate nothing. It also signs off one test tile of each leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. The tiles hold every abutment above except the gate-to-gate one, which is not allowed.
