@@ -30,10 +30,10 @@ The subcircuit port order is `D G S B`. Each port is a label on metal1 in the le
 
 ## Tiling
 
-The pitch is the box. Leaves of one kind abut in x, plain or mirrored about a vertical axis, and their taps and body rails then merge into one rail. In y they abut plain, or mirrored so that two body rails face each other. Two gate heads must never face each other: a leaf mirrored so that its gate contact meets its neighbour's fails li.3, met1.2 and poly.2.
+The pitch is the box. Leaves of one kind abut in x, plain or mirrored about a vertical axis, and their taps and body rails then merge into one rail. In y they abut plain, or mirrored so that two body rails face each other. Two gate heads must never face each other. A leaf mirrored so that its gate contact meets its neighbour's fails li.3, met1.2 and poly.2 in Magic's full DRC.
 
 Magic grows some layers past the box when it writes GDS. In the GDS that `make leaves` wrote at commit 03f29a0, read in KLayout, the p-tap implant reaches 0.125 µm past the left and right sides of the nfet leaves. On the native unit the thick-oxide layer reaches 0.53 µm past the left and right sides and 0.095 µm below, so a primitive keeps thin-oxide devices clear of it. The pfet leaf's n-well is exactly its box, and abutted pfet leaves share one well.
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Its `leaf` bench simulates each leaf's extracted netlist, diode-connected at 1 µA, at the three corners, and prints the gate voltages as measured rows that gate nothing. It also signs off one test tile of each leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. The tiles hold every abutment above except the gate-to-gate one, which is not allowed.
+`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Its `leaf` bench simulates each leaf's extracted netlist, diode-connected at 1 µA, at the three corners, and prints the gate voltages as measured rows that gate nothing. It also signs off one test tile of each leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. So the tiles hold every abutment that this section allows.
