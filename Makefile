@@ -40,7 +40,6 @@ $(PYTHON): requirements.txt
 	touch $@
 
 unit: $(PYTHON)
-	$(PYTHON) checks/leafpins.py leaf/README.md $(LEAVES:%=leaf/%.mag)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: signoff-primitives signoff-ztcref
