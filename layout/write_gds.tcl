@@ -1,12 +1,10 @@
 # Write one cell's GDS from its .mag
 set cell $env(MIDRIB_CELL)
 set gds $env(MIDRIB_GDS)
-foreach dir [split $env(MIDRIB_MAG_PATH) :] {
-    addpath [file normalize $dir]
-}
 # Magic's load makes an empty cell when it finds no file, so look first.
 set found 0
 foreach dir [split $env(MIDRIB_MAG_PATH) :] {
+    addpath [file normalize $dir]
     if {[file exists [file join $dir $cell.mag]]} { set found 1 }
 }
 if {!$found} {
