@@ -1,0 +1,88 @@
+# Shared drawing helpers. All values are in microns on the 5 nm grid.
+
+# Parse -name value pairs against a dict of defaults
+proc midrib::options {caller defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "$caller: options come in -name value pairs, got '$arguments'"
+    }
+    set result $defaults
+    foreach {name value} $arguments {
+        set key [string range $name 1 end]
+        if {[string index $name 0] ne "-" || ![dict exists $defaults $key]} {
+            error "$caller: unknown option '$name' (known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }])"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc midrib::steps {caller x} {
+    variable grid
+    if {![string is double -strict $x]} {
+        error "$caller: '$x' is not a number"
+    }
+    set steps [expr {$x / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$caller: $x um is off the $grid um grid"
+    }
+    return [expr {round($steps)}]
+}
+
+proc midrib::um {x} {
+    return [format %.3fum $x]
+}
+
+proc midrib::check_box {caller box} {
+    if {[llength $box] != 4} {
+        error "$caller: a box is {x1 y1 x2 y2}, got '$box'"
+    }
+    foreach value $box { midrib::steps $caller $value }
+    lassign $box x1 y1 x2 y2
+    if {$x1 >= $x2 || $y1 >= $y2} {
+        error "$caller: box '$box' has no area"
+    }
+}
+
+proc midrib::grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+proc midrib::paint_box {layer box} {
+    lassign $box x1 y1 x2 y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Four sides of width w inside the outer box
+proc midrib::paint_loop {layer outer w} {
+    lassign $outer x1 y1 x2 y2
+    paint_box $layer [list $x1 $y1 $x2 [expr {$y1 + $w}]]
+    paint_box $layer [list $x1 [expr {$y2 - $w}] $x2 $y2]
+    paint_box $layer [list $x1 $y1 [expr {$x1 + $w}] $y2]
+    paint_box $layer [list [expr {$x2 - $w}] $y1 $x2 $y2]
+}
+
+# Contact strips along a loop. The side strips stop one contact spacing short
+# of the top and bottom strips, so that each strip is a plain rectangle that
+# Magic cuts on its own, with no L-shaped contact area at a corner.
+proc midrib::paint_loop_contacts {layer outer w inset width space} {
+    lassign $outer x1 y1 x2 y2
+    set a [expr {$inset}]
+    set b [expr {$inset + $width}]
+    paint_box $layer [list [expr {$x1 + $a}] [expr {$y1 + $a}] [expr {$x2 - $a}] [expr {$y1 + $b}]]
+    paint_box $layer [list [expr {$x1 + $a}] [expr {$y2 - $b}] [expr {$x2 - $a}] [expr {$y2 - $a}]]
+    set bottom [expr {$y1 + $b + $space}]
+    set top [expr {$y2 - $b - $space}]
+    if {$top - $bottom >= $width} {
+        paint_box $layer [list [expr {$x1 + $a}] $bottom [expr {$x1 + $b}] $top]
+        paint_box $layer [list [expr {$x2 - $b}] $bottom [expr {$x2 - $a}] $top]
+    }
+}
+
+proc midrib::label_port {name layer box} {
+    lassign $box x1 y1 x2 y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.2um 0 0 0 center $layer
+    port make
+}

@@ -1,0 +1,10 @@
+# Midrib: SKY130 layout primitives for matched analog devices
+namespace eval midrib {
+    variable grid 0.005
+}
+
+source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] leaf.tcl]
+source [file join [file dirname [info script]] ring.tcl]
+
+package provide midrib 0.1

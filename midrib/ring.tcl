@@ -1,0 +1,132 @@
+# Closed guard rings: ptap, nwell and dnwell
+
+namespace eval midrib::ring {
+    # Tap rail: tap, li and metal1 of one width, contacts 0.12 in from each edge.
+    variable rail 0.41          ;# 0.17 contact + 2 x 0.12 (licon.7)
+    variable inset 0.12         ;# tap enclosure of licon in one direction (licon.7)
+    variable cut 0.17           ;# licon.1, ct.1
+    variable cut_space 0.17     ;# licon.2, ct.2
+    # n-well band of an nwell ring, with the n-tap rail at its middle
+    variable band 0.84          ;# nwell.1
+    # Band to outer p-tap needs 0.13 (difftap.11). We keep 0.30, so that the
+    # bands of two abutted rings stay 1.27 apart (nwell.2a).
+    variable tap_gap 0.30
+    # n-well band of a dnwell ring, over the deep n-well edge
+    variable dnwell_inside 1.03 ;# nwell.6
+    variable dnwell_outside 0.40 ;# nwell.5a
+    variable dnwell_free 4.10   ;# 4.5 (nwell.7) less the band's 0.4 outside the deep n-well
+}
+
+proc midrib::ring::defaults {} {
+    return [dict create enclose {} space 0.5 fill 0]
+}
+
+proc midrib::ring::check {kind parameters} {
+    set caller "midrib::ring $kind"
+    if {$kind ni {ptap nwell dnwell}} {
+        error "midrib::ring: kind must be ptap, nwell or dnwell, got '$kind'"
+    }
+    midrib::check_box $caller [dict get $parameters enclose]
+    set space [dict get $parameters space]
+    midrib::steps $caller $space
+    if {$space < 0} {
+        error "$caller: -space $space is negative"
+    }
+    set fill [dict get $parameters fill]
+    if {$fill ni {0 1}} {
+        error "$caller: -fill is 0 or 1, got '$fill'"
+    }
+    if {$fill && $kind ne "nwell"} {
+        error "$caller: only an nwell ring can be filled"
+    }
+}
+
+# Distance from the enclosed box to the outer edge of the ring
+proc midrib::ring::margin {kind {space ""}} {
+    variable rail
+    variable band
+    variable tap_gap
+    variable dnwell_inside
+    variable dnwell_outside
+    variable dnwell_free
+    if {$space eq ""} {
+        set space [dict get [defaults] space]
+    }
+    switch -- $kind {
+        ptap { return [expr {$space + $rail}] }
+        nwell { return [expr {$space + $band + $tap_gap + $rail}] }
+        dnwell { return [expr {$space + $dnwell_inside + $dnwell_outside + $dnwell_free}] }
+    }
+    error "midrib::ring: kind must be ptap, nwell or dnwell, got '$kind'"
+}
+
+# One closed tap rail: tap, contact, li, mcon, metal1
+proc midrib::ring::tap_rail {tap contact outer} {
+    variable rail
+    variable inset
+    variable cut
+    variable cut_space
+    midrib::paint_loop $tap $outer $rail
+    midrib::paint_loop_contacts $contact $outer $rail $inset $cut $cut_space
+    midrib::paint_loop locali $outer $rail
+    midrib::paint_loop_contacts viali $outer $rail $inset $cut $cut_space
+    midrib::paint_loop metal1 $outer $rail
+}
+
+# Bottom side of a rail, for the port label
+proc midrib::ring::rail_port {outer} {
+    variable rail
+    lassign $outer x1 y1 x2 y2
+    return [list $x1 $y1 $x2 [expr {$y1 + $rail}]]
+}
+
+proc midrib::ring::draw {kind parameters} {
+    variable rail
+    variable band
+    variable dnwell_inside
+    variable dnwell_outside
+    set enclose [dict get $parameters enclose]
+    set inner [midrib::grow $enclose [dict get $parameters space]]
+    set bbox [midrib::grow $enclose [margin $kind [dict get $parameters space]]]
+    set ports [dict create]
+    switch -- $kind {
+        ptap {
+            tap_rail psubdiff psubdiffcont $bbox
+            dict set ports VSS [rail_port $bbox]
+        }
+        nwell {
+            set band_outer [midrib::grow $inner $band]
+            if {[dict get $parameters fill]} {
+                midrib::paint_box nwell $band_outer
+            } else {
+                midrib::paint_loop nwell $band_outer $band
+            }
+            set ntap [midrib::grow $inner [expr {($band + $rail) / 2.0}]]
+            tap_rail nsubdiff nsubdiffcont $ntap
+            tap_rail psubdiff psubdiffcont $bbox
+            dict set ports VDD [rail_port $ntap]
+            dict set ports VSS [rail_port $bbox]
+        }
+        dnwell {
+            set width [expr {$dnwell_inside + $dnwell_outside}]
+            midrib::paint_box dnwell [midrib::grow $inner $dnwell_inside]
+            midrib::paint_loop nwell [midrib::grow $inner $width] $width
+            set ntap [midrib::grow $inner [expr {$dnwell_inside + $rail / 2.0}]]
+            tap_rail nsubdiff nsubdiffcont $ntap
+            tap_rail psubdiff psubdiffcont $bbox
+            dict set ports VDD [rail_port $ntap]
+            dict set ports VSS [rail_port $bbox]
+        }
+    }
+    return [dict create kind $kind bbox $bbox enclose $enclose ports $ports devices {}]
+}
+
+# midrib::ring KIND -enclose {x1 y1 x2 y2} ?-space S? ?-fill 0|1?
+#   Draws a closed guard ring around the box into the edit cell and returns
+#   {kind bbox enclose ports devices}. Every kind ends in a p-tap rail (VSS) at
+#   its bounding box, so rings abut in x and y on a shared rail.
+proc midrib::ring {kind args} {
+    set parameters [midrib::options "midrib::ring $kind" [ring::defaults] $args]
+    ring::check $kind $parameters
+    return [ring::draw $kind $parameters]
+}
