@@ -9,18 +9,21 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit
+INSTANCES := ring_ptap ring_nwell ring_dnwell abut_ptap abut_nwell abut_dnwell
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all leaves tiles test unit signoff signoff-primitives signoff-ztcref pending venv clean
+.PHONY: all leaves tiles instances rings test unit signoff signoff-primitives signoff-ztcref pending venv clean
 
-all: leaves tiles
+all: leaves tiles instances
 
 leaves: $(LEAVES:%=build/gds/%.gds)
 
 tiles: $(LEAVES:%=build/mag/tile_%.mag)
+
+instances: $(INSTANCES:%=build/mag/%.mag)
 
 # One run folder per cell, so that make -j keeps Magic's files apart.
 build/gds/%.gds: leaf/%.mag layout/write_gds.tcl
@@ -31,6 +34,15 @@ build/gds/%.gds: leaf/%.mag layout/write_gds.tcl
 build/mag/tile_%.mag: leaf/%.mag layout/leaf_tile.py checks/leafpins.py
 	@mkdir -p build/mag
 	python3 layout/leaf_tile.py $< $@
+
+# Test instances from the midrib procs; Magic writes the .mag and the GDS together.
+build/mag/%.mag build/gds/%.gds: layout/%.tcl layout/build.tcl layout/abut_rings.tcl midrib/*.tcl $(LEAVES:%=leaf/%.mag)
+	@mkdir -p build/mag build/gds build/run/layout/$*
+	cd build/run/layout/$* && MIDRIB_CELL=$* MIDRIB_ROOT=$(CURDIR) MIDRIB_MAG=$(CURDIR)/build/mag/$*.mag \
+	  MIDRIB_GDS=$(CURDIR)/build/gds/$*.gds $(MAGIC) $(CURDIR)/layout/build.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+
+rings: instances $(PYTHON)
+	$(PYTHON) checks/ring.py tests/cases/rings.tsv build/gds
 
 venv: $(PYTHON)
 
@@ -45,7 +57,7 @@ unit: $(PYTHON)
 signoff: signoff-primitives signoff-ztcref
 
 # signoff empties and owns build/signoff/NAME, one folder per configuration.
-signoff-primitives: tiles
+signoff-primitives: tiles instances
 	signoff run signoff/primitives.toml
 
 signoff-ztcref:
@@ -55,7 +67,7 @@ pending:
 	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"
 	@cat signoff/pending
 
-test: unit all signoff
+test: unit all rings signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:
