@@ -9,7 +9,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit
-INSTANCES := ring_ptap ring_nwell ring_dnwell abut_ptap abut_nwell abut_dnwell
+INSTANCES := ring_ptap ring_nwell ring_dnwell abut_ptap abut_nwell abut_dnwell abut_kinds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv

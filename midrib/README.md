@@ -50,5 +50,6 @@ Two rings abut in x or in y on their bounding boxes. Their p-tap rails then over
 | `abut_ptap` | three `ptap` rings, the second abutted in x and the third in y | `VSS` and `D G S` 1 to 3 |
 | `abut_nwell` | three filled `nwell` rings, abutted likewise | `VSS` and `VDD D G S` 1 to 3 |
 | `abut_dnwell` | three `dnwell` rings, abutted likewise | `VSS` and `VDD D G S B` 1 to 3 |
+| `abut_kinds` | an `nwell` ring abutted in x to a `ptap` ring, and a `dnwell` ring abutted in y to both | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3` |
 
 The schematics are `cells/CELL.spice`, written apart from the layout. `signoff/primitives.toml` runs DRC, LVS and extraction on every cell. `tests/cases/rings.tsv` declares each ring with the leaf box it must enclose, and `make rings` runs `checks/ring.py` on the built GDS. An `nwell` or `dnwell` ring is declared twice, once for its own kind and once as the `ptap` ring of its outer rail. `tests/test_ring_proc.py` runs the procs in `tclsh` with stand-ins for Magic's commands and checks the margins, the outer rail, the deep n-well's free zone, the fill and the errors of each bad call.
