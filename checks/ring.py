@@ -1,0 +1,232 @@
+"""Prove each guard ring of the rings table closed in its GDS, with tap, li and wells taken one at a time."""
+import re
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import klayout.db as db
+
+GRID_UM = Decimal("0.005")
+HEADER = ("cell", "kind", "x1", "y1", "x2", "y2")
+LAYERS = {"tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "nwell": (64, 20), "dnwell": (64, 18)}
+IMPLANTS = {"ptap": "psdm", "nwell": "nsdm", "dnwell": "nsdm"}
+# The HEADER record that every GDS file opens with
+GDS_START = b"\x00\x06\x00\x02"
+NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)")
+
+
+class RingError(Exception):
+    pass
+
+
+def parse_table(path):
+    """Rows of the rings table as (cell, kind, (x1, y1, x2, y2) in grid steps), in file order."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RingError(f"cannot read the rings table: {error}") from None
+    header = False
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        where = f"{path} line {number}"
+        fields = [field.strip() for field in line.split("\t")]
+        if not header:
+            if tuple(fields) != HEADER:
+                raise RingError(f"{where}: expected the header '{' '.join(HEADER)}', tab-separated, got '{line}'")
+            header = True
+            continue
+        row = parse_row(fields, where)
+        if row in rows:
+            raise RingError(f"{where}: {row[0]} {row[1]} {fmt(row[2])} appears twice")
+        rows.append(row)
+    if not header:
+        raise RingError(f"{path}: no header line")
+    if not rows:
+        raise RingError(f"{path}: no rings after the header")
+    return rows
+
+
+def parse_row(fields, where):
+    """One row of the rings table, checked field by field."""
+    if len(fields) != len(HEADER):
+        raise RingError(f"{where}: expected {len(HEADER)} tab-separated fields, got {len(fields)}")
+    cell, kind = fields[:2]
+    if not re.fullmatch(r"\w+", cell):
+        raise RingError(f"{where}: cell name '{cell}' is not a plain name")
+    if kind not in IMPLANTS:
+        raise RingError(f"{where}: {cell}: unknown kind '{kind}', expected ptap, nwell or dnwell")
+    box = tuple(grid_steps(value, f"{where}: {cell} {name}") for name, value in zip(HEADER[2:], fields[2:]))
+    if box[0] >= box[2]:
+        raise RingError(f"{where}: {cell}: x1 must be less than x2")
+    if box[1] >= box[3]:
+        raise RingError(f"{where}: {cell}: y1 must be less than y2")
+    return cell, kind, box
+
+
+def grid_steps(value, where):
+    """A coordinate in um as a whole number of grid steps."""
+    if not NUMBER.fullmatch(value):
+        raise RingError(f"{where}: '{value}' is not a number")
+    steps = Decimal(value) / GRID_UM
+    if steps != steps.to_integral_value():
+        raise RingError(f"{where}: {value} is off the 0.005 um grid")
+    return int(steps)
+
+
+def read_layers(path, cell):
+    """Database units per grid step, and the ring layers of cell CELL flattened, as Regions."""
+    if not path.is_file():
+        raise RingError(f"{cell}: {path} does not exist")
+    with open(path, "rb") as stream:
+        if stream.read(len(GDS_START)) != GDS_START:
+            raise RingError(f"{cell}: {path} is not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingError(f"{cell}: {path} cannot be read: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise RingError(f"{cell}: {path} has no cell {cell}")
+    per_step = GRID_UM / Decimal(repr(layout.dbu))
+    if per_step != per_step.to_integral_value():
+        raise RingError(f"{cell}: {path} has a database unit of {layout.dbu} um, which does not divide the grid")
+    # A Region made straight from a shape iterator reads the layout lazily and goes empty once the layout
+    # is freed, so we copy the flattened shapes into plain Regions.
+    regions = {}
+    for name, (layer, datatype) in LAYERS.items():
+        regions[name] = db.Region()
+        index = layout.find_layer(layer, datatype)
+        if index is not None:
+            regions[name].insert(top.begin_shapes_rec(index))
+    return int(per_step), regions
+
+
+def pieces(region):
+    """The merged polygons of a region. Two polygons that meet only at a corner stay apart."""
+    return list(region.merged(True, 0).each())
+
+
+def region_of(polygons):
+    region = db.Region()
+    for polygon in polygons:
+        region.insert(polygon)
+    return region
+
+
+def overlaps(polygon, region):
+    return not (db.Region(polygon) & region).is_empty()
+
+
+def holds(polygon, box):
+    """True if one hole of the polygon holds the whole box."""
+    for hole in range(polygon.holes()):
+        if (box - db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).is_empty():
+            return True
+    return False
+
+
+def loops(region, box):
+    """The merged polygons of region NOT box that hold the box."""
+    # Taking the box out first lets content that touches the ring, such as filled n-well or a strap, still count.
+    return [polygon for polygon in pieces(region - box) if holds(polygon, box)]
+
+
+def open_layer(regions, kind, box):
+    """Why one ring does not close around the box, or None if it closes."""
+    # Tap, li and wells are never merged, because a tap gap under continuous li is DRC and LVS clean.
+    box = db.Region(box)
+    implant = IMPLANTS[kind]
+    taps = regions["tap"] & regions[implant]
+    if taps.is_empty():
+        return f"no tap under {implant}"
+    tap_loops = loops(taps, box)
+    if not tap_loops:
+        return "tap does not close around the box"
+    # A cell may hold several tap loops around one box. Any one that closes on every layer proves the ring,
+    # and otherwise we report the one that got furthest, so the message does not depend on polygon order.
+    reasons = [open_over(regions, kind, box, loop) for loop in tap_loops]
+    if None in reasons:
+        return None
+    return max(reasons)[1]
+
+
+def open_over(regions, kind, box, loop):
+    """Why the li, n-well band or deep n-well of one tap loop is open, as (stage, message), or None."""
+    loop = db.Region(loop)
+    straps = [polygon for polygon in pieces(regions["li"] - box) if overlaps(polygon, loop)]
+    if not straps:
+        return 1, "no li over the tap"
+    if not any(holds(polygon, box) for polygon in straps):
+        return 1, "li over the tap does not close around the box"
+    if kind == "ptap":
+        return None
+    wells = [polygon for polygon in pieces(regions["nwell"] - box) if overlaps(polygon, loop)]
+    if not wells:
+        return 2, "no n-well under the tap"
+    bands = [polygon for polygon in wells if holds(polygon, box)]
+    if not bands:
+        return 2, "n-well band does not close around the box"
+    if kind == "nwell":
+        return None
+    deep = regions["dnwell"]
+    if deep.is_empty():
+        return 3, "no dnwell"
+    if not (box - deep).is_empty():
+        return 3, "dnwell does not cover the box"
+    # The band is taken whole here, box and all, so that a dnwell edge on the box under filled n-well counts
+    # as inside. An edge on the n-well's border counts as outside.
+    edges = region_of(polygon for polygon in pieces(deep) if overlaps(polygon, box)).edges()
+    for band in bands:
+        well = region_of(polygon for polygon in pieces(regions["nwell"]) if overlaps(polygon, db.Region(band)))
+        if edges.outside_part(well).is_empty():
+            return None
+    return 3, "dnwell edge leaves the n-well band"
+
+
+def fmt(box):
+    return " ".join(format((step * GRID_UM).normalize(), "f") for step in box)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: ring.py RINGS_TSV GDS_DIR", file=sys.stderr)
+        return 2
+    gds_dir = Path(argv[2])
+    try:
+        rows = parse_table(argv[1])
+        if not gds_dir.is_dir():
+            raise RingError(f"{gds_dir} is not a folder")
+    except RingError as error:
+        print(f"ring: FAIL: {error}")
+        return 1
+    cells = {}
+    for cell, kind, box in rows:
+        cells.setdefault(cell, []).append((kind, box))
+    problems = []
+    unproved = 0
+    for cell, rings in cells.items():
+        try:
+            per_step, regions = read_layers(gds_dir / f"{cell}.gds", cell)
+        except RingError as error:
+            problems.append(str(error))
+            unproved += len(rings)
+            continue
+        for kind, box in rings:
+            reason = open_layer(regions, kind, db.Box(*(step * per_step for step in box)))
+            if reason:
+                problems.append(f"{cell} {kind} {fmt(box)}: {reason}")
+                unproved += 1
+    for problem in problems:
+        print(f"ring: {problem}")
+    if problems:
+        print(f"ring: FAIL: {unproved} of {len(rows)} rings not proved closed")
+        return 1
+    print(f"ring: PASS: {len(rows)} rings closed in {len(cells)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
