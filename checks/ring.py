@@ -109,6 +109,11 @@ def pieces(region):
     return list(region.merged(True, 0).each())
 
 
+def whole_pieces(region, part):
+    """The merged polygons of region that overlap the polygon part."""
+    return [polygon for polygon in pieces(region) if overlaps(polygon, db.Region(part))]
+
+
 def region_of(polygons):
     region = db.Region()
     for polygon in polygons:
@@ -145,6 +150,11 @@ def open_layer(regions, kind, box):
     tap_loops = loops(taps, box)
     if not tap_loops:
         return "tap does not close around the box"
+    # The box is taken out before the loop is sought, so a tap that runs into the box would still close.
+    # The tap of a ring lies wholly outside the box it encloses, while its li and wells may reach in.
+    tap_loops = [loop for loop in tap_loops if (box & region_of(whole_pieces(taps, loop))).is_empty()]
+    if not tap_loops:
+        return "tap reaches into the box"
     # A cell may hold several tap loops around one box. Any one that closes on every layer proves the ring,
     # and otherwise we report the one that got furthest, so the message does not depend on polygon order.
     reasons = [open_over(regions, kind, box, loop) for loop in tap_loops]

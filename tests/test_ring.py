@@ -229,8 +229,6 @@ def test_inner_edge_on_the_box_edge_passes(tmp_path, capsys):
     assert code == 0, out
 
 
-@pytest.mark.xfail(strict=True, reason="the box is subtracted before the loop is sought, so a ring that reaches "
-                   "into the box is trimmed to the box edge and still closes")
 def test_inner_edge_one_grid_step_inside_the_box_fails(tmp_path, capsys):
     drawing = Drawing()
     drawing.ring("tap", BOX, TAP[1])
@@ -239,6 +237,7 @@ def test_inner_edge_one_grid_step_inside_the_box_fails(tmp_path, capsys):
     box = (BOX[0], BOX[1], BOX[2] + STEP, BOX[3])
     code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", box)])
     assert code == 1
+    assert f"{label('ptap', box)}: tap reaches into the box" in out
 
 
 def test_box_reaching_the_outer_edge_of_the_tap_fails(tmp_path, capsys):
@@ -410,15 +409,27 @@ def test_dnwell_ending_on_the_box_under_filled_n_well_passes(tmp_path, capsys):
     assert code == 0, out
 
 
-@pytest.mark.parametrize("layers", [("li",), ("tap", "psdm", "li")], ids=["li", "tap and li"])
-def test_strap_from_the_content_to_the_ring_passes(tmp_path, capsys, layers):
-    drawing = Drawing()
-    drawing.guard("ptap")
+def draw_strap(drawing, layers):
     for layer in layers:
         drawing.rect(layer, 1.2, BOX[1] - LI[0], 1.4, 1.5)
         drawing.rect(layer, 1.0, 1.5, 1.8, 2.0)
+
+
+def test_li_strap_from_the_content_to_the_ring_passes(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.guard("ptap")
+    draw_strap(drawing, ("li",))
     code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", BOX)])
     assert code == 0, out
+
+
+def test_tap_strap_into_the_box_fails(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.guard("ptap")
+    draw_strap(drawing, ("tap", "psdm", "li"))
+    code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", BOX)])
+    assert code == 1
+    assert f"{label('ptap', BOX)}: tap reaches into the box" in out
 
 
 # Abutted rings
