@@ -6,10 +6,11 @@ the architecture) and, for each, the test or run in this project that covers
 it. The plan is Midrib architecture, cited below as "the plan" with its
 section. The table follows the review's numbering.
 
-At the time of writing no finding is covered by a test that runs. Each row
-names the step of the plan's Order of work that builds its test, and the row
-of ``signoff/pending`` that holds it open until then. A row leaves the
-pending list only when its test runs and passes.
+R8 and R9 are covered for the guard rings by tests that run in
+``make test``. Every other row names the step of the plan's Order of work
+that builds its test, and the row of ``signoff/pending`` that holds it open
+until then. A row leaves the pending list only when its test runs and
+passes.
 
 Findings
 --------
@@ -117,9 +118,15 @@ Findings
        The plan, section Conventions.
      - DRC of abutted pairs in x and in y, a deep n-well ring with another,
        with a mirror and with the PNP array.
-     - Step 2 for the ring and step 3 for the abutted pairs, the PNP array
-       pair after step 4. Pending under ``midrib:primitive:ring_dnwell``,
-       ``midrib:primitive:abutted`` and ``midrib:primitive:pnp_array``.
+     - Built for the rings. ``midrib::ring dnwell`` keeps the 4.1 µm, with
+       its p-tap rail in the outer 0.41 µm of it. Sign-off runs DRC on
+       ``abut_dnwell`` (three deep n-well rings abutted in x and in y) and
+       on ``abut_kinds`` (a deep n-well ring abutted in y to a p-tap and an
+       n-well ring), and both pass. ``test_dnwell_keeps_free_zone`` in
+       ``tests/test_ring_proc.py`` checks the free zone and the deep
+       n-well's 4.5 µm from the bounding box. The mirror and PNP array
+       pairs are pending under ``midrib:primitive:abutted`` and
+       ``midrib:primitive:pnp_array``.
    * - R9
      - The ring check passes an open tap ring.
      - Merged layers pass a tap gap under continuous li, which is DRC and
@@ -130,8 +137,14 @@ Findings
        Own layout checks.
      - Tests for a tap-only gap, an li-only gap, a one-grid-step gap, a
        missing ring and a garbled file, and the ring-deleted fault.
-     - Step 2, the fault in step 8. Pending under ``midrib:check:ring`` and
-       ``midrib:fault:ring_deleted``.
+     - Built. ``checks/ring.py`` takes tap, li, n-well and deep n-well one
+       at a time, and ``make rings`` runs it on every ring that
+       ``tests/cases/rings.tsv`` declares. ``tests/test_ring.py`` fails a
+       5 nm gap in the tap alone, the li alone and the n-well band alone on
+       each side, a 0.5 µm tap gap under continuous li, a missing ring, a
+       ring that leaves a box corner outside or runs one grid step into
+       the box, and a missing or garbled GDS or table. The ring-deleted
+       fault is pending under ``midrib:fault:ring_deleted``.
    * - R10
      - The centroid check cannot use Magic's ``.ext``.
      - A gate's reference box does not turn with the device, so a rotated
