@@ -1,6 +1,6 @@
 # Midrib
 
-Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. The library is proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current.
+Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. The guard ring is built so far, in the Tcl package `midrib/` (`package require midrib` in Magic). The library is proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current.
 
 The only process is `$PDK_ROOT/sky130A`.
 
@@ -8,10 +8,10 @@ The only process is `$PDK_ROOT/sky130A`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell and the test tile of each leaf |
-| `make test` | runs the unit tests, builds everything, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
+| `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell, the test tile of each MOS leaf and the guard-ring test instances |
+| `make test` | runs the unit tests, builds everything, runs the ring closure check, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
 
-Other targets are `leaves`, `tiles`, `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
+Other targets are `leaves`, `tiles`, `instances`, `rings` (the ring closure check), `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 ## Tools
 
@@ -23,7 +23,7 @@ Other targets are `leaves`, `tiles`, `signoff-primitives`, `signoff-ztcref`, `pe
 | KLayout with its Python module | our own layout checks, and the kit's DRC deck through `signoff` |
 | ngspice | simulation |
 | xschem, OpenVAF | the symbol and the Verilog-A model, in later work |
-| Python 3, GNU make | the build, the hand analysis and the unit tests; `requirements.txt` pins the Python packages |
+| Python 3, GNU make, tclsh | the build, the hand analysis and the unit tests; `requirements.txt` pins the Python packages, KLayout's module among them |
 
 Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the machine image. `.ci/run` stops with a message naming any of them that is missing.
 
@@ -36,9 +36,10 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 | Path | Contents |
 |---|---|
 | `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it, and `leaf/README.md` with pins and pitch |
-| `layout/` | scripts that build GDS and test instances |
+| `midrib/` | the Tcl package of primitives, and `midrib/README.md` with each primitive's geometry and ports |
+| `layout/` | Magic Tcl scripts that build GDS and the test instances from the primitives |
 | `cells/` | schematics of the test instances |
-| `checks/` | our own layout checks |
+| `checks/` | our own layout checks: the leaf pin check and the ring closure check |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `doc/` | design notes and the design review |
-| `tests/` | unit tests and locked cases |
+| `tests/` | unit tests, the locked `spec.tsv` and our own cases, such as the ring declarations in `rings.tsv` |
