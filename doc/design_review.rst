@@ -143,8 +143,11 @@ Findings
        5 nm gap in the tap alone, the li alone and the n-well band alone on
        each side, a 0.5 µm tap gap under continuous li, a missing ring, a
        ring that leaves a box corner outside or runs one grid step into
-       the box, and a missing or garbled GDS or table. The ring-deleted
-       fault is pending under ``midrib:fault:ring_deleted``.
+       the box, and a missing or garbled GDS or table. The sign-off fault
+       ``ring_ptap_deleted`` deletes the ring from the script of
+       ``ring_ptap`` and leaves its row, and ``make rings`` catches it. The
+       PNP array's ring-deleted fault is pending under
+       ``midrib:fault:ring_deleted``.
    * - R10
      - The centroid check cannot use Magic's ``.ext``.
      - A gate's reference box does not turn with the device, so a rotated

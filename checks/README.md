@@ -23,7 +23,7 @@ A layer holds the box when one of its merged polygons, after the box is taken ou
 
 Taking the box out first lets content that touches the ring still count, such as an n-well filled up to its band or an li strap from a leaf to the rail. The tap loop itself must lie wholly outside the box, so a tap that runs into the box fails. The li is taken only where it overlaps the tap loop, so the li of an outer p-tap rail cannot stand in for a broken li over an n-tap.
 
-`tests/test_ring.py` builds its layouts in memory and covers closed rings of each kind, 5 nm gaps in each layer on each side, a 0.5 µm tap gap under continuous li, a missing ring, a box corner left outside, a ring one grid step into the box, abutted rings on a shared rail, filled wells, and every kind of unreadable GDS and table.
+The sign-off fault `ring_ptap_deleted` in `signoff/primitives.toml` deletes the ring from the script of `ring_ptap` in a copy of the project and leaves its row, and the check must fail there. `tests/test_ring.py` builds its layouts in memory and covers closed rings of each kind, 5 nm gaps in each layer on each side, a 0.5 µm tap gap under continuous li, a missing ring, a box corner left outside, a ring one grid step into the box, abutted rings on a shared rail, filled wells, and every kind of unreadable GDS and table.
 
 ## Limits
 
