@@ -8,7 +8,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
 
-LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit
+MOS_LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit
+LEAVES := $(MOS_LEAVES) pnp_05v5_unit res_xhigh_po_unit cap_mim_m3_1_unit
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv
@@ -20,7 +21,7 @@ all: leaves tiles
 
 leaves: $(LEAVES:%=build/gds/%.gds)
 
-tiles: $(LEAVES:%=build/mag/tile_%.mag)
+tiles: $(MOS_LEAVES:%=build/mag/tile_%.mag)
 
 # One run folder per cell, so that make -j keeps Magic's files apart.
 build/gds/%.gds: leaf/%.mag layout/write_gds.tcl

@@ -1,61 +1,78 @@
-"""Compare the leaf pin table in leaf/README.md with the labels and boxes in the .mag files."""
+"""Compare the leaf pin tables in leaf/README.md with the labels and boxes in the .mag files."""
 import re
 import sys
 from pathlib import Path
 
 GRID_UM = 0.005
-PORTS = ("D", "G", "S", "B")
-COLUMNS = ("Box",) + PORTS
+METAL = "metal1"
 
 
 class LeafError(Exception):
     pass
 
 
+def parse_header(cells):
+    """Ports and their metals from a pin table header | Cell | Box | PORT | PORT (metalN) | ..."""
+    ports = {}
+    for column in cells[2:]:
+        match = re.fullmatch(r"(\w+)(?: \((metal[1-5])\))?", column)
+        if not match or match.group(1) in ports:
+            raise LeafError(f"unreadable pin table column '{column}'")
+        ports[match.group(1)] = match.group(2) or METAL
+    return ports
+
+
 def parse_table(text):
-    """Rows of the pin table as {cell: {column: (x1, y1, x2, y2) in grid steps}}."""
+    """Rows of every pin table as {cell: {"Box": rect, port: (metal, rect)}}, rects in grid steps.
+
+    A header with no rows is left out, so a README cut down to some cells keeps the other tables' headers.
+    """
     lines = [line.strip() for line in text.splitlines()]
-    header = None
+    table = {}
     for index, line in enumerate(lines):
         cells = [c.strip() for c in line.strip("|").split("|")]
-        if line.startswith("|") and cells[0] == "Cell" and tuple(cells[1:]) == COLUMNS:
-            header = index
-            break
-    if header is None:
-        raise LeafError("pin table not found (header | Cell | Box | D | G | S | B |)")
-    table = {}
-    for line in lines[header + 2:]:
-        if not line.startswith("|"):
-            break
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        match = re.fullmatch(r"`(\w+)`", cells[0])
-        if not match or len(cells) != 1 + len(COLUMNS):
-            raise LeafError(f"unreadable pin table row: {line}")
-        row = {}
-        for column, value in zip(COLUMNS, cells[1:]):
-            numbers = value.split()
-            if len(numbers) != 4:
-                raise LeafError(f"{match.group(1)} {column}: expected x1 y1 x2 y2, got '{value}'")
-            try:
-                steps = [float(n) / GRID_UM for n in numbers]
-            except ValueError:
-                raise LeafError(f"{match.group(1)} {column}: not a number in '{value}'") from None
-            if any(abs(s - round(s)) > 1e-6 for s in steps):
-                raise LeafError(f"{match.group(1)} {column}: '{value}' is off the 0.005 um grid")
-            row[column] = tuple(round(s) for s in steps)
-        if match.group(1) in table:
-            raise LeafError(f"{match.group(1)} appears twice in the pin table")
-        table[match.group(1)] = row
+        if not line.startswith("|") or cells[:2] != ["Cell", "Box"] or len(cells) < 3:
+            continue
+        ports = parse_header(cells)
+        columns = ["Box", *ports]
+        for row_line in lines[index + 2:]:
+            if not row_line.startswith("|"):
+                break
+            values = [c.strip() for c in row_line.strip("|").split("|")]
+            match = re.fullmatch(r"`(\w+)`", values[0])
+            if not match or len(values) != 1 + len(columns):
+                raise LeafError(f"unreadable pin table row: {row_line}")
+            cell = match.group(1)
+            row = {}
+            for column, value in zip(columns, values[1:]):
+                rect = parse_rect(cell, column, value)
+                row[column] = rect if column == "Box" else (ports[column], rect)
+            if cell in table:
+                raise LeafError(f"{cell} appears twice in the pin tables")
+            table[cell] = row
     if not table:
-        raise LeafError("pin table has no rows")
+        raise LeafError("pin table not found (a header | Cell | Box | then one column per port, and rows)")
     return table
 
 
+def parse_rect(cell, column, value):
+    numbers = value.split()
+    if len(numbers) != 4:
+        raise LeafError(f"{cell} {column}: expected x1 y1 x2 y2, got '{value}'")
+    try:
+        steps = [float(n) / GRID_UM for n in numbers]
+    except ValueError:
+        raise LeafError(f"{cell} {column}: not a number in '{value}'") from None
+    if any(abs(s - round(s)) > 1e-6 for s in steps):
+        raise LeafError(f"{cell} {column}: '{value}' is off the 0.005 um grid")
+    return tuple(round(s) for s in steps)
+
+
 def parse_mag(text):
-    """The FIXED_BBOX, metal1 rectangles and metal1 labels of a flat .mag file, in grid steps."""
+    """The FIXED_BBOX, rectangles by layer and labels as {name: (layer, rect)} of a flat .mag file, in grid steps."""
     layer = None
     box = None
-    metal1 = []
+    shapes = {}
     labels = {}
     lines = text.splitlines()
     if not lines or lines[0] != "magic":
@@ -76,14 +93,11 @@ def parse_mag(text):
         elif key == "<<" and len(words) == 3 and words[2] == ">>":
             layer = words[1]
         elif key == "rect" and len(words) == 5:
-            if layer == "metal1":
-                metal1.append(tuple(int(w) for w in words[1:]))
+            shapes.setdefault(layer, []).append(tuple(int(w) for w in words[1:]))
         elif key == "flabel" and len(words) >= 13:
-            if words[1] != "metal1":
-                raise LeafError(f"line {number}: label {words[-1]} is on {words[1]}, not metal1")
             if words[-1] in labels:
                 raise LeafError(f"line {number}: label {words[-1]} appears twice")
-            labels[words[-1]] = tuple(int(w) for w in words[3:7])
+            labels[words[-1]] = (words[1], tuple(int(w) for w in words[3:7]))
         elif key == "string" and len(words) == 6 and words[1] == "FIXED_BBOX":
             box = tuple(int(w) for w in words[2:])
         elif key == "string":
@@ -94,7 +108,7 @@ def parse_mag(text):
         raise LeafError("file ends without '<< end >>'")
     if box is None:
         raise LeafError("no FIXED_BBOX property")
-    return box, metal1, labels
+    return box, shapes, labels
 
 
 def inside(inner, outer):
@@ -103,21 +117,26 @@ def inside(inner, outer):
 
 def compare(cell, row, mag_text):
     """Differences between one table row and one .mag file, as messages."""
-    box, metal1, labels = parse_mag(mag_text)
+    box, shapes, labels = parse_mag(mag_text)
     problems = []
     if box != row["Box"]:
         problems.append(f"{cell}: box is {fmt(box)}, table says {fmt(row['Box'])}")
-    for port in PORTS:
+    ports = [column for column in row if column != "Box"]
+    for port in ports:
+        metal, rect = row[port]
         if port not in labels:
             problems.append(f"{cell}: no label {port}")
             continue
-        if labels[port] != row[port]:
-            problems.append(f"{cell}: {port} is at {fmt(labels[port])}, table says {fmt(row[port])}")
-        if not any(inside(labels[port], rect) for rect in metal1):
-            problems.append(f"{cell}: label {port} is not on one metal1 rectangle")
-        if not inside(labels[port], box):
+        layer, label = labels[port]
+        if layer != metal:
+            problems.append(f"{cell}: label {port} is on {layer}, not {metal}")
+        if label != rect:
+            problems.append(f"{cell}: {port} is at {fmt(label)}, table says {fmt(rect)}")
+        if not any(inside(label, shape) for shape in shapes.get(metal, [])):
+            problems.append(f"{cell}: label {port} is not on one {metal} rectangle")
+        if not inside(label, box):
             problems.append(f"{cell}: label {port} lies outside the box")
-    extra = sorted(set(labels) - set(PORTS))
+    extra = sorted(set(labels) - set(ports))
     if extra:
         problems.append(f"{cell}: labels not in the table: {' '.join(extra)}")
     return problems

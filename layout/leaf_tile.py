@@ -36,10 +36,10 @@ def tile(leaf, leaf_text):
         uses.append(f"use {leaf} u{number}\ntimestamp 0\ntransform {' '.join(map(str, t))}\n"
                     f"box {' '.join(map(str, box))}\n")
         for port in ("D", "G", "S"):
-            rect = apply(t, labels[port])
+            rect = apply(t, labels[port][1])
             metal.append(f"rect {' '.join(map(str, rect))}\n")
             flabels.append((f"{port}{number}", rect))
-    rail = apply(places[0], labels["B"])
+    rail = apply(places[0], labels["B"][1])
     metal.append(f"rect {' '.join(map(str, rail))}\n")
     flabels.insert(0, ("B", rail))
     text = ["magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n", "<< metal1 >>\n", *metal, *uses, "<< labels >>\n"]

@@ -9,6 +9,7 @@ import leafpins  # noqa: E402
 
 README = ROOT / "leaf" / "README.md"
 NFET = ROOT / "leaf" / "nfet_01v8_unit.mag"
+MIM = ROOT / "leaf" / "cap_mim_m3_1_unit.mag"
 
 
 def run(tmp_path, readme_text, mags):
@@ -39,7 +40,7 @@ def nfet_case():
 
 def test_all_leaves_agree():
     mags = sorted(str(p) for p in (ROOT / "leaf").glob("*.mag"))
-    assert len(mags) == 4
+    assert len(mags) == 7
     assert leafpins.main(["leafpins.py", str(README)] + mags) == 0
 
 
@@ -82,6 +83,35 @@ def test_table_edit_fails(tmp_path, nfet_case, capsys, old, new, says):
     edited = readme.replace(old, new)
     assert edited != readme
     assert run(tmp_path, edited, {"nfet_01v8_unit": mag}) == 1
+    assert says in capsys.readouterr().out
+
+
+def only(readme_text, cell):
+    """The README with one cell's row alone in the pin tables."""
+    keep = [line for line in readme_text.splitlines()
+            if not (line.startswith("| `") and "| 0 0 " in line and f"`{cell}`" not in line)]
+    return "\n".join(keep) + "\n"
+
+
+def test_mim_alone_agrees(tmp_path):
+    assert run(tmp_path, only(README.read_text(), "cap_mim_m3_1_unit"), {"cap_mim_m3_1_unit": MIM.read_text()}) == 0
+
+
+MIM_EDITS = {
+    "label one grid step off": ("flabel metal4 s 148 148 2148 2148", "flabel metal4 s 149 148 2148 2148",
+                                "C1 is at 0.745 0.740 10.740 10.740"),
+    "label on the wrong metal": ("flabel metal4 s 148 148 2148 2148", "flabel metal3 s 148 148 2148 2148",
+                                 "label C1 is on metal3, not metal4"),
+    "missing label": ("flabel metal3 s 120 120 2176 2176 0 FreeSans 160 0 0 0 C2\n", "", "no label C2"),
+}
+
+
+@pytest.mark.parametrize("old, new, says", MIM_EDITS.values(), ids=MIM_EDITS.keys())
+def test_mim_edit_fails(tmp_path, capsys, old, new, says):
+    mag = MIM.read_text()
+    edited = mag.replace(old, new, 1)
+    assert edited != mag
+    assert run(tmp_path, only(README.read_text(), "cap_mim_m3_1_unit"), {"cap_mim_m3_1_unit": edited}) == 1
     assert says in capsys.readouterr().out
 
 

@@ -1,0 +1,136 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "analysis" / "res_unit.py"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+HAND_FILES = ("continuous/models_resistors.spice", "continuous/models_global.spice",
+              "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+              "continuous/parameters_cap_nom.spice", "rescap/sky130_fd_pr__model__res.model.spice")
+TARGET_KOHM = 53.8
+
+
+def run(folder, *args):
+    return subprocess.run([sys.executable, str(SCRIPT), "--folder", str(folder), *args],
+                          capture_output=True, text=True, timeout=600)
+
+
+def figures(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def result(tmp_path_factory):
+    done = run(tmp_path_factory.mktemp("res_unit"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return figures(done.stdout)
+
+
+def test_hand_agrees_with_ngspice(result):
+    assert result["hand_one_kohm"] == pytest.approx(result["ngspice_one_kohm"], rel=0.005)
+
+
+def test_hand_without_body_tc_is_what_ngspice_simulates(result):
+    assert result["hand_no_body_tc_kohm"] == pytest.approx(result["ngspice_one_kohm"], rel=1e-5)
+
+
+def test_four_units_give_the_target(result):
+    assert result["hand_four_kohm"] == pytest.approx(TARGET_KOHM, rel=0.005)
+    assert result["ngspice_four_kohm"] == pytest.approx(TARGET_KOHM, rel=0.005)
+    assert result["ngspice_four_kohm"] == pytest.approx(4 * result["ngspice_one_kohm"], rel=1e-4)
+
+
+def test_length_is_on_the_grid(result):
+    steps = result["drawn_um"] / 0.005
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+    assert result["l_um"] == pytest.approx(result["drawn_um"] + 0.16, abs=1e-9)
+
+
+def hand_library(tmp_path, name=None, edit=None):
+    """A copy of the files the hand calculation reads, one of them edited."""
+    library = tmp_path / "combined"
+    for relative in HAND_FILES:
+        target = library / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(LIBRARY / relative, target)
+    if name:
+        path = library / name
+        path.write_bytes(edit(path.read_bytes()))
+    return library
+
+
+def test_intact_copy_stops_only_at_the_simulation(tmp_path):
+    done = run(tmp_path / "run", "--library", str(hand_library(tmp_path)))
+    assert done.returncode == 1
+    assert "model files missing" in done.stdout
+
+
+def test_missing_library_fails(tmp_path):
+    done = run(tmp_path / "run", "--library", str(tmp_path / "empty"))
+    assert done.returncode == 1
+    assert "res_unit: FAIL: cannot read" in done.stdout
+
+
+def test_missing_model_file_fails(tmp_path):
+    library = hand_library(tmp_path)
+    (library / "continuous" / "models_resistors.spice").unlink()
+    done = run(tmp_path / "run", "--library", str(library))
+    assert done.returncode == 1
+    assert "models_resistors.spice: No such file" in done.stdout
+
+
+RESISTORS = "continuous/models_resistors.spice"
+GARBLED = {
+    "empty": (RESISTORS, lambda text: b"", "expected one subcircuit"),
+    "truncated": (RESISTORS, lambda text: text[:text.index(b"rbody t1 t2")], "has no .ends"),
+    "broken expression": (RESISTORS, lambda text: text.replace(b"{188.2/(weff", b"{188.2/((weff"),
+                          "cannot read the expression"),
+    "head term deleted": (RESISTORS, lambda text: re.sub(rb"\+ rhead0 = [^\n]*\n", b"", text),
+                          "rhead0 is not defined"),
+    "head value changed": (RESISTORS, lambda text: text.replace(b"{188.2/(weff", b"{1882/(weff"), "the leaf has l"),
+    "not text": (RESISTORS, lambda text: bytes(range(128, 256)) * 4, "not a text file"),
+    "sheet resistance missing": ("continuous/parameters_res_nom.spice",
+                                 lambda text: re.sub(rb"\.param sw_sky130_fd_pr__res_xhigh_po_rs[^\n]*\n", b"", text),
+                                 "sw_sky130_fd_pr__res_xhigh_po_rs is not defined"),
+}
+
+
+@pytest.mark.parametrize("name, edit, says", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_model_fails(tmp_path, name, edit, says):
+    library = hand_library(tmp_path, name, edit)
+    done = run(tmp_path / "run", "--library", str(library))
+    assert done.returncode == 1, done.stdout
+    assert "res_unit: FAIL" in done.stdout and says in done.stdout
+    assert " = " not in done.stdout
+
+
+FAKE_NGSPICE = {
+    "prints nothing": ("exit 0", "printed 0 values of r_one_ohm"),
+    "prints zero": ("echo 'r_one_ohm = 0'; echo 'r_four_ohm = 0'", "not a positive resistance"),
+    "prints nan": ("echo 'r_one_ohm = nan'; echo 'r_four_ohm = nan'", "not a positive resistance"),
+    "exits with an error": ("echo 'r_one_ohm = 13446'; echo 'r_four_ohm = 53786'; exit 1", "ngspice exited 1"),
+    "reports an error": ("echo 'Error: no such subcircuit'; echo 'r_one_ohm = 13446'; echo 'r_four_ohm = 53786'",
+                         "ngspice reported"),
+}
+
+
+@pytest.mark.parametrize("body, says", FAKE_NGSPICE.values(), ids=FAKE_NGSPICE.keys())
+def test_bad_ngspice_run_fails(tmp_path, body, says):
+    fake = tmp_path / "ngspice"
+    fake.write_text(f"#!/bin/sh\n{body}\n")
+    fake.chmod(0o755)
+    done = run(tmp_path / "run", "--ngspice", str(fake))
+    assert done.returncode == 1, done.stdout
+    assert "res_unit: FAIL" in done.stdout and says in done.stdout
+
+
+def test_no_ngspice_fails(tmp_path):
+    done = run(tmp_path / "run", "--ngspice", str(tmp_path / "none"))
+    assert done.returncode == 1
+    assert "ngspice did not run" in done.stdout

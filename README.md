@@ -8,7 +8,7 @@ The only process is `$PDK_ROOT/sky130A`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell and the test tile of each leaf |
+| `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell and the test tile of each MOS leaf |
 | `make test` | runs the unit tests, builds everything, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
 
 Other targets are `leaves`, `tiles`, `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.

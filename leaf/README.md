@@ -1,10 +1,12 @@
 # Leaf cells
 
-Each leaf is one MOS unit drawn by hand in Magic's `sky130A` layers, with a SPICE subcircuit beside it written apart from the layout. The primitives tile these units at a fixed pitch, so every leaf keeps its terminals at fixed places on metal1 and its own body tap inside the cell.
+Each leaf is one device unit drawn by hand in Magic's `sky130A` layers, with a SPICE subcircuit beside it written apart from the layout. The primitives tile these units at a fixed pitch, so every leaf keeps its terminals at fixed places on metal. Every leaf but the MiM has its own body tap inside the cell. There are four MOS leaves, a PNP, a resistor and a MiM capacitor.
 
 ## Design
 
-All four leaves share one plan. The channel runs along x, with the source on the left, the gate in the middle and the drain on the right. Source and drain are columns of diffusion contacts under li and metal1. The gate poly leaves the channel at the top into a poly contact, with a metal1 pad over it. The body tap is a stripe along the bottom of the cell, under an li and metal1 rail that runs the full width of the box.
+### MOS leaves
+
+All four MOS leaves share one plan. The channel runs along x, with the source on the left, the gate in the middle and the drain on the right. Source and drain are columns of diffusion contacts under li and metal1. The gate poly leaves the channel at the top into a poly contact, with a metal1 pad over it. The body tap is a stripe along the bottom of the cell, under an li and metal1 rail that runs the full width of the box.
 
 | Cell | Device | W (µm) | L (µm) | Body tap | Box (µm) |
 |---|---|---|---|---|---|
@@ -15,9 +17,29 @@ All four leaves share one plan. The channel runs along x, with the source on the
 
 The native unit is drawn in Magic's thick-oxide native types (`nnfet` over `mvndiff`, with an `mvpsubdiff` tap), so the GDS that Magic writes carries the thick-oxide, native and 3.3 V implant layers around it. Its W and L sit inside the kit's continuous models (`libs.tech/combined/sky130.lib.spice`), whose native bins end at L 0.908, and these are the models that sign-off simulates with. The older micro-binned library in `libs.tech/ngspice` has no native model at L 0.9.
 
+### PNP, resistor and MiM leaves
+
+| Cell | Device | Unit | Box (µm) |
+|---|---|---|---|
+| `pnp_05v5_unit` | sky130_fd_pr__pnp_05v5_W3p40L3p40 | emitter 3.4 x 3.4 | 6.16 x 6.16 |
+| `res_xhigh_po_unit` | sky130_fd_pr__res_xhigh_po_1p41 | W 1.41, drawn body 8.955, model l 9.115 | 2.65 x 14.525 |
+| `cap_mim_m3_1_unit` | sky130_fd_pr__cap_mim_m3_1 | capm 10 x 10 | 11.48 x 11.48 |
+
+The PNP leaf is three concentric squares. The emitter is a p+ diffusion in the `nbase` well, contacted over its whole area under li and metal1. Magic picks the device by emitter area, between 11.55 and 11.57 µm², so the emitter must keep its size exactly. An n-tap ring inside the well is the base, and a p-tap ring outside it, at the edge of the box, is the collector. The collector is the substrate, so it is VSS in every use. The collector ring is 0.37 µm wide with its contacts 0.10 µm in from the box edge, so that the contacts of two abutted leaves keep the licon and mcon spacing. The well stays 0.64 µm inside the box, so two abutted leaves keep the n-well spacing of 1.27 µm.
+
+The resistor's body runs along y between two `xpolycontact` heads of 1.41 x 2.16 µm, each under a metal1 pad. R1 is the top head and R2 the bottom one, because that is the order in which Magic writes the kit's `r0` and `r1`. The body tap is a p-tap rail along the bottom, as in the MOS leaves, 0.48 µm below the lower head (poly.9). Magic extracts l as the drawn body plus 0.16 µm, the distance between the contact slots of the two heads. The resistor keeps 0.62 µm to the left and right sides of the box, so that the implant that Magic grows 0.2 µm around it (URPM) stays 0.84 µm from the next leaf's (urpm.2).
+
+The MiM leaf is a capm square on a metal3 bottom plate that encloses it by 0.14 µm (capm.3). The top plate contact (`mimcapcontact`) covers the capm but for 0.08 µm at each side, so Magic writes a full via3 array up to a metal4 plate the size of the capm. The bottom plate stays 0.6 µm inside the box. Two abutted leaves then keep 1.2 µm between bottom plates (capm.2b) and 1.34 µm from one leaf's metal3 to the other's capm, as Magic's capm.11 asks. The array that tiles the unit, which is not written yet, joins bottom plates on metal3 and top plates on metal4.
+
+### The resistor's length
+
+The PTAT core needs φt ln 8 / 1 µA from four units in series at tt and 27 °C. `analysis/res_unit.py` works out the unit length from the kit's model of sky130_fd_pr__res_xhigh_po in its combined continuous library, with the typical parameters that sign-off also simulates with. The unit is two heads and a body in series. Each head is 188.2 Ω·µm / (weff + 1.41 µm), and the body is 2000 Ω/sq times leff / weff, where leff is l less 0.0592 µm and weff is w less 0.056 µm. Both carry their model's tc1 and tc2 from 25 °C, and the body's voltage and substrate terms are taken at the 1 µA operating point. The script solves for l, rounds the drawn body to the 5 nm grid, and checks that the leaf's layout and subcircuit hold that length. It then simulates the unit subcircuit in ngspice, alone and four in series, at 1 µA.
+
 ## Ports
 
-The subcircuit port order is `D G S B`. Each port is a label on metal1 in the leaf's own top cell, and the label covers the whole metal1 shape. The box is the `FIXED_BBOX` of the cell, and its lower left corner is the origin. Coordinates are in µm, as x1 y1 x2 y2.
+Each port is a label on metal in the leaf's own top cell. The label covers the whole metal shape, or the lower side of a ring. The box is the `FIXED_BBOX` of the cell, and its lower left corner is the origin. Coordinates are in µm, as x1 y1 x2 y2. A port on another metal than metal1 names its metal in the table's header.
+
+The MOS subcircuit port order is `D G S B`.
 
 | Cell | Box | D | G | S | B |
 |---|---|---|---|---|---|
@@ -26,14 +48,34 @@ The subcircuit port order is `D G S B`. Each port is a label on metal1 in the le
 | `nfet_03v3_nvt_unit` | 0 0 1.82 2.05 | 1.41 0.88 1.64 1.58 | 0.60 1.71 1.22 2.00 | 0.18 0.88 0.41 1.58 | 0 0.18 1.82 0.47 |
 | `pfet_01v8_unit` | 0 0 2.94 3.30 | 2.50 0.78 2.73 2.78 | 0.63 2.96 2.31 3.25 | 0.21 0.78 0.44 2.78 | 0 0.18 2.94 0.47 |
 
-`checks/leafpins.py` compares this table with the labels and boxes in the `.mag` files, and `make test` runs it.
+The PNP's port order is `C B E`, the kit's `c b e`.
+
+| Cell | Box | C | B | E |
+|---|---|---|---|---|
+| `pnp_05v5_unit` | 0 0 6.16 6.16 | 0 0 6.16 0.37 | 0.82 0.82 5.34 1.11 | 1.40 1.40 4.76 4.76 |
+
+The resistor's port order is `R1 R2 B`, on the kit's `r0 r1 sub`.
+
+| Cell | Box | R1 | R2 | B |
+|---|---|---|---|---|
+| `res_xhigh_po_unit` | 0 0 2.65 14.525 | 0.62 12.065 2.03 14.225 | 0.62 0.95 2.03 3.11 | 0 0.18 2.65 0.47 |
+
+The MiM's port order is `C1 C2`, the top plate first as in the kit's `c0 c1`.
+
+| Cell | Box | C1 (metal4) | C2 (metal3) |
+|---|---|---|---|
+| `cap_mim_m3_1_unit` | 0 0 11.48 11.48 | 0.74 0.74 10.74 10.74 | 0.60 0.60 10.88 10.88 |
+
+`checks/leafpins.py` compares these tables with the labels and boxes in the `.mag` files, and `make test` runs it.
 
 ## Tiling
 
-The pitch is the box. Leaves of one kind abut in x, plain or mirrored about a vertical axis, and their taps and body rails then merge into one rail. In y they abut plain, or mirrored so that two body rails face each other. Two gate heads must never face each other. A leaf mirrored so that its gate contact meets its neighbour's fails li.3, met1.2 and poly.2 in Magic's full DRC.
+The pitch is the box. MOS leaves of one kind abut in x, plain or mirrored about a vertical axis, and their taps and body rails then merge into one rail. In y they abut plain, or mirrored so that two body rails face each other. Two gate heads must never face each other. A leaf mirrored so that its gate contact meets its neighbour's fails li.3, met1.2 and poly.2 in Magic's full DRC.
+
+The PNP and MiM leaves are symmetric about both axes but for their labels, and they are drawn to abut in x and y, plain or mirrored. Two abutted PNP leaves share a collector rail made of both rings. The resistor leaf is drawn to abut like a MOS leaf. In y its upper head then meets the next leaf's body rail 0.48 µm away. Two resistor heads must never face each other, because their URPM areas would lie 0.2 µm apart. No test tile of these three leaves is signed off yet, so these rules rest on the spacings given under Design.
 
 Magic grows some layers past the box when it writes GDS. In the GDS that `make leaves` wrote at commit 03f29a0, read in KLayout, the p-tap implant reaches 0.125 µm past the left and right sides of the nfet leaves. On the native unit the thick-oxide layer reaches 0.53 µm past the left and right sides and 0.095 µm below, so a primitive keeps thin-oxide devices clear of it. The pfet leaf's n-well is exactly its box, and abutted pfet leaves share one well.
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Its `leaf` bench simulates each leaf's extracted netlist, diode-connected at 1 µA, at the three corners, and prints the gate voltages as measured rows that gate nothing. It also signs off one test tile of each leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. So the tiles hold every abutment that this section allows.
+`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Its `leaf` bench simulates each leaf's extracted netlist at the three corners and prints measured rows that gate nothing. These are the MOS gate voltages, diode-connected at 1 µA, the PNP's emitter-base voltage at 1 µA with base and collector at 0 V, the resistor's value with 1 µA through it and its body at 0 V, and the MiM's capacitance from its AC current at 1 MHz with the bottom plate at 0 V. It also signs off one test tile of each MOS leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. So the tiles hold every abutment that this section allows for MOS leaves.
