@@ -295,8 +295,15 @@ valid modelname". The continuous models in
 deck of ours includes the continuous library.
 
 The ``leaf`` bench of ``signoff/primitives.toml`` simulates the extracted
-netlist of each leaf, diode-connected at 1 µA, at all three corners. Its rows
+netlist of each leaf at all three corners. It runs each MOS leaf
+diode-connected at 1 µA, the PNP and the resistor at 1 µA, and the MiM by its
+AC current. Its rows
 are measured only, so a unit with no model shows as "not measured" in the
 sign-off report but does not fail it. The binding rows of the reference will
 fail on such a unit once they simulate it.
 
+The resistor unit is sized under the card law, so that four units give
+φt ln 8 / 1 µA at 27 °C on a chip. ngspice holds the body at its 25 °C value,
+so at 27 °C it reads each unit high, and the PTAT current that sign-off
+simulates is low by the same fraction. The figures are in Leaf cells, section
+The resistor's length.

@@ -37,6 +37,7 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 |---|---|
 | `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it, and `leaf/README.md` with pins and pitch |
 | `layout/` | scripts that build GDS and test instances |
+| `analysis/` | the hand analysis, such as the resistor unit's length, and studies |
 | `cells/` | schematics of the test instances |
 | `checks/` | our own layout checks |
 | `signoff/` | sign-off configurations, locked limits and `pending` |

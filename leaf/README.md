@@ -22,7 +22,7 @@ The native unit is drawn in Magic's thick-oxide native types (`nnfet` over `mvnd
 | Cell | Device | Unit | Box (µm) |
 |---|---|---|---|
 | `pnp_05v5_unit` | sky130_fd_pr__pnp_05v5_W3p40L3p40 | emitter 3.4 x 3.4 | 6.16 x 6.16 |
-| `res_xhigh_po_unit` | sky130_fd_pr__res_xhigh_po_1p41 | W 1.41, drawn body 8.955, model l 9.115 | 2.65 x 14.525 |
+| `res_xhigh_po_unit` | sky130_fd_pr__res_xhigh_po_1p41 | W 1.41, L from the resistor's length below | 2.65 x 14.525 |
 | `cap_mim_m3_1_unit` | sky130_fd_pr__cap_mim_m3_1 | capm 10 x 10 | 11.48 x 11.48 |
 
 The PNP leaf is three concentric squares. The emitter is a p+ diffusion in the `nbase` well, contacted over its whole area under li and metal1. Magic picks the device by emitter area, between 11.55 and 11.57 µm², so the emitter must keep its size exactly. An n-tap ring inside the well is the base, and a p-tap ring outside it, at the edge of the box, is the collector. The collector is the substrate, so it is VSS in every use. The collector ring is 0.37 µm wide with its contacts 0.10 µm in from the box edge, so that the contacts of two abutted leaves keep the licon and mcon spacing. The well stays 0.64 µm inside the box, so two abutted leaves keep the n-well spacing of 1.27 µm.
@@ -31,9 +31,27 @@ The resistor's body runs along y between two `xpolycontact` heads of 1.41 x 2.16
 
 The MiM leaf is a capm square on a metal3 bottom plate that encloses it by 0.14 µm (capm.3). The top plate contact (`mimcapcontact`) covers the capm but for 0.08 µm at each side, so Magic writes a full via3 array up to a metal4 plate the size of the capm. The bottom plate stays 0.6 µm inside the box. Two abutted leaves then keep 1.2 µm between bottom plates (capm.2b) and 1.34 µm from one leaf's metal3 to the other's capm, as Magic's capm.11 asks. The array that tiles the unit, which is not written yet, joins bottom plates on metal3 and top plates on metal4.
 
+Magic's extraction of the MiM leaf, `signoff extract signoff/primitives.toml cap_mim_m3_1_unit` at commit 22e7616, adds 8.8 fF between the plates beside the device. This is the metal4 to metal3 overlap over the capm, which Magic counts although the capm's own top plate lies between them. It is about 4 % of the unit, and every simulation of the extracted leaf carries it.
+
 ### The resistor's length
 
 The PTAT core needs φt ln 8 / 1 µA from four units in series at tt and 27 °C. `analysis/res_unit.py` works out the unit length from the kit's model of sky130_fd_pr__res_xhigh_po in its combined continuous library, with the typical parameters that sign-off also simulates with. The unit is two heads and a body in series. Each head is 188.2 Ω·µm / (weff + 1.41 µm), and the body is 2000 Ω/sq times leff / weff, where leff is l less 0.0592 µm and weff is w less 0.056 µm. Both carry their model's tc1 and tc2 from 25 °C, and the body's voltage and substrate terms are taken at the 1 µA operating point. The script solves for l, rounds the drawn body to the 5 nm grid, and checks that the leaf's layout and subcircuit hold that length. It then simulates the unit subcircuit in ngspice, alone and four in series, at 1 µA.
+
+`python3 analysis/res_unit.py` at commit 22e7616 prints these figures.
+
+| Figure | Value |
+|---|---|
+| φt at 27 °C | 25.8649 mV |
+| Target for four units, φt ln 8 / 1 µA | 53.7846 kΩ |
+| Model l | 9.115 µm |
+| Drawn body, 1.41 µm wide | 8.955 µm |
+| One head | 68.03 Ω |
+| One unit, by hand | 13.4465 kΩ |
+| Four units, by hand | 53.786 kΩ |
+| One unit, ngspice | 13.5124 kΩ |
+| Four units, ngspice | 54.049 kΩ |
+
+The hand value follows the model card, and l is chosen from it. ngspice reads 0.49 % higher at 27 °C, because it holds the body at its 25 °C value. The body's value holds v(), so ngspice makes it a behavioural source and drops its model's tc1 and tc2. This is the flat law of the design review (finding R3, and the second review, case 2). The script also works out the unit with the body's tc left out, and that agrees with ngspice to better than 1 ppm. So every simulation that sign-off runs sees the resistor high at 27 °C and flat over temperature.
 
 ## Ports
 
@@ -76,6 +94,18 @@ The PNP and MiM leaves are symmetric about both axes but for their labels, and t
 
 Magic grows some layers past the box when it writes GDS. In the GDS that `make leaves` wrote at commit 03f29a0, read in KLayout, the p-tap implant reaches 0.125 µm past the left and right sides of the nfet leaves. On the native unit the thick-oxide layer reaches 0.53 µm past the left and right sides and 0.095 µm below, so a primitive keeps thin-oxide devices clear of it. The pfet leaf's n-well is exactly its box, and abutted pfet leaves share one well.
 
+In the GDS that `make leaves` wrote at commit 22e7616, the p-tap implant reaches 0.125 µm past all four sides of the PNP leaf and past the left and right sides of the resistor leaf. The PNP marker covers the PNP's whole box. Nothing of the MiM leaf lies outside its box.
+
 ## Sign-off
 
 `signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Its `leaf` bench simulates each leaf's extracted netlist at the three corners and prints measured rows that gate nothing. These are the MOS gate voltages, diode-connected at 1 µA, the PNP's emitter-base voltage at 1 µA with base and collector at 0 V, the resistor's value with 1 µA through it and its body at 0 V, and the MiM's capacitance from its AC current at 1 MHz with the bottom plate at 0 V. It also signs off one test tile of each MOS leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. So the tiles hold every abutment that this section allows for MOS leaves.
+
+`signoff run signoff/primitives.toml` at commit 22e7616 measured these rows on the new leaves.
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| `leaf_veb_pnp` (mV) | 679.57 | 683.72 | 674.76 |
+| `leaf_r_res` (kΩ) | 13.512 | 15.536 | 11.489 |
+| `leaf_c_mim` (fF) | 216.31 | 244.32 | 190.23 |
+
+The resistor's tt row is the ngspice value above. The MiM's tt row is the model's 206.0 fF for a capm of 10 x 10 µm, widened by 0.15 µm, plus the plate overlap above and 1.4 fF from the top plate to the substrate.
