@@ -32,8 +32,11 @@ def result(tmp_path_factory):
     return figures(done.stdout)
 
 
-def test_hand_agrees_with_ngspice(result):
-    assert result["hand_one_kohm"] == pytest.approx(result["ngspice_one_kohm"], rel=0.005)
+def test_card_law_differs_from_ngspice_by_the_body_tc_alone(result):
+    # The body's card tc1 at the nominal 2000 ohm/sq, tc2, and tnom 25 C, taken at 27 C
+    factor = 1 + (-1.47e-3 - 5e-7 * 2000) * 2 + 2.7e-6 * 2 ** 2
+    body = result["body_kohm"]
+    assert result["hand_one_kohm"] - result["ngspice_one_kohm"] == pytest.approx(body * (1 - 1 / factor), rel=1e-3)
 
 
 def test_hand_without_body_tc_is_what_ngspice_simulates(result):
