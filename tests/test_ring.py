@@ -220,22 +220,22 @@ def test_box_with_a_corner_outside_the_ring_fails(tmp_path, capsys):
     assert f"{label('ptap', box)}: tap does not close around the box" in out
 
 
-def test_inner_edge_on_the_box_edge_passes(tmp_path, capsys):
+def ring_on_the_box():
+    """A ptap ring of tap, psdm and li alone, whose inner edge lies on the box."""
     drawing = Drawing()
-    drawing.ring("tap", BOX, TAP[1])
-    drawing.ring("psdm", BOX, TAP[1])
-    drawing.ring("li", BOX, TAP[1])
-    code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", BOX)])
+    for layer in ("tap", "psdm", "li"):
+        drawing.ring(layer, BOX, TAP[1])
+    return drawing
+
+
+def test_inner_edge_on_the_box_edge_passes(tmp_path, capsys):
+    code, out = check(tmp_path, capsys, ring_on_the_box(), [(CELL, "ptap", BOX)])
     assert code == 0, out
 
 
 def test_inner_edge_one_grid_step_inside_the_box_fails(tmp_path, capsys):
-    drawing = Drawing()
-    drawing.ring("tap", BOX, TAP[1])
-    drawing.ring("psdm", BOX, TAP[1])
-    drawing.ring("li", BOX, TAP[1])
     box = (BOX[0], BOX[1], BOX[2] + STEP, BOX[3])
-    code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", box)])
+    code, out = check(tmp_path, capsys, ring_on_the_box(), [(CELL, "ptap", box)])
     assert code == 1
     assert f"{label('ptap', box)}: tap reaches into the box" in out
 
