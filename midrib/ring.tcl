@@ -5,7 +5,8 @@ namespace eval midrib::ring {
     variable rail 0.41          ;# 0.17 contact + 2 x 0.12 (licon.7)
     variable inset 0.12         ;# tap enclosure of licon in one direction (licon.7)
     variable cut 0.17           ;# licon.1, ct.1
-    variable cut_space 0.17     ;# licon.2, ct.2
+    variable licon_space 0.17   ;# licon.2
+    variable mcon_space 0.19    ;# ct.2
     # n-well band of an nwell ring, with the n-tap rail at its middle
     variable band 0.84          ;# nwell.1
     # Band to outer p-tap needs 0.13 (difftap.11). We keep 0.30, so that the
@@ -65,11 +66,12 @@ proc midrib::ring::tap_rail {tap contact outer} {
     variable rail
     variable inset
     variable cut
-    variable cut_space
+    variable licon_space
+    variable mcon_space
     midrib::paint_loop $tap $outer $rail
-    midrib::paint_loop_contacts $contact $outer $rail $inset $cut $cut_space
+    midrib::paint_loop_contacts $contact $outer $rail $inset $cut $licon_space
     midrib::paint_loop locali $outer $rail
-    midrib::paint_loop_contacts viali $outer $rail $inset $cut $cut_space
+    midrib::paint_loop_contacts viali $outer $rail $inset $cut $mcon_space
     midrib::paint_loop metal1 $outer $rail
 }
 

@@ -30,7 +30,7 @@ set ring [midrib::ring ptap -enclose [dict get $nfet box]]
 | `nwell` | S, n-well band 0.84 with the n-tap rail at its middle, 0.30, p-tap rail 0.41 | 2.05 | `VDD`, `VSS` |
 | `dnwell` | S, n-well band 1.43 with the deep n-well edge 1.03 into it and the n-tap rail centred on that edge, 4.10 free of any well, with the p-tap rail in its outer 0.41 | 6.03 | `VDD`, `VSS` |
 
-A rail is tap, li and metal1 of one width, 0.41 µm, with licon and mcon strips 0.12 µm in from each edge (licon.7). The side strips stop 0.17 µm short of the top and bottom strips, so that every contact area is a plain rectangle. The n-well band of an `nwell` ring is 0.84 µm (nwell.1), and the n-tap sits 0.215 µm inside it on both sides (0.18, difftap.10). The 0.30 µm between that band and the p-tap rail is more than the 0.13 µm of difftap.11, so that the bands of two abutted rings stay 1.42 µm apart (1.27, nwell.2a). The deep n-well lies 1.03 µm beyond the band's inner edge (nwell.6) and 0.40 µm inside its outer edge (nwell.5a). The 4.10 µm beyond the band puts the deep n-well 4.5 µm from any n-well outside the bounding box (nwell.7), and two abutted deep n-well rings 9.0 µm apart (6.3, dnwell.3).
+A rail is tap, li and metal1 of one width, 0.41 µm, with licon and mcon strips 0.12 µm in from each edge (licon.7). The side strips stop short of the top and bottom strips by the contact spacing, 0.17 µm for licon (licon.2) and 0.19 µm for mcon (ct.2), so that every contact area is a plain rectangle. The n-well band of an `nwell` ring is 0.84 µm (nwell.1), and the n-tap sits 0.215 µm inside it on both sides (0.18, difftap.10). The 0.30 µm between that band and the p-tap rail is more than the 0.13 µm of difftap.11, so that the bands of two abutted rings stay 1.42 µm apart (1.27, nwell.2a). The deep n-well lies 1.03 µm beyond the band's inner edge (nwell.6) and 0.40 µm inside its outer edge (nwell.5a). The 4.10 µm beyond the band puts the deep n-well 4.5 µm from any n-well outside the bounding box (nwell.7), and two abutted deep n-well rings 9.0 µm apart (6.3, dnwell.3).
 
 `-fill 1` paints n-well over the whole inside of an `nwell` ring. Then a PMOS leaf inside shares the ring's well, and the ring's n-tap is its body. `midrib::ring::margin KIND ?S?` gives the distance from the box to the bounding box, so that a script can place the contents first and the ring's lower left corner at the origin.
 
