@@ -32,13 +32,15 @@ set ring [midrib::ring ptap -enclose [dict get $nfet box]]
 
 A rail is tap, li and metal1 of one width, 0.41 µm, with licon and mcon strips 0.12 µm in from each edge (licon.7). The side strips stop short of the top and bottom strips by the contact spacing, 0.17 µm for licon (licon.2) and 0.19 µm for mcon (ct.2), so that every contact area is a plain rectangle. The n-well band of an `nwell` ring is 0.84 µm (nwell.1), and the n-tap sits 0.215 µm inside it on both sides (0.18, difftap.10). The 0.30 µm between that band and the p-tap rail is more than the 0.13 µm of difftap.11, so that the bands of two abutted rings stay 1.42 µm apart (1.27, nwell.2a). The deep n-well lies 1.03 µm beyond the band's inner edge (nwell.6) and 0.40 µm inside its outer edge (nwell.5a). The 4.10 µm beyond the band puts the deep n-well 4.5 µm from any n-well outside the bounding box (nwell.7), and two abutted deep n-well rings 9.0 µm apart (6.3, dnwell.3).
 
+The metal1 of every rail is a closed loop, like its tap and li, so wires leave a ring on metal2 or above.
+
 `-fill 1` paints n-well over the whole inside of an `nwell` ring. Then a PMOS leaf inside shares the ring's well, and the ring's n-tap is its body. `midrib::ring::margin KIND ?S?` gives the distance from the box to the bounding box, so that a script can place the contents first and the ring's lower left corner at the origin.
 
 The returned dict holds `kind`, `bbox`, `enclose`, `ports` and an empty `devices` list. Each port is the bottom side of its rail on metal1, where a script puts the label.
 
 ## Abutment
 
-Two rings abut in x or in y on their bounding boxes. Their p-tap rails then overlap into one rail of the same width, and their wells stay apart by the widths above. Rings of different kinds abut the same way, because every kind has the same p-tap rail outside. An `nwell` or `dnwell` ring's n-tap rail is a net of its own, and the level above joins the VDD rails.
+Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touch and merge into one rail of twice the width, and their wells stay apart by the widths above. Rings of different kinds abut the same way, because every kind has the same p-tap rail outside. An `nwell` or `dnwell` ring's n-tap rail is a net of its own, and the level above joins the VDD rails.
 
 ## Test instances
 
