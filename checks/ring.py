@@ -109,11 +109,6 @@ def pieces(region):
     return list(region.merged(True, 0).each())
 
 
-def whole_pieces(region, part):
-    """The merged polygons of region that overlap the polygon part."""
-    return [polygon for polygon in pieces(region) if overlaps(polygon, db.Region(part))]
-
-
 def region_of(polygons):
     region = db.Region()
     for polygon in polygons:
@@ -152,7 +147,9 @@ def open_layer(regions, kind, box):
         return "tap does not close around the box"
     # The box is taken out before the loop is sought, so a tap that runs into the box would still close.
     # The tap of a ring lies wholly outside the box it encloses, while its li and wells may reach in.
-    tap_loops = [loop for loop in tap_loops if (box & region_of(whole_pieces(taps, loop))).is_empty()]
+    whole = pieces(taps)
+    tap_loops = [loop for loop in tap_loops
+                 if (box & region_of(piece for piece in whole if overlaps(piece, db.Region(loop)))).is_empty()]
     if not tap_loops:
         return "tap reaches into the box"
     # A cell may hold several tap loops around one box. Any one that closes on every layer proves the ring,
@@ -189,8 +186,9 @@ def open_over(regions, kind, box, loop):
     # The band is taken whole here, box and all, so that a dnwell edge on the box under filled n-well counts
     # as inside. An edge on the n-well's border counts as outside.
     edges = region_of(polygon for polygon in pieces(deep) if overlaps(polygon, box)).edges()
+    whole = pieces(regions["nwell"])
     for band in bands:
-        well = region_of(polygon for polygon in pieces(regions["nwell"]) if overlaps(polygon, db.Region(band)))
+        well = region_of(polygon for polygon in whole if overlaps(polygon, db.Region(band)))
         if edges.outside_part(well).is_empty():
             return None
     return 3, "dnwell edge leaves the n-well band"
