@@ -86,3 +86,19 @@ proc midrib::label_port {name layer box} {
     label $name FreeSans 0.2um 0 0 0 center $layer
     port make
 }
+
+# Label a primitive's ports {NAME {LAYER rect}} with the given suffix; ports
+# in skip stay unlabelled
+proc midrib::label_ports {primitive suffix {skip {}}} {
+    dict for {port place} [dict get $primitive ports] {
+        if {$port in $skip} continue
+        lassign $place layer rect
+        label_port $port$suffix $layer $rect
+    }
+}
+
+# A value or a list of values rounded to the grid
+proc midrib::snap {values} {
+    variable grid
+    return [lmap value $values {expr {round($value / $grid) * $grid}}]
+}

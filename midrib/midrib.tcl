@@ -6,5 +6,6 @@ namespace eval midrib {
 source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] leaf.tcl]
 source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] matched.tcl]
 
 package provide midrib 0.1

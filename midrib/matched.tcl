@@ -1,0 +1,387 @@
+# Matched MOS arrays: the interdigitated pair and the common-centroid mirror
+
+namespace eval midrib::matched {
+    # Routing above each active row: metal3 tracks in slots of one pitch.
+    # A track holds a via2 (0.28) with 0.03 of metal3 round it (met3.4),
+    # and the slot leaves 0.36 between tracks (met3.2).
+    variable slot 0.70
+    variable track 0.34
+    variable via1 0.26          ;# via.1a + 2 x via.4a
+    variable via1_end 0.03      ;# via.5a - via.4a, in one direction
+    variable via2 0.28          ;# via2.1a + 2 x via2.4
+    variable via2_end 0.045     ;# via2.4a - via2.4, in one direction
+    variable metal2 0.28        ;# stubs and spines, as wide as a via2
+    # Vertical metal2 spines left of the array join a net's tracks.
+    variable spine_pitch 0.56
+    variable spine_gap 0.28
+}
+
+proc midrib::matched::centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc midrib::matched::square {x y size} {
+    set half [expr {$size / 2.0}]
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# One active unit: its device and its terminal nets. An empty s or d is
+# joined by metal1 to the next unit in the row, as in a series chain.
+proc midrib::matched::unit {device s g d} {
+    return [dict create device $device s $s g $g d $d]
+}
+
+# Tie a dummy's source, drain and gate to its body rail in metal1
+proc midrib::matched::tie_dummy {pins} {
+    lassign [lindex [dict get $pins S] 1] sx1 sy1 sx2 sy2
+    lassign [lindex [dict get $pins D] 1] dx1 dy1 dx2 dy2
+    lassign [lindex [dict get $pins G] 1] gx1 gy1 gx2 gy2
+    lassign [lindex [dict get $pins B] 1] bx1 by1 bx2 by2
+    midrib::paint_box metal1 [list $sx1 $by2 $sx2 $sy1]
+    midrib::paint_box metal1 [list $dx1 $by2 $dx2 $dy1]
+    midrib::paint_box metal1 [list $sx1 $sy2 $gx1 $gy2]
+}
+
+# Join a unit's drain to the next unit's source in metal1
+proc midrib::matched::bridge {pins next} {
+    lassign [lindex [dict get $pins D] 1] dx1 dy1 dx2 dy2
+    lassign [lindex [dict get $next S] 1] sx1 sy1 sx2 sy2
+    midrib::paint_box metal1 [list $dx2 [expr {max($dy1, $sy1)}] $sx1 [expr {min($dy2, $sy2)}]]
+}
+
+# Source or drain column up to its track: via1 near the column's top, a metal2
+# stub, and a via2 on the track
+proc midrib::matched::drop_column {rect y} {
+    variable via1
+    variable via1_end
+    variable via2
+    variable via2_end
+    variable metal2
+    lassign $rect x1 y1 x2 y2
+    set x [lindex [centre $rect] 0]
+    set contact_y [expr {$y2 - $via1_end - $via1 / 2.0}]
+    set contact [square $x $contact_y $via1]
+    midrib::paint_box metal1 [list [lindex $contact 0] [expr {$contact_y - $via1 / 2.0 - $via1_end}] \
+        [lindex $contact 2] $y2]
+    midrib::paint_box via1 $contact
+    set half [expr {$metal2 / 2.0}]
+    midrib::paint_box metal2 [list [expr {$x - $half}] [expr {$contact_y - $via1 / 2.0 - $via1_end}] \
+        [expr {$x + $half}] [expr {$y + $via2 / 2.0 + $via2_end}]]
+    midrib::paint_box via2 [square $x $y $via2]
+}
+
+# Gate pad up to its track: a metal1 stub, then via1 and via2 stacked
+proc midrib::matched::drop_gate {rect y} {
+    variable via1
+    variable via1_end
+    variable via2
+    variable via2_end
+    variable metal2
+    lassign $rect x1 y1 x2 y2
+    set x [lindex [centre $rect] 0]
+    set half [expr {$via1 / 2.0}]
+    midrib::paint_box metal1 [list [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$y + $half + $via1_end}]]
+    midrib::paint_box via1 [square $x $y $via1]
+    set half [expr {$metal2 / 2.0}]
+    set reach [expr {$via2 / 2.0 + $via2_end}]
+    midrib::paint_box metal2 [list [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$y + $reach}]]
+    midrib::paint_box via2 [square $x $y $via2]
+}
+
+# Nets of a row in track order: sources, then drains, then gates
+proc midrib::matched::row_nets {row} {
+    set nets {}
+    foreach key {s d g} {
+        foreach cell $row {
+            if {$cell eq "dummy"} continue
+            set net [dict get $cell $key]
+            if {$net ne "" && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Draw a grid of one leaf with a routing channel above each row that holds an
+# active unit. rows: bottom row first, each a list of cells, a cell being
+# "dummy" or a [unit]. Returns {enclose ports devices}: the drawn box, each
+# net's port {metal3 rect} on its lowest track, the body B on the first rail
+# {metal1 rect}, and each device's instances.
+proc midrib::matched::grid {leaf name rows x y} {
+    variable slot
+    variable track
+    variable via2
+    variable via2_end
+    variable metal2
+    variable spine_pitch
+    variable spine_gap
+    lassign [dict get [midrib::leaf_view $leaf] box] lx1 ly1 lx2 ly2
+    set width [expr {$lx2 - $lx1}]
+    set height [expr {$ly2 - $ly1}]
+    set columns [llength [lindex $rows 0]]
+    foreach row $rows {
+        if {[llength $row] != $columns} {
+            error "midrib::matched: rows of unequal length"
+        }
+    }
+
+    # Tracks of each channel; a net on more than one channel gets a spine
+    # All channels are as tall as the fullest, so that rows stay symmetric
+    # about the array's centre in y.
+    set channels [lmap row $rows {row_nets $row}]
+    set slots [tcl::mathfunc::max 0 {*}[lmap nets $channels {llength $nets}]]
+    set count [dict create]
+    foreach nets $channels {
+        foreach net $nets {
+            dict incr count $net
+        }
+    }
+    set spines [dict create]
+    dict for {net times} $count {
+        if {$times > 1} {
+            dict set spines $net {}
+        }
+    }
+    set left [expr {[dict size $spines] ? $spine_gap + [dict size $spines] * $spine_pitch : 0}]
+    set array_x [expr {$x + $left}]
+    set right [expr {$array_x + $columns * $width}]
+    set index 0
+    foreach net [dict keys $spines] {
+        set x2 [expr {$array_x - $spine_gap - $index * $spine_pitch}]
+        dict set spines $net [list [expr {$x2 - $metal2}] $x2]
+        incr index
+    }
+
+    # Units row by row, each active row with its channel above it
+    set ports [dict create]
+    set devices [dict create]
+    set tracks [dict create]
+    set top $y
+    set row_number 0
+    foreach row $rows nets $channels {
+        set placed {}
+        set column 0
+        foreach cell $row {
+            lappend placed [midrib::place_leaf $leaf ${name}_r${row_number}c$column \
+                [expr {$array_x + $column * $width}] $top]
+            incr column
+        }
+        set top [expr {$top + $height}]
+        set track_y [dict create]
+        set index 0
+        foreach net $nets {
+            set centre_y [expr {$top + ($index + 0.5) * $slot}]
+            dict set track_y $net $centre_y
+            dict lappend tracks $net $centre_y
+            set start $array_x
+            if {[dict exists $spines $net]} {
+                set start [expr {[lindex [dict get $spines $net] 0] - $via2_end}]
+            }
+            set rect [list $start [expr {$centre_y - $track / 2.0}] $right [expr {$centre_y + $track / 2.0}]]
+            midrib::paint_box metal3 $rect
+            if {![dict exists $ports $net]} {
+                dict set ports $net [list metal3 $rect]
+            }
+            incr index
+        }
+        if {[llength $nets]} {
+            set top [expr {$top + $slots * $slot}]
+        }
+        set column 0
+        foreach cell $row view $placed {
+            set pins [dict get $view pins]
+            if {$cell eq "dummy"} {
+                tie_dummy $pins
+            } else {
+                dict lappend devices [dict get $cell device] ${name}_r${row_number}c$column
+                foreach {key pin} {s S d D} {
+                    set net [dict get $cell $key]
+                    if {$net ne ""} {
+                        drop_column [lindex [dict get $pins $pin] 1] [dict get $track_y $net]
+                    }
+                }
+                if {[dict get $cell d] eq ""} {
+                    bridge $pins [dict get [lindex $placed [expr {$column + 1}]] pins]
+                }
+                drop_gate [lindex [dict get $pins G] 1] [dict get $track_y [dict get $cell g]]
+            }
+            incr column
+        }
+        incr row_number
+    }
+
+    # Spines, with a via2 at each of their tracks
+    set reach [expr {$via2 / 2.0 + $via2_end}]
+    dict for {net span} $spines {
+        lassign $span x1 x2
+        set ys [lsort -real [dict get $tracks $net]]
+        midrib::paint_box metal2 [list $x1 [expr {[lindex $ys 0] - $reach}] $x2 [expr {[lindex $ys end] + $reach}]]
+        foreach centre_y $ys {
+            midrib::paint_box via2 [square [expr {($x1 + $x2) / 2.0}] $centre_y $via2]
+        }
+    }
+    set body [lindex [dict get [midrib::leaf_view $leaf] pins B] 1]
+    dict set ports B [list metal1 [midrib::shift $body [expr {$array_x - $lx1}] [expr {$y - $ly1}]]]
+    return [dict create enclose [list $x $y $right $top] ports $ports devices $devices]
+}
+
+# Rows of device numbers, bottom first, for a common-centroid array: each unit
+# and its image through the array's centre belong to one device, and the
+# halves are dealt out in proportion so that each device spreads evenly.
+proc midrib::matched::pattern {caller counts rows} {
+    set total [tcl::mathop::+ {*}$counts]
+    if {$rows < 1 || $total % $rows} {
+        error "$caller: $total units do not fill $rows rows"
+    }
+    set columns [expr {$total / $rows}]
+    set odd [lsearch -all [lmap count $counts {expr {$count % 2}}] 1]
+    if {[llength $odd] > ($total % 2)} {
+        error "$caller: unit counts {$counts} have no common centroid; every device but one needs an even count, and that one only when both sides of the array are odd"
+    }
+    set half [expr {$total / 2}]
+    set cells [lrepeat $total {}]
+    set given [lrepeat [llength $counts] 0]
+    for {set slot 0} {$slot < $half} {incr slot} {
+        set best -1
+        set lead 0
+        foreach count $counts had $given device [lsearch -all $counts *] {
+            set share [expr {($slot + 1) * ($count / 2) / double($half) - $had}]
+            if {$count >= 2 && $had < $count / 2 && ($best < 0 || $share > $lead + 1e-9)} {
+                set best $device
+                set lead $share
+            }
+        }
+        lset given $best [expr {[lindex $given $best] + 1}]
+        lset cells $slot $best
+        lset cells [expr {$total - 1 - $slot}] $best
+    }
+    if {$total % 2} {
+        lset cells $half [lindex $odd 0]
+    }
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [lrange $cells [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    }
+    return $result
+}
+
+proc midrib::matched::defaults {} {
+    return [dict create name m at {0 0} ring ptap space 0.5]
+}
+
+proc midrib::matched::check {caller parameters} {
+    set name [dict get $parameters name]
+    if {![regexp {^[A-Za-z]\w*$} $name]} {
+        error "$caller: -name '$name' is not a plain name"
+    }
+    set at [dict get $parameters at]
+    if {[llength $at] != 2} {
+        error "$caller: -at is {x y}, got '$at'"
+    }
+    foreach value $at { midrib::steps $caller $value }
+    if {[dict get $parameters ring] ni {ptap nwell dnwell none}} {
+        error "$caller: -ring is ptap, nwell, dnwell or none, got '[dict get $parameters ring]'"
+    }
+}
+
+proc midrib::matched::count {caller option value least} {
+    if {![string is integer -strict $value] || $value < $least} {
+        error "$caller: -$option is a whole number of at least $least, got '$value'"
+    }
+}
+
+# Draw the grid inside its ring, with the bounding box's lower left at -at
+proc midrib::matched::enclosed {kind leaf parameters rows} {
+    set ring [dict get $parameters ring]
+    set space [dict get $parameters space]
+    set margin [expr {$ring eq "none" ? 0 : [midrib::ring::margin $ring $space]}]
+    lassign [dict get $parameters at] x y
+    set drawn [grid $leaf [dict get $parameters name] $rows [expr {$x + $margin}] [expr {$y + $margin}]]
+    set enclose [dict get $drawn enclose]
+    set ports [dict get $drawn ports]
+    set bbox $enclose
+    if {$ring ne "none"} {
+        set options [list -enclose $enclose -space $space]
+        if {$ring eq "nwell"} {
+            lappend options -fill 1
+        }
+        set drawn_ring [midrib::ring $ring {*}$options]
+        set bbox [dict get $drawn_ring bbox]
+        dict for {port rect} [dict get $drawn_ring ports] {
+            dict set ports $port [list metal1 $rect]
+        }
+    }
+    set ports [dict map {port place} $ports {
+        list [lindex $place 0] [midrib::snap [lindex $place 1]]
+    }]
+    return [dict create kind $kind bbox [midrib::snap $bbox] enclose [midrib::snap $enclose] \
+        ports $ports devices [dict get $drawn devices]]
+}
+
+# midrib::pair LEAF ?-units N? ?-series N? ?-name NAME? ?-at {x y}? ?-ring KIND? ?-space S?
+#   Draws devices A and B of N units each as D ABBA ... ABBA D in one row, each
+#   unit a chain of -series leaves, with dummies tied to the body. Ports DA GA
+#   DB GB S on metal3, the body B, and the ring's.
+proc midrib::pair {leaf args} {
+    set caller "midrib::pair $leaf"
+    set parameters [midrib::options $caller [dict merge [matched::defaults] {units 4 series 1}] $args]
+    matched::check $caller $parameters
+    set units [dict get $parameters units]
+    set series [dict get $parameters series]
+    matched::count $caller units $units 2
+    matched::count $caller series $series 1
+    if {$units % 2} {
+        error "$caller: -units $units is odd; ABBA needs an even count"
+    }
+    set row [list dummy]
+    set chain 0
+    for {set group 0} {$group < $units / 2} {incr group} {
+        foreach device {A B B A} {
+            incr chain
+            for {set link 1} {$link <= $series} {incr link} {
+                set s [expr {$link == 1 ? "S" : ""}]
+                set d [expr {$link == $series ? "D$device" : ""}]
+                lappend row [matched::unit $device $s G$device $d]
+            }
+        }
+    }
+    lappend row dummy
+    return [matched::enclosed pair $leaf $parameters [list $row]]
+}
+
+# midrib::mirror LEAF -ratios {R1 R2 ...} ?-units N? ?-rows N? ?-name NAME? ?-at {x y}? ?-ring KIND? ?-space S?
+#   Draws devices 1 to N at R1 x N, R2 x N ... units in a common-centroid array
+#   of -rows rows, with a ring of dummies. Ports D1 ... DN, G and S on metal3,
+#   the body B, and the ring's.
+proc midrib::mirror {leaf args} {
+    set caller "midrib::mirror $leaf"
+    set parameters [midrib::options $caller [dict merge [matched::defaults] {ratios {} units 1 rows 2}] $args]
+    matched::check $caller $parameters
+    set ratios [dict get $parameters ratios]
+    set units [dict get $parameters units]
+    matched::count $caller units $units 1
+    matched::count $caller rows [dict get $parameters rows] 1
+    if {[llength $ratios] < 2} {
+        error "$caller: -ratios needs two devices or more, got '$ratios'"
+    }
+    foreach ratio $ratios {
+        matched::count $caller ratios $ratio 1
+    }
+    set counts [lmap ratio $ratios {expr {$ratio * $units}}]
+    set pattern [matched::pattern $caller $counts [dict get $parameters rows]]
+    set columns [expr {[llength [lindex $pattern 0]] + 2}]
+    set dummies [lrepeat $columns dummy]
+    set rows [list $dummies]
+    foreach numbers $pattern {
+        set row [list dummy]
+        foreach number $numbers {
+            set device [expr {$number + 1}]
+            lappend row [matched::unit $device S G D$device]
+        }
+        lappend rows [lappend row dummy]
+    }
+    lappend rows $dummies
+    return [matched::enclosed mirror $leaf $parameters $rows]
+}
