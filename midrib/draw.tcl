@@ -100,5 +100,5 @@ proc midrib::label_ports {primitive suffix {skip {}}} {
 # A value or a list of values rounded to the grid
 proc midrib::snap {values} {
     variable grid
-    return [lmap value $values {expr {round($value / $grid) * $grid}}]
+    return [lmap value $values {expr {[format %.3f [expr {round($value / $grid) * $grid}]] + 0}}]
 }

@@ -106,10 +106,11 @@ proc midrib::matched::row_nets {row} {
 
 # Draw a grid of one leaf with a routing channel above each row that holds an
 # active unit. rows: bottom row first, each a list of cells, a cell being
-# "dummy" or a [unit]. Returns {enclose ports devices}: the drawn box, each
+# "dummy" or a [unit]. Rows of one band number in bands (all 0 by default)
+# get channels of one height. Returns {enclose ports devices}: the drawn box, each
 # net's port {metal3 rect} on its lowest track, the body B on the first rail
 # {metal1 rect}, and each device's instances.
-proc midrib::matched::grid {leaf name rows x y} {
+proc midrib::matched::grid {leaf name rows x y {bands {}}} {
     variable slot
     variable track
     variable via2
@@ -128,10 +129,18 @@ proc midrib::matched::grid {leaf name rows x y} {
     }
 
     # Tracks of each channel; a net on more than one channel gets a spine
-    # All channels are as tall as the fullest, so that rows stay symmetric
-    # about the array's centre in y.
+    # The channels of a band are as tall as its fullest, so that its rows
+    # stay symmetric about their centre in y.
     set channels [lmap row $rows {row_nets $row}]
-    set slots [tcl::mathfunc::max 0 {*}[lmap nets $channels {llength $nets}]]
+    if {$bands eq {}} {
+        set bands [lrepeat [llength $rows] 0]
+    }
+    set slots [dict create]
+    foreach nets $channels band $bands {
+        if {![dict exists $slots $band] || [llength $nets] > [dict get $slots $band]} {
+            dict set slots $band [llength $nets]
+        }
+    }
     set count [dict create]
     foreach nets $channels {
         foreach net $nets {
@@ -160,7 +169,7 @@ proc midrib::matched::grid {leaf name rows x y} {
     set tracks [dict create]
     set top $y
     set row_number 0
-    foreach row $rows nets $channels {
+    foreach row $rows nets $channels band $bands {
         set placed {}
         set column 0
         foreach cell $row {
@@ -187,7 +196,7 @@ proc midrib::matched::grid {leaf name rows x y} {
             incr index
         }
         if {[llength $nets]} {
-            set top [expr {$top + $slots * $slot}]
+            set top [expr {$top + [dict get $slots $band] * $slot}]
         }
         set column 0
         foreach cell $row view $placed {
@@ -293,12 +302,12 @@ proc midrib::matched::count {caller option value least} {
 }
 
 # Draw the grid inside its ring, with the bounding box's lower left at -at
-proc midrib::matched::enclosed {kind leaf parameters rows} {
+proc midrib::matched::enclosed {kind leaf parameters rows {bands {}}} {
     set ring [dict get $parameters ring]
     set space [dict get $parameters space]
     set margin [expr {$ring eq "none" ? 0 : [midrib::ring::margin $ring $space]}]
     lassign [dict get $parameters at] x y
-    set drawn [grid $leaf [dict get $parameters name] $rows [expr {$x + $margin}] [expr {$y + $margin}]]
+    set drawn [grid $leaf [dict get $parameters name] $rows [expr {$x + $margin}] [expr {$y + $margin}] $bands]
     set enclose [dict get $drawn enclose]
     set ports [dict get $drawn ports]
     set bbox $enclose
@@ -351,13 +360,15 @@ proc midrib::pair {leaf args} {
     return [matched::enclosed pair $leaf $parameters [list $row]]
 }
 
-# midrib::mirror LEAF -ratios {R1 R2 ...} ?-units N? ?-rows N? ?-name NAME? ?-at {x y}? ?-ring KIND? ?-space S?
+# midrib::mirror LEAF -ratios {R1 R2 ...} ?-units N? ?-rows N? ?-cascode 0|1?
+#         ?-name NAME? ?-at {x y}? ?-ring KIND? ?-space S?
 #   Draws devices 1 to N at R1 x N, R2 x N ... units in a common-centroid array
 #   of -rows rows, with a ring of dummies. Ports D1 ... DN, G and S on metal3,
-#   the body B, and the ring's.
+#   the body B, and the ring's. -cascode 1 adds the same array of cascodes
+#   C1 ... CN above, from D1 ... DN to O1 ... ON with their gates on CG.
 proc midrib::mirror {leaf args} {
     set caller "midrib::mirror $leaf"
-    set parameters [midrib::options $caller [dict merge [matched::defaults] {ratios {} units 1 rows 2}] $args]
+    set parameters [midrib::options $caller [dict merge [matched::defaults] {ratios {} units 1 rows 2 cascode 0}] $args]
     matched::check $caller $parameters
     set ratios [dict get $parameters ratios]
     set units [dict get $parameters units]
@@ -373,15 +384,28 @@ proc midrib::mirror {leaf args} {
     set pattern [matched::pattern $caller $counts [dict get $parameters rows]]
     set columns [expr {[llength [lindex $pattern 0]] + 2}]
     set dummies [lrepeat $columns dummy]
+    set cascode [dict get $parameters cascode]
+    if {$cascode ni {0 1}} {
+        error "$caller: -cascode is 0 or 1, got '$cascode'"
+    }
     set rows [list $dummies]
-    foreach numbers $pattern {
-        set row [list dummy]
-        foreach number $numbers {
-            set device [expr {$number + 1}]
-            lappend row [matched::unit $device S G D$device]
+    set bands [list 0]
+    foreach band [lrange {0 1} 0 $cascode] {
+        foreach numbers $pattern {
+            set row [list dummy]
+            foreach number $numbers {
+                set device [expr {$number + 1}]
+                if {$band} {
+                    lappend row [matched::unit C$device D$device CG O$device]
+                } else {
+                    lappend row [matched::unit $device S G D$device]
+                }
+            }
+            lappend rows [lappend row dummy]
+            lappend bands $band
         }
-        lappend rows [lappend row dummy]
     }
     lappend rows $dummies
-    return [matched::enclosed mirror $leaf $parameters $rows]
+    lappend bands 0
+    return [matched::enclosed mirror $leaf $parameters $rows $bands]
 }
