@@ -325,7 +325,7 @@ proc midrib::matched::enclosed {kind leaf parameters rows {bands {}}} {
     set ports [dict map {port place} $ports {
         list [lindex $place 0] [midrib::snap [lindex $place 1]]
     }]
-    return [dict create kind $kind bbox [midrib::snap $bbox] enclose [midrib::snap $enclose] \
+    return [dict create kind $kind ring $ring bbox [midrib::snap $bbox] enclose [midrib::snap $enclose] \
         ports $ports devices [dict get $drawn devices]]
 }
 

@@ -1,5 +1,6 @@
-# Stand-ins for the Magic commands that midrib calls, recording each paint
+# Stand-ins for the Magic commands that midrib calls, recording each paint and cell
 set painted {}
+set placed {}
 set current_box {}
 proc box {args} {
     global current_box
@@ -9,8 +10,14 @@ proc paint {layer} {
     global painted current_box
     lappend painted [list $layer {*}$current_box]
 }
+proc getcell {name} {
+    global placed current_box
+    lappend placed [list $name {*}[lrange $current_box 0 1]]
+}
+proc identify {args} {}
 proc label {args} {}
 proc port {args} {}
-proc path {args} { return {} }
-lappend auto_path [file normalize [file join [file dirname [info script]] .. ..]]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+proc path {args} { return [list [file join $::root leaf]] }
+lappend auto_path $root
 package require midrib

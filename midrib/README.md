@@ -1,6 +1,6 @@
 # The midrib package
 
-`midrib` is the Tcl package that draws our layout primitives in Magic. Each primitive is one proc that draws into the current edit cell and returns a dict with its bounding box, its ports and its devices. The first primitive is the guard ring. The pair, mirror and arrays follow it.
+`midrib` is the Tcl package that draws our layout primitives in Magic. Each primitive is one proc that draws into the current edit cell and returns a dict with its bounding box, its ports and its devices. There are the guard ring, the interdigitated pair and the common-centroid mirror. The PNP, resistor and capacitor arrays follow.
 
 In Magic, after `lappend auto_path` with the folder that holds `midrib/`:
 
@@ -19,6 +19,7 @@ set ring [midrib::ring ptap -enclose [dict get $nfet box]]
 | `draw.tcl` | option parsing against a defaults dict, grid checks, painting boxes, loops of four sides and contact strips, port labels |
 | `leaf.tcl` | `leaf_view` reads a leaf's box and pins from its `.mag`, `place_leaf` places it, `label_leaf` labels its pins in the parent |
 | `ring.tcl` | `midrib::ring` and `midrib::ring::margin` |
+| `matched.tcl` | `midrib::pair`, `midrib::mirror`, and the grid, pattern and routing that they share |
 
 ## Guard ring
 
@@ -38,9 +39,61 @@ The metal1 of every rail is a closed loop, like its tap and li, so wires leave a
 
 The returned dict holds `kind`, `bbox`, `enclose`, `ports` and an empty `devices` list. Each port is the bottom side of its rail on metal1, where a script puts the label.
 
+## Pair and mirror
+
+Both draw a grid of one MOS leaf inside a ring. Every unit is placed plain, never mirrored, so each gate sits at the same place in its box, and a device's finger centroid is the mean of its units' places. The ring is `ptap` by default. A `-ring nwell` ring is filled, so the ring's n-tap is the body of PMOS units. `-ring dnwell` puts NMOS units in an isolated p-well, and `-ring none` leaves the grid bare for a larger ring.
+
+```tcl
+set pair [midrib::pair nfet_01v8_lvt_unit -units 4 -name input]
+set mirror [midrib::mirror pfet_01v8_unit -ratios {2 2 1 1 1} -units 2 -cascode 1 -ring nwell -at {40 0}]
+midrib::label_ports $pair "" {B}
+```
+
+| Option | Pair | Mirror | Default |
+|---|---|---|---|
+| `-units N` | units of each device, even | units of each ratio step | 4 for the pair, 1 for the mirror |
+| `-series N` | leaves in series in each unit | | 1 |
+| `-ratios {R1 R2 ...}` | | two devices or more | |
+| `-rows N` | | rows of the active array | 2 |
+| `-cascode 0\|1` | | the same array of cascodes above | 0 |
+| `-name NAME` | prefix of the instance names | | `m` |
+| `-at {x y}` | lower left corner of the bounding box | | `0 0` |
+| `-ring KIND` | `ptap`, `nwell`, `dnwell` or `none` | | `ptap` |
+| `-space S` | the ring's space, as in `midrib::ring` | | 0.5 |
+
+### Patterns
+
+The pair is one row, D ABBA ... ABBA D, with one dummy at each end. With `-series N` each letter is a chain of N leaves, the drain of one joined to the source of the next in metal1 across their common edge.
+
+The mirror's active array holds R × units leaves for each device. Each unit and its image through the array's centre belong to the same device, so every device's centroid is the centre. The first half of the array, in row order, is dealt out so that each device's share grows evenly, and the second half is its image. This needs every device but one at an even count, and that one only when both sides of the array are odd, because it takes the centre cell. At 2:2:1:1:1 the three single units cannot all sit at the centre, so the reference uses `-units 2`. A ring of dummies surrounds the array: a row below and above, and a column at each side. With `-cascode 1` a second array of the same pattern sits above the first, each cascode unit above its own device's pattern place, from `D1 ... DN` to `O1 ... ON` with its gate on `CG`.
+
+### Routing
+
+Above each row that holds an active unit runs a channel of metal3 tracks, one for each net of the row. The tracks of one array are as tall as the fullest channel among them, so its rows keep one pitch and stay symmetric in y. Source and drain columns rise on metal2, and gates on metal1, so the two never cross on one layer. A net on more than one channel has a metal2 spine on the left of the array that joins its tracks. Dummies tie their source, drain and gate to their own body rail in metal1.
+
+| Part | Size (µm) | Rule behind it |
+|---|---|---|
+| Track slot | 0.70 | a track of 0.34 and 0.36 to the next (met3.2, 0.3) |
+| Track | 0.34 | a via2 with 0.03 of metal3 round it (met3.4, 0.025) |
+| via1 | 0.26, metal1 and metal2 0.03 beyond it along the column | via.1a, via.4a, via.5a as Magic draws them |
+| via2 | 0.28, metal2 0.045 beyond it along the stub | via2.1a, via2.4, via2.4a |
+| Stub and spine | 0.28 wide | as wide as a via2 |
+| Spine pitch | 0.56, 0.28 clear of the array | met2.2 (0.14) |
+
+The source and drain via1 sits at the top of its column, so that the stub stays clear of the gate pad. A gate stub ends in a via1 and a via2 stacked at its track.
+
+### Ports and devices
+
+The dict holds `kind` (`pair` or `mirror`), `ring`, `bbox`, `enclose` (the grid inside the ring), `ports` and `devices`. Each port is `{LAYER rect}`: a net's lowest track on metal3, the body `B` on the first row's rail on metal1, and the ring's rails on metal1. `devices` maps each device to its instances, named `NAME_rROWcCOLUMN` from the bottom left. `midrib::label_ports` labels the ports with a suffix and skips those named.
+
+| Primitive | Ports |
+|---|---|
+| pair | `DA GA DB GB S B`, and the ring's |
+| mirror | `D1 ... DN G S B`, with a cascode also `O1 ... ON CG`, and the ring's |
+
 ## Abutment
 
-Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touch and merge into one rail of twice the width, and their wells stay apart by the widths above. Rings of different kinds abut the same way, because every kind has the same p-tap rail outside. An `nwell` or `dnwell` ring's n-tap rail is a net of its own, and the level above joins the VDD rails.
+Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touch and merge into one rail of twice the width, and their wells stay apart by the widths above. Rings of different kinds abut the same way, because every kind has the same p-tap rail outside. An `nwell` or `dnwell` ring's n-tap rail is a net of its own, and the level above joins the VDD rails. A pair or mirror abuts the same way on its ring.
 
 ## Test instances
 
@@ -53,5 +106,12 @@ Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touc
 | `abut_nwell` | three filled `nwell` rings, abutted likewise | `VSS` and `VDD D G S` 1 to 3 |
 | `abut_dnwell` | three `dnwell` rings, abutted likewise | `VSS` and `VDD D G S B` 1 to 3 |
 | `abut_kinds` | an `nwell` ring abutted in x to a `ptap` ring, and a `dnwell` ring abutted in y to both | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3` |
+| `pair_lvt` | pair of `nfet_01v8_lvt_unit`, four units a side | `DA GA DB GB S VSS` |
+| `pair_series` | pair of `nfet_01v8_unit`, two chains of two a side | `DA GA DB GB S VSS` |
+| `mirror_pfet` | mirror of `pfet_01v8_unit` at 2:2:1:1:1, `-units 2`, filled `nwell` ring | `D1 ... D5 G S VDD VSS` |
+| `mirror_cascode` | as `mirror_pfet`, with its cascode rows | `O1 ... O5 D1 ... D5 G CG S VDD VSS` |
+| `abut_pair_mirror` | `mirror_pfet`'s mirror with a pair of `pair_lvt` abutted in x and another in y | each port with `_1` to `_3`, and `VSS` |
+| `abut_mirror_mirror` | three such mirrors, the second abutted in x and the third in y | as above |
+| `abut_dnwell_mirror` | the mirror with a `pair_lvt` pair in a `dnwell` ring abutted in x and another in y | as above, with each pair's body `B_2` and `B_3` |
 
-The schematics are `cells/CELL.spice`, written apart from the layout. `signoff/primitives.toml` runs DRC, LVS and extraction on every cell. `tests/cases/rings.tsv` declares each ring with the leaf box it must enclose, and `make rings` runs `checks/ring.py` on the built GDS. An `nwell` or `dnwell` ring is declared twice, once for its own kind and once as the `ptap` ring of its outer rail. `tests/test_ring_proc.py` runs the procs in `tclsh` with stand-ins for Magic's commands and checks the margins, the outer rail, the deep n-well's free zone, the fill and the errors of each bad call.
+The schematics are `cells/CELL.spice`, written apart from the layout. Those of the abutted pairs and mirrors instantiate the test instances' subcircuits. `signoff/primitives.toml` runs DRC, LVS and extraction on every cell. `tests/cases/rings.tsv` declares each ring with the leaf box it must enclose, and `make rings` runs `checks/ring.py` on the built GDS. An `nwell` or `dnwell` ring is declared twice, once for its own kind and once as the `ptap` ring of its outer rail. `tests/test_ring_proc.py` runs the ring in `tclsh` with stand-ins for Magic's commands and checks the margins, the outer rail, the deep n-well's free zone, the fill and the errors of each bad call. `tests/test_matched_proc.py` does the same for the pair and mirror. It checks that each pattern keeps its unit counts and puts every device's centroid at the centre, the ABBA order and the series chains, the cascode's pattern, the even row pitch, the ports, and the errors of each bad call.
