@@ -1,0 +1,338 @@
+"""Prove each matched group of the matched table common-centroid in its GDS, from gate geometry and extracted nets."""
+import math
+import re
+import sys
+from collections import Counter
+from decimal import Decimal
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+GRID_UM = Decimal("0.005")
+HEADER = ("cell", "group", "kind", "devices")
+# Terminals by kind, in the order a device is written in the table
+KINDS = {"mos": ("D", "G", "S")}
+LABEL = re.compile(r"[^\s,]+")
+GDS_START = b"\x00\x06\x00\x02"
+
+DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
+# Conductors and cuts from diffusion up, each cut joining the layers either side of it
+STACK = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)]
+# Where Magic's sky130A style writes the text of a label, by the conductor it names. The pin boxes on
+# datatype 16 carry no text, and a port label on tap goes on the tap layer itself.
+LABELS = {(65, 6): DIFF, (65, 5): TAP, (65, 44): TAP, (66, 5): POLY, (67, 5): (67, 20), (68, 5): (68, 20),
+          (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
+
+
+class CentroidError(Exception):
+    pass
+
+
+def parse_table(path):
+    """Rows of the matched table as (where, cell, group, kind, devices), in file order."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CentroidError(f"cannot read the matched table: {error}") from None
+    header = False
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        where = f"{path} line {number}"
+        fields = [field.strip() for field in line.split("\t")]
+        if not header:
+            if tuple(fields) != HEADER:
+                raise CentroidError(f"{where}: expected the header '{' '.join(HEADER)}', tab-separated, got '{line}'")
+            header = True
+            continue
+        row = parse_row(fields, where)
+        if any(row[1:3] == other[1:3] for other in rows):
+            raise CentroidError(f"{where}: {row[1]} {row[2]} appears twice")
+        rows.append(row)
+    if not header:
+        raise CentroidError(f"{path}: no header line")
+    if not rows:
+        raise CentroidError(f"{path}: no groups after the header")
+    return rows
+
+
+def parse_row(fields, where):
+    """One row of the matched table, checked field by field."""
+    if len(fields) != len(HEADER):
+        raise CentroidError(f"{where}: expected {len(HEADER)} tab-separated fields, got {len(fields)}")
+    cell, group, kind, devices = fields
+    if not re.fullmatch(r"\w+", cell):
+        raise CentroidError(f"{where}: cell name '{cell}' is not a plain name")
+    if not re.fullmatch(r"\w+", group):
+        raise CentroidError(f"{where}: {cell}: group name '{group}' is not a plain name")
+    if kind not in KINDS:
+        raise CentroidError(f"{where}: {cell} {group}: kind '{kind}' is not implemented, expected {', '.join(KINDS)}")
+    terminals = KINDS[kind]
+    spelled = devices.split()
+    if len(spelled) < 2:
+        raise CentroidError(f"{where}: {cell} {group}: a group needs two or more devices")
+    parsed = []
+    for device in spelled:
+        labels = tuple(device.split(","))
+        if len(labels) != len(terminals) or not all(LABEL.fullmatch(label) for label in labels):
+            raise CentroidError(f"{where}: {cell} {group}: device '{device}' is not written as {','.join(terminals)}")
+        if any(same_device(labels, other) for other in parsed):
+            raise CentroidError(f"{where}: {cell} {group}: device '{device}' is named twice")
+        parsed.append(labels)
+    return where, cell, group, kind, parsed
+
+
+def same_device(first, second):
+    """True if two MOS spellings name one device, source and drain taken as an unordered pair."""
+    return first[1] == second[1] and sorted((first[0], first[2])) == sorted((second[0], second[2]))
+
+
+def read_flat(path, cell):
+    """The cell flattened into a new layout, with the labels of its own top cell only, and its grid step in dbu."""
+    if not path.is_file():
+        raise CentroidError(f"{path} does not exist")
+    with open(path, "rb") as stream:
+        if stream.read(len(GDS_START)) != GDS_START:
+            raise CentroidError(f"{path} is not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CentroidError(f"{path} cannot be read: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise CentroidError(f"{path} has no cell {cell}")
+    per_step = GRID_UM / Decimal(repr(layout.dbu))
+    if per_step != per_step.to_integral_value():
+        raise CentroidError(f"{path} has a database unit of {layout.dbu} um, which does not divide the grid")
+    # The leaves carry labels of their own (D, G, S, B), which must not name the nets of the cell.
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    flat_top = flat.create_cell(cell)
+    for layer in [DIFF, TAP, POLY] + STACK:
+        index = layout.find_layer(*layer)
+        if index is not None:
+            flat_top.shapes(flat.layer(*layer)).insert(db.Region(top.begin_shapes_rec(index)))
+    for layer in set(LABELS):
+        index = layout.find_layer(*layer)
+        if index is not None:
+            flat_top.shapes(flat.layer(*layer)).insert(top.shapes(index), db.Shapes.STexts)
+    return flat, int(per_step)
+
+
+def loop_moments(points):
+    """Twice the area and six times the first moments of one closed loop, as exact integers, counterclockwise."""
+    area = moment_x = moment_y = 0
+    for start, end in zip(points, points[1:] + points[:1]):
+        cross = start.x * end.y - end.x * start.y
+        area += cross
+        moment_x += (start.x + end.x) * cross
+        moment_y += (start.y + end.y) * cross
+    sign = 1 if area >= 0 else -1
+    return sign * area, sign * moment_x, sign * moment_y
+
+
+def moments(region):
+    """Twice the area and six times the first moments of a region's polygons, holes taken out."""
+    total = [0, 0, 0]
+    for polygon in region.each():
+        loops = [(1, list(polygon.each_point_hull()))]
+        loops += [(-1, list(polygon.each_point_hole(hole))) for hole in range(polygon.holes())]
+        for sign, points in loops:
+            for index, value in enumerate(loop_moments(points)):
+                total[index] += sign * value
+    return total
+
+
+class Device:
+    """One unit, a series chain or a parallel set, by its gate net, its two end nets and its gate moments."""
+
+    def __init__(self, gate, ends, gate_moments):
+        self.gate = gate
+        self.ends = ends
+        self.moments = gate_moments
+
+    def centroid(self):
+        area, moment_x, moment_y = self.moments
+        return Fraction(moment_x, 3 * area), Fraction(moment_y, 3 * area)
+
+
+def extract(flat):
+    """The MOS units of a flat layout and the labels of each net, keyed by cluster id."""
+    top = flat.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
+
+    def layer(pair):
+        return l2n.make_polygon_layer(flat.layer(*pair), f"{pair[0]}/{pair[1]}")
+
+    diff, tap, poly = layer(DIFF), layer(TAP), layer(POLY)
+    conductors = {pair: layer(pair) for pair in STACK}
+    gate = poly & diff
+    source_drain = diff - gate
+    l2n.register(gate, "gate")
+    l2n.register(source_drain, "source_drain")
+    # With a poly layer given, the extractor puts the gate terminal on poly unless told otherwise.
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
+                        {"SD": source_drain, "G": gate, "P": poly, "tG": gate})
+    stack = [source_drain] + list(conductors.values())
+    for region in stack + [tap, poly, gate]:
+        l2n.connect(region)
+    licon = conductors[(66, 44)]
+    l2n.connect(tap, licon)
+    l2n.connect(poly, licon)
+    l2n.connect(gate, poly)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+    # KLayout drops a gate that does not touch two diffusion regions with a warning only.
+    severe = (db.LogEntryData.Warning, db.LogEntryData.Error)
+    errors = [entry.message for entry in l2n.each_log_entry() if entry.severity in severe]
+    if errors:
+        raise CentroidError(f"extraction: {'; '.join(sorted(set(errors)))}")
+    labels = {}
+    conductors.update({DIFF: source_drain, TAP: tap, POLY: poly})
+    for text_layer, conductor in LABELS.items():
+        for text in db.Texts(top.begin_shapes_rec(flat.layer(*text_layer))).each():
+            net = l2n.probe_net(conductors[conductor], text.position())
+            if net is not None:
+                labels.setdefault(net.cluster_id, set()).add(text.string)
+    units = []
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        return units, labels
+    gate_layer = l2n.layer_of(gate)
+    for device in circuit.each_device():
+        nets = {name: device.net_for_terminal(name) for name in ("S", "G", "D")}
+        shapes = l2n.shapes_of_terminal(device.terminal_ref("G")).get(gate_layer, db.Region())
+        unit = Device(nets["G"].cluster_id, (nets["S"].cluster_id, nets["D"].cluster_id), moments(shapes))
+        if unit.moments[0] <= 0:
+            raise CentroidError(f"extraction: device {device.expanded_name()} has no gate area")
+        units.append(unit)
+    return units, labels
+
+
+def combine(units, labels):
+    """Units merged through unlabelled series nets, then in parallel, as the devices of the cell."""
+    ends_on = Counter(net for unit in units for net in unit.ends)
+    gates = {unit.gate for unit in units}
+    chains = list(units)
+    for net, count in ends_on.items():
+        if count != 2 or net in gates or net in labels:
+            continue
+        pair = [chain for chain in chains if net in chain.ends]
+        # A unit with both ends on the net, or two units under different gates, is not a chain.
+        if len(pair) != 2 or pair[0].gate != pair[1].gate:
+            continue
+        first, second = pair
+        outer = (other_end(first, net), other_end(second, net))
+        merged = Device(first.gate, outer, [a + b for a, b in zip(first.moments, second.moments)])
+        chains = [chain for chain in chains if chain is not first and chain is not second] + [merged]
+    parallel = {}
+    for chain in chains:
+        key = (chain.gate, frozenset(chain.ends))
+        if key in parallel:
+            kept = parallel[key]
+            kept.moments = [a + b for a, b in zip(kept.moments, chain.moments)]
+        else:
+            parallel[key] = Device(chain.gate, chain.ends, list(chain.moments))
+    return list(parallel.values())
+
+
+def other_end(chain, net):
+    first, second = chain.ends
+    return second if first == net else first
+
+
+def matches(device, spelled, labels):
+    drain, gate, source = spelled
+    ends = [labels.get(net, set()) for net in device.ends]
+    if gate not in labels.get(device.gate, set()):
+        return False
+    return (drain in ends[0] and source in ends[1]) or (drain in ends[1] and source in ends[0])
+
+
+def find(devices, spelled, labels):
+    found = [device for device in devices if matches(device, spelled, labels)]
+    name = ",".join(spelled)
+    if not found:
+        raise CentroidError(f"device {name} is not found")
+    if len(found) > 1:
+        raise CentroidError(f"device {name} is found {len(found)} times, on nets that are not joined")
+    return found[0]
+
+
+def worst_offset(centroids, spelled):
+    """The largest x or y offset from the first device, its axis and the device that gave it."""
+    first_x, first_y = centroids[0]
+    candidates = []
+    for (x, y), device in zip(centroids[1:], spelled[1:]):
+        for axis, offset in (("x", abs(x - first_x)), ("y", abs(y - first_y))):
+            candidates.append((offset, axis, ",".join(device)))
+    # Largest offset first, then by name, so that the order of the table does not choose among equal offsets.
+    return min(candidates, key=lambda candidate: (-candidate[0], candidate[2], candidate[1]))
+
+
+def um(offset, dbu):
+    """An offset in dbu as um, rounded up to 0.1 nm so that a failing offset never prints as one grid step."""
+    tenths_of_nm = math.ceil(offset * Fraction(Decimal(repr(dbu))) * 10000)
+    return f"{Decimal(tenths_of_nm) / 10000:.4f}"
+
+
+def judge(row, devices, labels, per_step, dbu):
+    """One line on a group, and True if it passes."""
+    where, cell, group, kind, spelled = row
+    found = [find(devices, device, labels) for device in spelled]
+    for index, device in enumerate(found):
+        if device in found[:index]:
+            first = spelled[found.index(device)]
+            raise CentroidError(f"{','.join(spelled[index])} is the same device as {','.join(first)}")
+    centroids = [device.centroid() for device in found]
+    offset, axis, device = worst_offset(centroids, spelled)
+    verdict = "pass" if offset <= per_step else "FAIL"
+    return (f"{cell} {group}: {verdict}, worst offset {um(offset, dbu)} um in {axis}, "
+            f"{device} against {','.join(spelled[0])}"), offset <= per_step
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: centroid.py MATCHED_TSV GDS_DIR", file=sys.stderr)
+        return 2
+    gds_dir = Path(argv[2])
+    try:
+        rows = parse_table(argv[1])
+        if not gds_dir.is_dir():
+            raise CentroidError(f"{gds_dir} is not a folder")
+    except CentroidError as error:
+        print(f"centroid: FAIL: {error}")
+        return 1
+    cells = {}
+    for row in rows:
+        cells.setdefault(row[1], []).append(row)
+    failed = 0
+    for cell, groups in cells.items():
+        try:
+            flat, per_step = read_flat(gds_dir / f"{cell}.gds", cell)
+            units, labels = extract(flat)
+            devices = combine(units, labels)
+        except CentroidError as error:
+            print(f"centroid: {cell}: {error}")
+            failed += len(groups)
+            continue
+        for row in groups:
+            try:
+                line, passed = judge(row, devices, labels, per_step, flat.dbu)
+            except CentroidError as error:
+                line, passed = f"{cell} {row[2]}: FAIL, {error}", False
+            print(f"centroid: {line}")
+            failed += not passed
+    if failed:
+        print(f"centroid: FAIL: {failed} of {len(rows)} groups not proved matched")
+        return 1
+    print(f"centroid: PASS: {len(rows)} groups matched in {len(cells)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
