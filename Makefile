@@ -16,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all leaves tiles instances rings test unit signoff signoff-primitives signoff-ztcref pending venv clean
+.PHONY: all leaves tiles instances rings centroid test unit signoff signoff-primitives signoff-ztcref pending venv clean
 
 all: leaves tiles instances
 
@@ -45,6 +45,9 @@ build/mag/%.mag build/gds/%.gds: layout/%.tcl layout/build.tcl layout/abut_rings
 rings: instances $(PYTHON)
 	$(PYTHON) checks/ring.py tests/cases/rings.tsv build/gds
 
+centroid: instances $(PYTHON)
+	$(PYTHON) checks/centroid.py tests/cases/matched.tsv build/gds
+
 venv: $(PYTHON)
 
 $(PYTHON): requirements.txt
@@ -68,7 +71,7 @@ pending:
 	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"
 	@cat signoff/pending
 
-test: unit all rings signoff
+test: unit all rings centroid signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:
