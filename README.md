@@ -11,7 +11,7 @@ The only process is `$PDK_ROOT/sky130A`.
 | `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell, the test tile of each MOS leaf and the guard-ring test instances |
 | `make test` | runs the unit tests, builds everything, runs the ring closure check, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
 
-Other targets are `leaves`, `tiles`, `instances`, `rings` (the ring closure check), `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
+Other targets are `leaves`, `tiles`, `instances`, `rings` (the ring closure check), `centroid` (the centroid check of matched groups), `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 ## Tools
 
@@ -43,4 +43,4 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 | `checks/` | our own layout checks: the leaf pin check and the ring closure check |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `doc/` | design notes and the design review |
-| `tests/` | unit tests, the locked `spec.tsv` and our own cases, such as the ring declarations in `rings.tsv` |
+| `tests/` | unit tests, the locked `spec.tsv` and our own cases, such as the ring declarations in `rings.tsv` and the matched groups in `matched.tsv` |
