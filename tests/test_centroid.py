@@ -130,6 +130,16 @@ def test_offset_of_grid_steps(tmp_path, capsys, axis, steps, code):
     assert f"{verdict}, worst offset {steps * 0.005:.4f} um in {axis}, DB,GB,S against DA,GA,S" in out
 
 
+def test_offset_between_one_and_two_steps_fails(tmp_path, capsys):
+    row = Row()
+    for index, device in enumerate("ABBA"):
+        row.unit(f"D{device},G{device},S", index * 3000 + (3 * STEP if index == 2 else 0))
+    row.write(tmp_path)
+    code, out = run(tmp_path, capsys)
+    assert code == 1
+    assert "FAIL, worst offset 0.0075 um in x, DB,GB,S against DA,GA,S" in out
+
+
 def test_swapped_unit_fails(tmp_path, capsys):
     abba(order="ABAB").write(tmp_path)
     code, out = run(tmp_path, capsys)
@@ -154,8 +164,9 @@ def test_rotated_unit_counts_by_its_gate(tmp_path, capsys):
     boxes = {"A": [row.unit("DA,GA,S", 0)], "B": [row.unit("DB,GB,S", 3000), row.unit("DB,GB,S", 6000)]}
     boxes["A"].append(row.unit("DA,GA,S", 10350, -350, rotated=True))
     row.write(tmp_path)
-    middle = {device: sum(box.center().x + box.center().y * 1j for box in found) / 2 for device, found in boxes.items()}
-    assert abs(middle["A"] - middle["B"]) > 20 * STEP
+    middle = {device: (sum(box.center().x for box in found) / 2, sum(box.center().y for box in found) / 2)
+              for device, found in boxes.items()}
+    assert abs(middle["A"][0] - middle["B"][0]) > 20 * STEP and abs(middle["A"][1] - middle["B"][1]) > 20 * STEP
     code, out = run(tmp_path, capsys)
     assert code == 0, out
 

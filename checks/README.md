@@ -78,7 +78,7 @@ The worst offset is the larger of the x and y offsets over all devices, measured
 
 Every input that cannot be read fails the check. These are a missing or unreadable table, a table without header or without groups, a row with the wrong number of fields, a device not written as its kind asks, a group of fewer than two devices or one that names a device twice, a kind that is not implemented, a missing or unreadable GDS, a GDS without the cell, a database unit that does not divide the grid, and any warning of the extraction. A device that is not found fails its group, and so does a device found more than once, which happens when its labels sit on nets that are not joined. KLayout drops a gate that does not touch two diffusion regions with a warning only, and we treat that warning as an error.
 
-`tests/test_centroid.py` builds its layouts in memory from units of diffusion, poly, licon and li, with each terminal taken up on li to a labelled metal1 rail of its net. It covers a D ABBA D pair, offsets of one and two grid steps in x and in y, a swapped unit (ABAB), series chains of two and three units, a unit turned by 90° whose gate lies off its box centre, the worst offset of three devices in both orders, a missing layout, a missing cell, a device not found, a device on two nets of one name, and every kind of unreadable table.
+`tests/test_centroid.py` builds its layouts in memory from units of diffusion, poly, licon and li, with each terminal taken up on li to a labelled metal1 rail of its net. It covers a D ABBA D pair, offsets of one and two grid steps in x and in y and of one and a half in x, a swapped unit (ABAB), series chains of two and three units, a unit turned by 90° whose gate lies off its box centre, the worst offset of three devices in both orders, a missing layout, a missing cell, a device not found, a device on two nets of one name, and every kind of unreadable table.
 
 ### Limits of the centroid check
 
