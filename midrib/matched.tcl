@@ -345,10 +345,8 @@ proc midrib::pair {leaf args} {
         error "$caller: -units $units is odd; ABBA needs an even count"
     }
     set row [list dummy]
-    set chain 0
     for {set group 0} {$group < $units / 2} {incr group} {
         foreach device {A B B A} {
-            incr chain
             for {set link 1} {$link <= $series} {incr link} {
                 set s [expr {$link == 1 ? "S" : ""}]
                 set d [expr {$link == $series ? "D$device" : ""}]
