@@ -4,13 +4,15 @@ Design review
 This page keeps the findings of the plan's design review (Design review of
 the architecture) and, for each, the test or run in this project that covers
 it. The plan is Midrib architecture, cited below as "the plan" with its
-section. The table follows the review's numbering.
+section. The table follows the review's numbering. R1 to R12 come from
+its review of the plan, and R13 to R21 from its review of the changed plan
+and the schematic probe that went with it.
 
 R8 and R9 are covered for the guard rings by tests that run in
 ``make test``. Every other row names the step of the plan's Order of work
-that builds its test, and the row of ``signoff/pending`` that holds it open
-until then. A row leaves the pending list only when its test runs and
-passes.
+that builds its test, and the rows of ``signoff/pending`` that hold it open
+until then, or says that no row holds it. A row leaves the pending list only
+when its test runs and passes.
 
 Findings
 --------
@@ -185,6 +187,130 @@ Findings
        study.
      - Steps 6 to 8. Pending under ``ztcref:spec:sat_margin*``,
        ``ztcref:spec:ls_*`` and ``midrib:study:crossings``.
+   * - R13
+     - The standard-VT window closes at the corner crossings.
+     - The ±15% resistor spread is worth about ±60 ppm/°C. At L 4 and W/L
+       0.18 to 0.20 the flat law gives 273, 292 and 309 ppm/°C at ff with
+       res high. On the whole schematic no size holds 250 ppm/°C under both
+       laws at all nine pairings of process and resistor corner, and the
+       best is 258 (L 10, W/L 0.185).
+     - high
+     - Aim first at both laws at all nine pairings on the real schematic.
+       Otherwise size for the flat law at the locked corners and the card
+       law at all nine, which gives 219 and 241 on the whole schematic at
+       L 4, W/L 0.19, and list the flat law's miss with its figure. The
+       plan, sections First-order numbers and Hand analysis.
+     - The analysis, printing all nine pairings under both laws, the
+       card-law rows and the crossing runs.
+     - Step 5, then step 6 for the card-law rows and step 8 for the
+       crossings. Pending under ``midrib:analysis:size``,
+       ``ztcref:spec:tc_svt*`` and ``ztcref:spec:mismatch_tc_svt*``, whose
+       keys also cover ``tc_svt_card`` and ``mismatch_tc_svt_card``, and
+       ``midrib:study:crossings``.
+   * - R14
+     - Pulling both gates low turns on every mirrored source.
+     - With ``pbias`` and ``pcasc`` at 0 V, one W 2 L 2 unit with its
+       cascode passes 9.9 µA into 1 V at tt, 20 times its current, and
+       16.7 µA at ff, -40 °C and 2.0 V. The next release's stimulator
+       source would do the same for as long as the start-up pulls.
+     - medium
+     - The start-up's sense comes out as ``bias_ok``, and the next release
+       holds its sources off until it is high. The start-up bench prints
+       the peak current of one mirrored unit. The plan, sections The
+       reference block and Benches.
+     - ``peak_source_ua`` of the ``startup`` bench.
+     - Step 6, with the ``startup`` bench, which is pending under
+       ``ztcref:spec:startup_final*``. No row holds ``peak_source_ua``
+       itself.
+   * - R15
+     - The CI budget miscounts the start-up bench.
+     - ``startup_final`` holds at three temperatures, so the bench runs nine
+       times. A 100 ms transient at the 0.1 µs step that ``settle_us`` needs
+       is about 10\ :sup:`6` points, 240 s a run. The primitives' two
+       40-sample rows were not counted.
+     - medium
+     - Each transient has its own maximum step, 2 µs on the slow ramp, and
+       the budget is redone with measured run times of 0.6 to 1.4 s a run
+       and 15 to 19 s for the slow ramp. The plan, sections Benches and CI
+       and budgets.
+     - The CI time that each issue reports.
+     - From step 6, which builds the ``startup`` bench, pending under
+       ``ztcref:spec:startup_final*``. The primitives' 40-sample benches
+       are pending under ``midrib:bench:mirror`` and
+       ``midrib:bench:pair``. No row holds the reported time itself.
+   * - R16
+     - The dip starts from 0 V, and ``settle_us`` mixes the supplies.
+     - A dip that starts from every node at 0 V is a second power-up, so a
+       start-up that fails to re-arm after a brown-out passes. On the slow
+       ramp ``settle_us`` is 70 to 80 ms, against a bar of 50 µs meant for
+       the fast ramp.
+     - low
+     - The dip starts from the running state, checked just before the dip,
+       and ``settle_us`` is taken on the fast ramp only. The plan, section
+       Benches.
+     - ``startup_final`` and ``startup`` rows.
+     - Step 6, then step 7 after extraction. Pending under
+       ``ztcref:spec:startup_final*``. ``startup`` is a stretch row and has
+       no pending row.
+   * - R17
+     - A nulling resistor of 1/gm2 leaves the loop near oscillation.
+     - On the whole schematic, 1/gm2 (236 kΩ) gives 28° of phase margin and
+       1.7 dB of gain margin at the worst point. 1.5/gm2 gives 49°, and
+       2/gm2 (472 kΩ) gives 65° and 8 dB.
+     - high
+     - A nulling resistor of about 2/gm2, swept by the ``loop`` bench. The
+       plan, section Loop.
+     - ``phase_margin`` rows.
+     - Step 6, then step 7 after extraction. Pending under
+       ``ztcref:spec:phase_margin*``.
+   * - R18
+     - The native chain is far too short at 0.5 µA.
+     - Four W 0.7 L 0.9 units in series give 0.165 V at tt and 27 °C, and
+       930 to 1430 ppm/°C. Chains in parallel only lower it.
+     - high
+     - About 8 to 24 units in series, sized by the analysis. The plan,
+       section First-order numbers.
+     - The prediction test and the ``tc_nvt`` row, as for R2.
+     - Step 5 and step 6. Pending under ``midrib:analysis:ztc_sweep``,
+       ``midrib:analysis:size`` and ``midrib:analysis:vref_agreement``.
+   * - R19
+     - ngspice finds false operating points.
+     - Gmin stepping converged at -65 kV on a core node, because the
+       ``res_xhigh_po`` body turns negative at a few hundred volts. A second
+       analysis in one run solved around a false state, reltol 1e-3 left
+       40 to 60 nA missing, and a 5 µs step let the Miller node run to
+       -1.1 kV.
+     - medium
+     - Source stepping, one analysis per run, reltol 1e-4, itl2 500, and an
+       operating-point check before any figure is printed, each listed with
+       the trap it guards. The plan, section Benches.
+     - A test that a bench given a false state prints nothing.
+     - Step 6, with the benches. No row of ``signoff/pending`` names
+       this test. The benches it guards are held open by their spec rows,
+       such as ``ztcref:spec:supply_current*`` for ``op``.
+   * - R20
+     - The current budget has no room for extra bias branches.
+     - Separate NMOS and cascode bias branches of 0.5 µA each give 5.1 µA
+       at tt and 27 °C, and about 10.2 µA at 125 °C, ff and res low under
+       the card law.
+     - medium
+     - Hold the budget's 4.25 µA at tt, and add a card-law supply-current
+       row. The plan, sections Current budget and Specification and
+       sign-off.
+     - ``supply_current_card`` row.
+     - Step 6, then step 7 after extraction. Pending under
+       ``ztcref:spec:supply_current*``, whose key also covers
+       ``supply_current_card``.
+   * - R21
+     - A PMOS diode cannot make ``pcasc``.
+     - At 0.5 µA the PMOS is in moderate inversion, and a stack of eight
+       units leaves the mirror about 0.1 V of VSD.
+     - medium
+     - A native NMOS diode fed from the mirror, which puts ``pcasc`` at
+       0.04 to 0.15 V. The plan, section Headroom.
+     - ``sat_margin`` rows, and the crossing study at low supply as in R12.
+     - Steps 6 to 8. Pending under ``ztcref:spec:sat_margin*`` and
+       ``midrib:study:crossings``.
 
 Second review
 -------------
