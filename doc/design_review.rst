@@ -8,8 +8,8 @@ section. The table follows the review's numbering. R1 to R12 come from
 its review of the plan, and R13 to R21 from its review of the changed plan
 and the schematic probe that went with it.
 
-R8 and R9 are covered for the guard rings by tests that run in
-``make test``. Every other row names the step of the plan's Order of work
+R8 and R9 are covered for the guard rings, and R10 for MOS devices, by
+tests that run in ``make test``. Every other row names the step of the plan's Order of work
 that builds its test, and the rows of ``signoff/pending`` that hold it open
 until then, or says that no row holds it. A row leaves the pending list only
 when its test runs and passes.
@@ -126,9 +126,10 @@ Findings
        on ``abut_kinds`` (a deep n-well ring abutted in y to a p-tap and an
        n-well ring), and both pass. ``test_dnwell_keeps_free_zone`` in
        ``tests/test_ring_proc.py`` checks the free zone and the deep
-       n-well's 4.5 µm from the bounding box. The mirror and PNP array
-       pairs are pending under ``midrib:primitive:abutted`` and
-       ``midrib:primitive:pnp_array``.
+       n-well's 4.5 µm from the bounding box. DRC also passes on
+       ``abut_dnwell_mirror``, where a pair in a deep n-well ring abuts a
+       mirror in x and another in y. The PNP array pairs are pending
+       under ``midrib:primitive:abutted`` and ``midrib:primitive:pnp_array``.
    * - R9
      - The ring check passes an open tap ring.
      - Merged layers pass a tap gap under continuous li, which is DRC and
@@ -161,7 +162,19 @@ Findings
        ``tests/cases/matched.tsv``. The plan, section Own layout checks.
      - Tests in which a series pair and a series resistor pass, a swapped
        unit fails, and a rotated unit is placed right.
-     - Step 3. Pending under ``midrib:check:centroid``.
+     - Built for MOS devices. ``checks/centroid.py`` takes gates as poly
+       over diffusion with KLayout and devices from KLayout's flat
+       extraction, and merges units in series through nets that touch only
+       them under one gate. ``make centroid`` runs it on every group of
+       ``tests/cases/matched.tsv``. ``tests/test_centroid.py`` passes a
+       D ABBA D pair, a series pair and a chain of three, and a unit turned
+       by 90°, and fails a swapped unit, two grid steps and a missing or
+       garbled input. The sign-off fault ``pair_swapped`` deals the pair
+       as ABAB, and ``make centroid`` catches it. The series resistor,
+       the PNP emitter and the MiM plate are kinds that the check does not
+       read yet. They come with their arrays, pending under
+       ``midrib:primitive:pnp_array``, ``midrib:primitive:res_array`` and
+       ``midrib:primitive:cap_array``.
    * - R11
      - CI runs over its budget.
      - Slow ngspice starts, many runs, the flip-flop aggressor and a PNP
