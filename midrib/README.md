@@ -41,7 +41,7 @@ The returned dict holds `kind`, `bbox`, `enclose`, `ports` and an empty `devices
 
 ## Pair and mirror
 
-Both draw a grid of one MOS leaf inside a ring. Every unit is placed plain, never mirrored, so each gate sits at the same place in its box, and a device's finger centroid is the mean of its units' places. The ring is `ptap` by default. A `-ring nwell` ring is filled, so the ring's n-tap is the body of PMOS units. `-ring dnwell` puts NMOS units in an isolated p-well, and `-ring none` leaves the grid bare for a larger ring.
+Both draw a grid of one MOS leaf inside a ring. Every unit is placed plain, never mirrored, so each gate sits at the same place in its box, and a device's finger centroid is the mean of its units' places. The ring is `ptap` by default. A `-ring nwell` ring is filled, so the ring's n-tap is the body of PMOS units. `-ring dnwell` puts NMOS units in an isolated p-well, and `-ring none` leaves the grid bare for a larger ring. The native leaf's thick oxide reaches 0.53 µm past its box, and a thin-oxide tap must keep 0.27 µm from thick-oxide diffusion (diff/tap.3), so a ring around native units needs `-space 1.0`. At the default space Magic's DRC fails there.
 
 ```tcl
 set pair [midrib::pair nfet_01v8_lvt_unit -units 4 -name input]
@@ -108,6 +108,7 @@ Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touc
 | `abut_kinds` | an `nwell` ring abutted in x to a `ptap` ring, and a `dnwell` ring abutted in y to both | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3` |
 | `pair_lvt` | pair of `nfet_01v8_lvt_unit`, four units a side | `DA GA DB GB S VSS` |
 | `pair_series` | pair of `nfet_01v8_unit`, two chains of two a side | `DA GA DB GB S VSS` |
+| `pair_native` | as `pair_series`, of `nfet_03v3_nvt_unit`, in a ring 1 µm clear | `DA GA DB GB S VSS` |
 | `mirror_pfet` | mirror of `pfet_01v8_unit` at 2:2:1:1:1, `-units 2`, filled `nwell` ring | `D1 ... D5 G S VDD VSS` |
 | `mirror_cascode` | as `mirror_pfet`, with its cascode rows | `O1 ... O5 D1 ... D5 G CG S VDD VSS` |
 | `abut_pair_mirror` | `mirror_pfet`'s mirror with a pair of `pair_lvt` abutted in x and another in y | each port with `_1` to `_3`, and `VSS` |
