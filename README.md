@@ -38,7 +38,8 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 | `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it, and `leaf/README.md` with pins and pitch |
 | `midrib/` | the Tcl package of primitives, and `midrib/README.md` with each primitive's geometry and ports |
 | `layout/` | Magic Tcl scripts that build GDS and the test instances from the primitives |
-| `analysis/` | the hand analysis, such as the resistor unit's length, and studies |
+| `analysis/` | the hand analysis, such as the resistor unit's length and the mismatch of the pair and mirror, and studies |
+| `benches/` | the ngspice decks of the sign-off benches, and `benches/README.md` with their conditions and the hand figures |
 | `cells/` | schematics of the test instances |
 | `checks/` | our own layout checks: the leaf pin check and the ring closure check |
 | `signoff/` | sign-off configurations, locked limits and `pending` |

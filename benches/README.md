@@ -1,0 +1,61 @@
+# Benches
+
+Each bench is a plain ngspice deck with a title line, the supply from `{vdd}`, the circuit under test by name, one operating point, and a `.control` block that runs one thread and prints each figure as `name = number`. The deck holds no models and no cells. `signoff` writes the kit's models, the temperature, the seed and `.param vdd` in front of it, and appends the cells (the extracted netlist, or the schematic with `--schematic`). The rows that judge the figures are in the primitive library's specification.
+
+## Benches
+
+| Bench | Deck | Figures | Conditions |
+|---|---|---|---|
+| `leaf` | `benches/leaf.sp` | `vgs_nfet_mv`, `vgs_nfet_lvt_mv`, `vgs_nfet_nvt_mv`, `vsg_pfet_mv`, `veb_pnp_mv`, `r_res_kohm`, `c_mim_ff` | each leaf alone at 1 µA, the MiM at 1 MHz, at every corner |
+| `pair` | `benches/pair.sp` | `offset_mv`, V(GA) − V(GB) in mV | `pair_lvt` with each side diode-connected (DA on GA, DB on GB) and fed 125 nA from VDD, S and VSS at 0 V |
+| `mirror` | `benches/mirror.sp` | `ratio`, the current out of D3 over the current into D1 | `mirror_pfet` with S and VDD on the supply and VSS at 0 V, D1 diode-connected to G and sinking 1 µA, D2 to D5 held at 0.75 V by voltage sources |
+
+The rows `pair_offset_sigma` (the sigma of `offset_mv`) and `mirror_sigma` (sigma/mean of `ratio`) draw 40 mismatch samples each at the typical corner, tt at 1.8 V and 27 °C. Both are stretch rows and gate nothing. Without samples, the benches run at every corner.
+
+The pair runs at the current of the reference's op-amp first stage, whose tail carries 0.25 µA at tt and 27 °C (the plan, section First-order numbers), half of it on each side. The offset follows the threshold difference of the two sides alone, as shown below, so it hardly depends on the current we choose.
+
+The mirror's input D1 has four units and carries the current of a core branch of the reference. We read D3, the smallest device with two units, because its spread is the largest. The outputs are held close to the voltage at which the diode-connected D1 settles at tt, so the mean ratio stays at the area ratio of 0.5 and the spread is mismatch alone.
+
+## How sign-off applies mismatch
+
+A row with `samples = 40` makes `signoff` run the deck 40 times at the typical corner, each run in its own folder under `spec/BENCH/tt_sample_K`. In place of the kit's `tt` section of `libs.tech/combined/sky130.lib.spice` the header writes out its `tt_mm` section. That section includes the same model files and sets `MC_MM_SWITCH=1`. Run K carries `.option seed=K`, for K from 1 to 40. The row's sigma is the sample standard deviation of the 40 figures. Runs without samples use the `tt` section and seed 1.
+
+ngspice draws every random term afresh for each device instance as it expands the netlist, so each unit of a test instance gets its own threshold shift, and one seed gives the same draws for the same netlist. The draws follow the order of expansion, which is a hazard. A dummy added to a schematic, or the renumbered devices of an extracted netlist, give other draws under the same seed, so only the statistic compares between netlists, never one sample.
+
+## Mismatch in the kit's models
+
+In the combined continuous library the subcircuit of each MOSFET passes one random term to its BSIM4 model, a threshold shift.
+
+    delvto = (corner shift) + sw_mm_vth0_<device> * mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1, 1) / sqrt(l * w * mult)
+
+The constant `sw_mm_vth0_<device>` stands under "Matching constants" in the library's global model file, and w and l are in µm. The threshold of one device then spreads with the standard deviation A_VT / sqrt(W L M), where A_VT is that constant. The oxide-thickness and mobility terms are commented out in the models, so no current factor varies, and no other parameter of these two devices has a random term. A device of N parallel units shifts by the mean of its units' shifts, so its sigma is that of one unit divided by sqrt(N).
+
+## Hand calculation
+
+`analysis/mismatch.py` reads the `tt_mm` section of the kit's library, every model file that it includes and its switches, and finds the subcircuit of each device. It evaluates the `delvto` expression with the random term at its mean and at plus and minus one sigma, so the constant, the switches and the area law all come from the model files. It fails if any other parameter of the device carries a random term, or if a parameter that `delvto` uses does. It reads the unit size from the leaf's subcircuit and the units of each device from the test instance's schematic.
+
+At equal currents each gate of the pair follows its own side's threshold, so the offset is the threshold difference, with a sigma of σ_unit sqrt(1/4 + 1/4). A mismatch of the current factor would add a term in Id/gm, and the kit has none. In the mirror, D1 at a fixed current moves the gate voltage with its own threshold, and D3's current then moves by gm times the difference of the two thresholds. So σ/µ of the ratio is (gm/Id of D3) times σ_unit sqrt(1/4 + 1/2). The script takes gm/Id from an operating point of the bench deck itself on the schematic at tt without mismatch, with prints of each unit's gm and id added to its control block.
+
+The script then runs each bench deck once for each sample of its row as `signoff` does, with the `tt_mm` section, the same seeds, the leaf and the schematic of the test instance, in one ngspice run of one thread each. Its figures equal those of `signoff sim signoff/primitives.toml pair --schematic --samples 40` (and `mirror`) at commit 16ecc40 sample for sample.
+
+`python3 analysis/mismatch.py` at commit 16ecc40 printed these figures. The last row comes from `python3 analysis/mismatch.py --samples 1000` at the same commit.
+
+| Figure | Pair | Mirror |
+|---|---|---|
+| A_VT of the device (mV·µm) | 5.456 | 5.856 |
+| σ of one W 2 L 2 unit (mV) | 2.728 | 2.928 |
+| Units of the two devices | 4 and 4 | 4 (D1) and 2 (D3) |
+| σ of the threshold difference (mV) | 1.929 | 2.536 |
+| gm/Id at tt (1/V) | 26.21 | 15.19 (D3) |
+| Hand figure | 1.929 mV | 0.03851 |
+| 40 samples | 2.197 mV | 0.03516 |
+| 40 samples over the hand figure | 1.139 | 0.913 |
+| 1000 samples over the hand figure | 1.035 | 0.992 |
+
+The pair's gm/Id shows that it works in weak inversion, and the mirror's units in moderate inversion.
+
+## Test
+
+`tests/test_mismatch.py` runs the script and compares each 40-sample sigma with its hand figure. The ratio must lie between 0.716 and 1.296. For n samples of a normal figure, (n − 1) s² / σ² follows the chi-square law with n − 1 degrees of freedom. With 39 degrees 99 % of that law lies between 20.0 and 65.5, so 99 % of 40-sample sigmas lie between 0.716 and 1.296 times the true sigma. A hand figure wrong by a factor of 2 falls far outside, and the 1000-sample rows show that the hand figures are right to a few per cent. The seeds are fixed, so the test gives the same figures on every run.
+
+The test also fails the script on a missing library, a missing or garbled model file, a section without mismatch, a random term it does not model, and an ngspice that is missing, fails, or prints no figure or one that is not a finite number. A case just past each bound of the spread must fail the comparison.
