@@ -77,7 +77,7 @@ def test_mirror_sigma_matches_the_hand_figure(result, samples):
     assert within_spread(result["mirror_sigma"], result["mirror_sigma_hand"], samples["mirror"])
 
 
-def test_figures_are_the_benches(result):
+def test_samples_are_of_the_test_instances(result):
     assert result["pair_units_da"] == 4 and result["pair_units_db"] == 4
     assert result["mirror_units_d1"] == 4 and result["mirror_units_d3"] == 2
     assert result["mirror_ratio_mean"] == pytest.approx(0.5, abs=0.02)
