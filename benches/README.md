@@ -54,6 +54,18 @@ The script then runs each bench deck once for each sample of its row as `signoff
 
 The pair's gm/Id shows that it works in weak inversion, and the mirror's units in moderate inversion.
 
+## On the extracted netlists
+
+Sign-off simulates the extracted netlists, whose renumbered devices draw other samples than the schematic under the same seeds. At commit 519678a we ran `signoff run signoff/primitives.toml` for the rows' 40 samples, and `signoff sim signoff/primitives.toml pair --samples 300` (and `mirror`) for a closer look.
+
+| Run | Pair offset σ (mV) | Mirror σ/µ |
+|---|---|---|
+| `signoff run`, 40 samples | 2.423 | 0.04040 |
+| `signoff sim`, 300 samples | 1.946 | 0.03785 |
+| 300 samples over the hand figure | 1.009 | 0.983 |
+
+The pair's 40-sample figure is 1.26 times the hand figure, inside the 99 % spread of a 40-sample sigma that the test below allows, and 300 samples come within 1 % of the hand figure. The extracted wiring adds no mismatch of its own, because the kit's only random term is the threshold.
+
 ## Test
 
 `tests/test_mismatch.py` runs the script and compares each 40-sample sigma with its hand figure. The ratio must lie between 0.716 and 1.296. For n samples of a normal figure, (n − 1) s² / σ² follows the chi-square law with n − 1 degrees of freedom. With 39 degrees 99 % of that law lies between 20.0 and 65.5, so 99 % of 40-sample sigmas lie between 0.716 and 1.296 times the true sigma. A hand figure wrong by a factor of 2 falls far outside, and the 1000-sample rows show that the hand figures are right to a few per cent. The seeds are fixed, so the test gives the same figures on every run.
