@@ -15,6 +15,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+# The venv's python is a link to the machine's, so its time stamp is not ours.
+INSTALLED := $(VENV)/installed
 
 .PHONY: all leaves tiles instances rings centroid test unit signoff signoff-primitives signoff-ztcref pending venv clean
 
@@ -42,20 +44,20 @@ build/mag/%.mag build/gds/%.gds: layout/%.tcl layout/build.tcl layout/abut_rings
 	cd build/run/layout/$* && MIDRIB_CELL=$* MIDRIB_ROOT=$(CURDIR) MIDRIB_MAG=$(CURDIR)/build/mag/$*.mag \
 	  MIDRIB_GDS=$(CURDIR)/build/gds/$*.gds $(MAGIC) $(CURDIR)/layout/build.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 
-rings: instances $(PYTHON)
+rings: instances $(INSTALLED)
 	$(PYTHON) checks/ring.py tests/cases/rings.tsv build/gds
 
-centroid: instances $(PYTHON)
+centroid: instances $(INSTALLED)
 	$(PYTHON) checks/centroid.py tests/cases/matched.tsv build/gds
 
-venv: $(PYTHON)
+venv: $(INSTALLED)
 
-$(PYTHON): requirements.txt
+$(INSTALLED): requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-unit: $(PYTHON)
+unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: signoff-primitives signoff-ztcref
