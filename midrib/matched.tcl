@@ -50,25 +50,29 @@ proc midrib::matched::bridge {pins next} {
     midrib::paint_box metal1 [list $dx2 [expr {max($dy1, $sy1)}] $sx1 [expr {min($dy2, $sy2)}]]
 }
 
-# Source or drain column up to its track: via1 near the column's top, a metal2
-# stub, and a via2 on the track
-proc midrib::matched::drop_column {rect y} {
-    variable via1
-    variable via1_end
+# Metal2 from bottom up to a track at y, and the via2 that lands it there
+proc midrib::matched::land {x bottom y} {
     variable via2
     variable via2_end
     variable metal2
+    set half [expr {$metal2 / 2.0}]
+    midrib::paint_box metal2 [list [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$y + $via2 / 2.0 + $via2_end}]]
+    midrib::paint_box via2 [square $x $y $via2]
+}
+
+# Source or drain column up to its track: via1 near the column's top, then a
+# metal2 stub
+proc midrib::matched::drop_column {rect y} {
+    variable via1
+    variable via1_end
     lassign $rect x1 y1 x2 y2
     set x [lindex [centre $rect] 0]
     set contact_y [expr {$y2 - $via1_end - $via1 / 2.0}]
     set contact [square $x $contact_y $via1]
-    midrib::paint_box metal1 [list [lindex $contact 0] [expr {$contact_y - $via1 / 2.0 - $via1_end}] \
-        [lindex $contact 2] $y2]
+    set bottom [expr {$contact_y - $via1 / 2.0 - $via1_end}]
+    midrib::paint_box metal1 [list [lindex $contact 0] $bottom [lindex $contact 2] $y2]
     midrib::paint_box via1 $contact
-    set half [expr {$metal2 / 2.0}]
-    midrib::paint_box metal2 [list [expr {$x - $half}] [expr {$contact_y - $via1 / 2.0 - $via1_end}] \
-        [expr {$x + $half}] [expr {$y + $via2 / 2.0 + $via2_end}]]
-    midrib::paint_box via2 [square $x $y $via2]
+    land $x $bottom $y
 }
 
 # Gate pad up to its track: a metal1 stub, then via1 and via2 stacked
@@ -77,16 +81,12 @@ proc midrib::matched::drop_gate {rect y} {
     variable via1_end
     variable via2
     variable via2_end
-    variable metal2
     lassign $rect x1 y1 x2 y2
     set x [lindex [centre $rect] 0]
     set half [expr {$via1 / 2.0}]
     midrib::paint_box metal1 [list [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$y + $half + $via1_end}]]
     midrib::paint_box via1 [square $x $y $via1]
-    set half [expr {$metal2 / 2.0}]
-    set reach [expr {$via2 / 2.0 + $via2_end}]
-    midrib::paint_box metal2 [list [expr {$x - $half}] [expr {$y - $reach}] [expr {$x + $half}] [expr {$y + $reach}]]
-    midrib::paint_box via2 [square $x $y $via2]
+    land $x [expr {$y - $via2 / 2.0 - $via2_end}] $y
 }
 
 # Nets of a row in track order: sources, then drains, then gates
