@@ -9,12 +9,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-GRID_UM = Decimal("0.005")
+from inputs import open_cell, table_rows
+
 HEADER = ("cell", "group", "kind", "devices")
 # Terminals by kind, in the order a device is written in the table
 KINDS = {"mos": ("D", "G", "S")}
 LABEL = re.compile(r"[^\s,]+")
-GDS_START = b"\x00\x06\x00\x02"
 
 DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
 # Conductors and cuts from diffusion up, each cut joining the layers either side of it
@@ -31,28 +31,12 @@ class CentroidError(Exception):
 
 def parse_table(path):
     """Rows of the matched table as (where, cell, group, kind, devices), in file order."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CentroidError(f"cannot read the matched table: {error}") from None
-    header = False
     rows = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        where = f"{path} line {number}"
-        fields = [field.strip() for field in line.split("\t")]
-        if not header:
-            if tuple(fields) != HEADER:
-                raise CentroidError(f"{where}: expected the header '{' '.join(HEADER)}', tab-separated, got '{line}'")
-            header = True
-            continue
+    for where, fields in table_rows(path, HEADER, CentroidError, "matched table"):
         row = parse_row(fields, where)
         if any(row[1:3] == other[1:3] for other in rows):
             raise CentroidError(f"{where}: {row[1]} {row[2]} appears twice")
         rows.append(row)
-    if not header:
-        raise CentroidError(f"{path}: no header line")
     if not rows:
         raise CentroidError(f"{path}: no groups after the header")
     return rows
@@ -91,22 +75,7 @@ def same_device(first, second):
 
 def read_flat(path, cell):
     """The cell flattened into a new layout, with the labels of its own top cell only, and its grid step in dbu."""
-    if not path.is_file():
-        raise CentroidError(f"{path} does not exist")
-    with open(path, "rb") as stream:
-        if stream.read(len(GDS_START)) != GDS_START:
-            raise CentroidError(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"{path} cannot be read: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise CentroidError(f"{path} has no cell {cell}")
-    per_step = GRID_UM / Decimal(repr(layout.dbu))
-    if per_step != per_step.to_integral_value():
-        raise CentroidError(f"{path} has a database unit of {layout.dbu} um, which does not divide the grid")
+    layout, top, per_step = open_cell(path, cell, CentroidError)
     # The leaves carry labels of their own (D, G, S, B), which must not name the nets of the cell.
     flat = db.Layout()
     flat.dbu = layout.dbu
@@ -119,7 +88,7 @@ def read_flat(path, cell):
         index = layout.find_layer(*layer)
         if index is not None:
             flat_top.shapes(flat.layer(*layer)).insert(top.shapes(index), db.Shapes.STexts)
-    return flat, int(per_step)
+    return flat, per_step
 
 
 def loop_moments(points):

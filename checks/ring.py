@@ -6,12 +6,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-GRID_UM = Decimal("0.005")
+from inputs import GRID_UM, open_cell, table_rows
+
 HEADER = ("cell", "kind", "x1", "y1", "x2", "y2")
 LAYERS = {"tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "nwell": (64, 20), "dnwell": (64, 18)}
 IMPLANTS = {"ptap": "psdm", "nwell": "nsdm", "dnwell": "nsdm"}
-# The HEADER record that every GDS file opens with
-GDS_START = b"\x00\x06\x00\x02"
 NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)")
 
 
@@ -21,28 +20,12 @@ class RingError(Exception):
 
 def parse_table(path):
     """Rows of the rings table as (cell, kind, (x1, y1, x2, y2) in grid steps), in file order."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RingError(f"cannot read the rings table: {error}") from None
-    header = False
     rows = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        where = f"{path} line {number}"
-        fields = [field.strip() for field in line.split("\t")]
-        if not header:
-            if tuple(fields) != HEADER:
-                raise RingError(f"{where}: expected the header '{' '.join(HEADER)}', tab-separated, got '{line}'")
-            header = True
-            continue
+    for where, fields in table_rows(path, HEADER, RingError, "rings table"):
         row = parse_row(fields, where)
         if row in rows:
             raise RingError(f"{where}: {row[0]} {row[1]} {fmt(row[2])} appears twice")
         rows.append(row)
-    if not header:
-        raise RingError(f"{path}: no header line")
     if not rows:
         raise RingError(f"{path}: no rings after the header")
     return rows
@@ -77,22 +60,10 @@ def grid_steps(value, where):
 
 def read_layers(path, cell):
     """Database units per grid step, and the ring layers of cell CELL flattened, as Regions."""
-    if not path.is_file():
-        raise RingError(f"{cell}: {path} does not exist")
-    with open(path, "rb") as stream:
-        if stream.read(len(GDS_START)) != GDS_START:
-            raise RingError(f"{cell}: {path} is not a GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{cell}: {path} cannot be read: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise RingError(f"{cell}: {path} has no cell {cell}")
-    per_step = GRID_UM / Decimal(repr(layout.dbu))
-    if per_step != per_step.to_integral_value():
-        raise RingError(f"{cell}: {path} has a database unit of {layout.dbu} um, which does not divide the grid")
+        layout, top, per_step = open_cell(path, cell, RingError)
+    except RingError as error:
+        raise RingError(f"{cell}: {error}") from None
     # A Region made straight from a shape iterator reads the layout lazily and goes empty once the layout
     # is freed, so we copy the flattened shapes into plain Regions.
     regions = {}
@@ -101,7 +72,7 @@ def read_layers(path, cell):
         index = layout.find_layer(layer, datatype)
         if index is not None:
             regions[name].insert(top.begin_shapes_rec(index))
-    return int(per_step), regions
+    return per_step, regions
 
 
 def pieces(region):

@@ -8,6 +8,8 @@ Sign-off runs DRC, LVS and extraction. The checks here prove what those cannot s
 | `ring.py` | `make rings` | every ring that `tests/cases/rings.tsv` declares is closed in the built GDS |
 | `centroid.py` | `make centroid` | every matched group that `tests/cases/matched.tsv` declares has its devices' gate centroids within one grid step of each other in the built GDS |
 
+`inputs.py` reads the tables and the GDS files for the ring and centroid checks, and fails on any that it cannot read.
+
 ## Ring closure
 
 Extraction still finds a well tied somewhere else when its ring is open or gone, so this check is the only one that sees a missing ring. `python checks/ring.py tests/cases/rings.tsv build/gds` reads the table, opens `build/gds/CELL.gds` for each cell, flattens it with KLayout and judges each ring on its own.
