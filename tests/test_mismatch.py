@@ -2,11 +2,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+import scripts
+from scripts import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "mismatch.py"
@@ -34,12 +36,7 @@ def within_spread(simulated, hand, samples):
 
 
 def run(folder, *args):
-    return subprocess.run([sys.executable, str(SCRIPT), "--folder", str(folder), *args],
-                          capture_output=True, text=True, timeout=600)
-
-
-def figures(text):
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)", text, re.M)}
+    return scripts.run(SCRIPT, folder, *args)
 
 
 @pytest.fixture(scope="module")

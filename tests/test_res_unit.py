@@ -1,11 +1,12 @@
 import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import scripts
+from scripts import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "res_unit.py"
@@ -17,12 +18,7 @@ TARGET_KOHM = 53.8
 
 
 def run(folder, *args):
-    return subprocess.run([sys.executable, str(SCRIPT), "--folder", str(folder), *args],
-                          capture_output=True, text=True, timeout=600)
-
-
-def figures(text):
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)", text, re.M)}
+    return scripts.run(SCRIPT, folder, *args)
 
 
 @pytest.fixture(scope="module")
