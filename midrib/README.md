@@ -65,11 +65,11 @@ midrib::label_ports $pair "" {B}
 
 The pair is one row, D ABBA ... ABBA D, with one dummy at each end. With `-series N` each letter is a chain of N leaves, the drain of one joined to the source of the next in metal1 across their common edge.
 
-The mirror's active array holds R × units leaves for each device. Each unit and its image through the array's centre belong to the same device, so every device's centroid is the centre. The first half of the array, in row order, is dealt out so that each device's share grows evenly, and the second half is its image. This needs every device but one at an even count, and that one only when both sides of the array are odd, because it takes the centre cell. At 2:2:1:1:1 the three single units cannot all sit at the centre, so the reference uses `-units 2`. A ring of dummies surrounds the array: a row below and above, and a column at each side. With `-cascode 1` a second array of the same pattern sits above the first, each cascode unit above its own device's pattern place, from `D1 ... DN` to `O1 ... ON` with its gate on `CG`.
+The mirror's active array holds each device's ratio times `-units` leaves. Each unit and its image through the array's centre belong to the same device, so every device's centroid is the centre. The first half of the array, in row order, is dealt out so that each device's share grows evenly, and the second half is its image. This needs every device but one at an even count, and that one only when both sides of the array are odd, because it takes the centre cell. At 2:2:1:1:1 the three single units cannot all sit at the centre, so the reference uses `-units 2`. A ring of dummies surrounds the array: a row below and above, and a column at each side. With `-cascode 1` a second array of the same pattern sits above the first, each cascode unit above its own device's pattern place, from `D1 ... DN` to `O1 ... ON` with its gate on `CG`.
 
 ### Routing
 
-Above each row that holds an active unit runs a channel of metal3 tracks, one for each net of the row. The tracks of one array are as tall as the fullest channel among them, so its rows keep one pitch and stay symmetric in y. Source and drain columns rise on metal2, and gates on metal1, so the two never cross on one layer. A net on more than one channel has a metal2 spine on the left of the array that joins its tracks. Dummies tie their source, drain and gate to their own body rail in metal1.
+Above each row that holds an active unit runs a channel of metal3 tracks, one for each net of the row. The channels of the mirror's rows are as tall as the fullest among them, and so are those of its cascode rows, so that each array keeps one row pitch and stays symmetric in y. Source and drain columns rise on metal2, and gates on metal1, so the two never cross on one layer. A net on more than one channel has a metal2 spine on the left of the array that joins its tracks. Dummies tie their source, drain and gate to their own body rail in metal1.
 
 | Part | Size (µm) | Rule behind it |
 |---|---|---|
