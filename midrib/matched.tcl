@@ -118,7 +118,8 @@ proc midrib::matched::grid {leaf name rows x y {bands {}}} {
     variable metal2
     variable spine_pitch
     variable spine_gap
-    lassign [dict get [midrib::leaf_view $leaf] box] lx1 ly1 lx2 ly2
+    set unit [midrib::leaf_view $leaf]
+    lassign [dict get $unit box] lx1 ly1 lx2 ly2
     set width [expr {$lx2 - $lx1}]
     set height [expr {$ly2 - $ly1}]
     set columns [llength [lindex $rows 0]]
@@ -128,9 +129,8 @@ proc midrib::matched::grid {leaf name rows x y {bands {}}} {
         }
     }
 
-    # Tracks of each channel; a net on more than one channel gets a spine
-    # The channels of a band are as tall as its fullest, so that its rows
-    # stay symmetric about their centre in y.
+    # Tracks of each channel. The channels of a band are as tall as its
+    # fullest, so that its rows stay symmetric about their centre in y.
     set channels [lmap row $rows {row_nets $row}]
     if {$bands eq {}} {
         set bands [lrepeat [llength $rows] 0]
@@ -141,6 +141,7 @@ proc midrib::matched::grid {leaf name rows x y {bands {}}} {
             dict set slots $band [llength $nets]
         }
     }
+    # A net on more than one channel gets a spine
     set count [dict create]
     foreach nets $channels {
         foreach net $nets {
@@ -231,7 +232,7 @@ proc midrib::matched::grid {leaf name rows x y {bands {}}} {
             midrib::paint_box via2 [square [expr {($x1 + $x2) / 2.0}] $centre_y $via2]
         }
     }
-    set body [lindex [dict get [midrib::leaf_view $leaf] pins B] 1]
+    set body [lindex [dict get $unit pins B] 1]
     dict set ports B [list metal1 [midrib::shift $body [expr {$array_x - $lx1}] [expr {$y - $ly1}]]]
     return [dict create enclose [list $x $y $right $top] ports $ports devices $devices]
 }
