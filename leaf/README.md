@@ -68,7 +68,7 @@ The MOS subcircuit port order is `D G S B`.
 
 The PNP's port order is `C B E`, the kit's `c b e`.
 
-| Cell | Box | C | B | E |
+| Cell | Box | C (ring) | B (ring) | E |
 |---|---|---|---|---|
 | `pnp_05v5_unit` | 0 0 6.16 6.16 | 0 0 6.16 0.37 | 0.82 0.82 5.34 1.11 | 1.40 1.40 4.76 4.76 |
 
