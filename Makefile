@@ -18,7 +18,7 @@ PYTHON := $(VENV)/bin/python
 # The venv's python is a link to the machine's, so its time stamp is not ours.
 INSTALLED := $(VENV)/installed
 
-.PHONY: all leaves tiles instances rings centroid test unit signoff signoff-primitives signoff-ztcref pending venv clean
+.PHONY: all leaves tiles instances rings centroid overhang test unit signoff signoff-primitives signoff-ztcref pending venv clean
 
 all: leaves tiles instances
 
@@ -50,6 +50,10 @@ rings: instances $(INSTALLED)
 centroid: instances $(INSTALLED)
 	$(PYTHON) checks/centroid.py tests/cases/matched.tsv build/gds
 
+# How far each leaf's layers reach past its box, the table in leaf/README.md
+overhang: leaves $(INSTALLED)
+	$(PYTHON) checks/overhang.py tests/cases/overhang.tsv build/gds
+
 venv: $(INSTALLED)
 
 $(INSTALLED): requirements.txt
@@ -73,7 +77,7 @@ pending:
 	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"
 	@cat signoff/pending
 
-test: unit all rings centroid signoff
+test: unit all rings centroid overhang signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:
