@@ -442,6 +442,33 @@ see only the flat law, cannot show it. The hand analysis makes the choice.
 Status: not built yet, on the pending list under ``ztcref:spec:tc_svt*``,
 ``ztcref:spec:mismatch_tc_svt*`` and ``midrib:analysis:size``.
 
+Faults drawn on the built cells
+-------------------------------
+
+Faults drawn at random on the landed cells are held against our own checks.
+A fault that passed is listed here with the change that now catches it.
+
+Leaves
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Fault
+     - Missed because
+     - Fix
+     - Covered by
+   * - In ``pfet_01v8_unit`` the metal1 under ``S`` grown by one grid step
+       on every side, with the label left as it was.
+     - The leaf pin check asked only that the label lie inside one metal1
+       rectangle.
+     - Every port's metal shape, with the contacts that carry the same
+       metal, must equal its label, and a ring port's label must be the
+       ring's lower side.
+     - ``tests/test_leafpins.py``, the case grown on every side and the
+       cases beside it, in ``make test``.
+
 Found while building
 --------------------
 

@@ -4,11 +4,22 @@ Sign-off runs DRC, LVS and extraction. The checks here prove what those cannot s
 
 | Check | Run by | Proves |
 |---|---|---|
-| `leafpins.py` | `tests/test_leafpins.py` | the pin table in `leaf/README.md` agrees with the labels and boxes of the leaf `.mag` files |
+| `leafpins.py` | `tests/test_leafpins.py` | the pin table in `leaf/README.md` agrees with the labels and boxes of the leaf `.mag` files, and each port label is exactly its metal shape |
+| `overhang.py` | `make overhang` | measures how far each layer of a leaf's GDS reaches past the leaf's box, for the table in `leaf/README.md`; it judges nothing but fails on any input that it cannot read |
 | `ring.py` | `make rings` | every ring that `tests/cases/rings.tsv` declares is closed in the built GDS |
 | `centroid.py` | `make centroid` | every matched group that `tests/cases/matched.tsv` declares has its devices' unit centroids within one grid step of each other in the built GDS |
 
-`inputs.py` reads the tables and the GDS files for the ring and centroid checks, and fails on any that it cannot read.
+`inputs.py` reads the tables and the GDS files for the ring, centroid and overhang scripts, and fails on any that it cannot read.
+
+## Leaf pins
+
+A primitive tiles a leaf at its pitch and trusts each port label to be the whole metal under it, so metal grown past a label by one grid step can short to the next leaf after abutment. `leafpins.py` takes, for each port, every rectangle of the label's metal that touches the label, with the Magic types that carry the same metal (its resistor type, mcon and via1 for metal1, and likewise up to the MiM contact on metal4), and joins those that touch into shapes. The label must touch exactly one shape, and that shape must be the label's rectangle. For a port marked `ring` in the pin table's header the shape must be a closed rectangular ring around one rectangular hole, and the label must be its lower side. A difference is reported with the cell, the port and each side that differs, such as `pfet_01v8_unit: port S: the metal1 shape differs from the label, 0.005 um past it on the left`.
+
+`tests/test_leafpins.py` plants each edit in a copy of a real leaf. It covers the metal1 under the pfet's S grown by one grid step on each side alone and on every side, shrunk by one grid step, touched by a rectangle from outside, notched, split in two under the label and removed, and an mcon reaching past the metal. For the PNP's collector and base rings it covers a lower side grown into the hole and outwards, a ring grown on every side or on one side, a ring open by one grid step and one cut across its lower side. For the MiM it covers a top plate grown, a MiM contact reaching past the top plate and a bottom plate shrunk. Table cases cover a missing or wrong `ring` mark and unreadable headers.
+
+### Limits of the leaf pin check
+
+Rectangles that touch only at a corner count as one shape, so a rectangle that meets a port at its corner fails the port. Metal that carries no label is not judged, so a grown metal1 strap inside a leaf shows only in DRC of a tile. A label on li or any layer other than metal1 to metal5 is reported as on the wrong layer, and its shape is not judged.
 
 ## Ring closure
 

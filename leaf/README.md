@@ -55,7 +55,7 @@ The hand value follows the model card, and l is chosen from it. ngspice reads 0.
 
 ## Ports
 
-Each port is a label on metal in the leaf's own top cell. The label covers the whole metal shape, or the lower side of a ring. The box is the `FIXED_BBOX` of the cell, and its lower left corner is the origin. Coordinates are in µm, as x1 y1 x2 y2. A port on another metal than metal1 names its metal in the table's header.
+Each port is a label on metal in the leaf's own top cell, and the label is exactly the metal shape that it sits on. That shape is every rectangle of the label's metal that touches the label, with the contacts that carry the same metal (mcon and via1 for metal1, the MiM contact for metal4), merged. A primitive that tiles the leaf at its pitch relies on this, because metal grown past its label would close the spacing to the next leaf. A port marked `ring` in the table's header is a closed rectangular ring of metal around one rectangular hole, and its label is exactly the ring's lower side. The box is the `FIXED_BBOX` of the cell, and its lower left corner is the origin. Coordinates are in µm, as x1 y1 x2 y2. A port on another metal than metal1 names its metal in the table's header.
 
 The MOS subcircuit port order is `D G S B`.
 
@@ -84,7 +84,7 @@ The MiM's port order is `C1 C2`, the top plate first as in the kit's `c0 c1`.
 |---|---|---|---|
 | `cap_mim_m3_1_unit` | 0 0 11.48 11.48 | 0.74 0.74 10.74 10.74 | 0.60 0.60 10.88 10.88 |
 
-`checks/leafpins.py` compares these tables with the labels and boxes in the `.mag` files, and `make test` runs it.
+`checks/leafpins.py` compares these tables with the labels and boxes in the `.mag` files, holds each label to its metal shape as above, and names the cell, the port and each side that differs. `make test` runs it through `tests/test_leafpins.py`.
 
 ## Tiling
 
@@ -92,9 +92,28 @@ The pitch is the box. MOS leaves of one kind abut in x, plain or mirrored about 
 
 The PNP and MiM leaves are symmetric about both axes but for their labels, and they are drawn to abut in x and y, plain or mirrored. Two abutted PNP leaves share a collector rail made of both rings. The resistor leaf is drawn to abut like a MOS leaf. In y its upper head then meets the next leaf's body rail 0.48 µm away. Two resistor heads must never face each other, because their URPM areas would lie 0.2 µm apart. The arrays sign off these leaves abutted plain: nine PNP leaves in x and y in `pnp_array`, resistor leaves in x in `res_ptat` and `res_parallel`, and MiM leaves in x in `cap_pair`. No signed-off cell holds a mirrored PNP or MiM leaf, or resistor or MiM leaves abutted in y, so those rules rest on the spacings given under Design.
 
-Magic grows some layers past the box when it writes GDS. In the GDS that `make leaves` wrote at commit 03f29a0, read in KLayout, the p-tap implant reaches 0.125 µm past the left and right sides of the nfet leaves. On the native unit the thick-oxide layer reaches 0.53 µm past the left and right sides and 0.095 µm below, so a primitive keeps thin-oxide devices clear of it. The pfet leaf's n-well is exactly its box, and abutted pfet leaves share one well.
+Magic grows some layers past the box when it writes GDS. `make overhang` measures them with KLayout in the GDS that `make leaves` writes, for the cells and layers listed in `tests/cases/overhang.tsv`. The table below is its output at commit 6c76053. Each figure is how far the layer reaches past that side of the box in µm, and a negative figure means that it stays inside. The row `any` gives, for each side, the layer of the leaf that reaches furthest, named in brackets.
 
-In the GDS that `make leaves` wrote at commit 22e7616, the p-tap implant reaches 0.125 µm past all four sides of the PNP leaf and past the left and right sides of the resistor leaf. The PNP marker covers the PNP's whole box. Nothing of the MiM leaf lies outside its box.
+| Cell | Layer | Left | Bottom | Right | Top |
+|---|---|---|---|---|---|
+| `nfet_01v8_unit` | psdm | 0.125 | -0.055 | 0.125 | -1.655 |
+| `nfet_01v8_unit` | any | 0.125 (psdm) | -0.055 (psdm) | 0.125 (psdm) | -0.010 (npc) |
+| `nfet_01v8_lvt_unit` | psdm | 0.125 | -0.055 | 0.125 | -2.655 |
+| `nfet_01v8_lvt_unit` | any | 0.125 (psdm) | -0.055 (psdm) | 0.125 (psdm) | -0.010 (npc) |
+| `nfet_03v3_nvt_unit` | hvi | 0.530 | 0.095 | 0.530 | -0.285 |
+| `nfet_03v3_nvt_unit` | hvntm | 0.035 | -0.695 | 0.035 | -0.285 |
+| `nfet_03v3_nvt_unit` | any | 0.530 (hvi) | 0.095 (hvi) | 0.530 (hvi) | -0.010 (npc) |
+| `pfet_01v8_unit` | nwell | 0.000 | 0.000 | 0.000 | 0.000 |
+| `pfet_01v8_unit` | any | 0.000 (li1) | 0.000 (nwell) | 0.000 (li1) | 0.000 (nwell) |
+| `pnp_05v5_unit` | psdm | 0.125 | 0.125 | 0.125 | 0.125 |
+| `pnp_05v5_unit` | pnp | 0.000 | 0.000 | 0.000 | 0.000 |
+| `pnp_05v5_unit` | any | 0.125 (psdm) | 0.125 (psdm) | 0.125 (psdm) | 0.125 (psdm) |
+| `res_xhigh_po_unit` | psdm | 0.125 | -0.055 | 0.125 | -0.190 |
+| `res_xhigh_po_unit` | urpm | -0.420 | -0.750 | -0.420 | -0.100 |
+| `res_xhigh_po_unit` | any | 0.125 (psdm) | -0.055 (psdm) | 0.125 (psdm) | -0.100 (urpm) |
+| `cap_mim_m3_1_unit` | any | -0.600 (met3) | -0.600 (met3) | -0.600 (met3) | -0.600 (met3) |
+
+So thin-oxide devices placed beside the native unit keep their rule spacing from its thick oxide (hvi), which reaches past three sides of its box. Abutted pfet leaves share one n-well. Nothing of the MiM leaf lies outside its box.
 
 ## Sign-off
 
