@@ -91,31 +91,63 @@ def overlaps(polygon, region):
     return not (db.Region(polygon) & region).is_empty()
 
 
-def holds(polygon, box):
-    """True if one hole of the polygon holds the whole box."""
-    for hole in range(polygon.holes()):
-        if (box - db.Region(db.Polygon(list(polygon.each_point_hole(hole))))).is_empty():
-            return True
-    return False
+def holding(polygon, box, others):
+    """For the hole of the polygon that holds the whole box, the names of the other boxes that it holds too.
+
+    None if no hole holds the box. others is a list of (name, Region).
+    """
+    for index in range(polygon.holes()):
+        hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        if (box - hole).is_empty():
+            return [name for name, other in others if (other - hole).is_empty()]
+    return None
 
 
-def loops(region, box):
-    """The merged polygons of region NOT box that hold the box."""
-    # Taking the box out first lets content that touches the ring, such as filled n-well or a strap, still count.
-    return [polygon for polygon in pieces(region - box) if holds(polygon, box)]
+def around(polygons, box, others):
+    """The polygons with a hole that holds the box and no other box, and the names of others held beside it.
+
+    A hole that holds the box of another ring as well is the merged hole of two rings cut apart, or the loop of
+    an outer ring, so it does not close the ring around this box.
+    """
+    alone, shared = [], set()
+    for polygon in polygons:
+        held = holding(polygon, box, others)
+        if held == []:
+            alone.append(polygon)
+        elif held:
+            shared.update(held)
+    return alone, sorted(shared)
 
 
-def open_layer(regions, kind, box):
-    """Why one ring does not close around the box, or None if it closes."""
+def not_closed(layer, shared):
+    if shared:
+        return f"{layer} closes around the box only with {shared[0]}"
+    return f"{layer} does not close around the box"
+
+
+def open_layer(regions, kind, box, others=()):
+    """Why one ring does not close around the box, or None if it closes.
+
+    others holds (name, box) of the cell's other declared rings, those inside this box and those of the same box
+    left out. A loop whose hole holds one of them does not count.
+    """
     # Tap, li and wells are never merged, because a tap gap under continuous li is DRC and LVS clean.
     box = db.Region(box)
+    others = [(name, db.Region(other)) for name, other in others]
+    # The box is taken out first, so that content that touches the ring, such as filled n-well or a strap, still
+    # counts. The other boxes are taken out too, but for those around this one, so that an n-well band reaching
+    # into a neighbour's box leaves that whole box in the hole, where a cut across a shared band shows.
+    cut = box.dup()
+    for _, other in others:
+        if not (box - other).is_empty():
+            cut += other
     implant = IMPLANTS[kind]
     taps = regions["tap"] & regions[implant]
     if taps.is_empty():
         return f"no tap under {implant}"
-    tap_loops = loops(taps, box)
+    tap_loops, shared = around(pieces(taps - cut), box, others)
     if not tap_loops:
-        return "tap does not close around the box"
+        return not_closed("tap", shared)
     # The box is taken out before the loop is sought, so a tap that runs into the box would still close.
     # The tap of a ring lies wholly outside the box it encloses, while its li and wells may reach in.
     whole = pieces(taps)
@@ -125,28 +157,29 @@ def open_layer(regions, kind, box):
         return "tap reaches into the box"
     # A cell may hold several tap loops around one box. Any one that closes on every layer proves the ring,
     # and otherwise we report the one that got furthest, so the message does not depend on polygon order.
-    reasons = [open_over(regions, kind, box, loop) for loop in tap_loops]
+    reasons = [open_over(regions, kind, box, cut, loop, others) for loop in tap_loops]
     if None in reasons:
         return None
     return max(reasons)[1]
 
 
-def open_over(regions, kind, box, loop):
+def open_over(regions, kind, box, cut, loop, others):
     """Why the li, n-well band or deep n-well of one tap loop is open, as (stage, message), or None."""
     loop = db.Region(loop)
-    straps = [polygon for polygon in pieces(regions["li"] - box) if overlaps(polygon, loop)]
+    straps = [polygon for polygon in pieces(regions["li"] - cut) if overlaps(polygon, loop)]
     if not straps:
         return 1, "no li over the tap"
-    if not any(holds(polygon, box) for polygon in straps):
-        return 1, "li over the tap does not close around the box"
+    closing, shared = around(straps, box, others)
+    if not closing:
+        return 1, not_closed("li over the tap", shared)
     if kind == "ptap":
         return None
-    wells = [polygon for polygon in pieces(regions["nwell"] - box) if overlaps(polygon, loop)]
+    wells = [polygon for polygon in pieces(regions["nwell"] - cut) if overlaps(polygon, loop)]
     if not wells:
         return 2, "no n-well under the tap"
-    bands = [polygon for polygon in wells if holds(polygon, box)]
+    bands, shared = around(wells, box, others)
     if not bands:
-        return 2, "n-well band does not close around the box"
+        return 2, not_closed("n-well band", shared)
     if kind == "nwell":
         return None
     deep = regions["dnwell"]
@@ -163,6 +196,19 @@ def open_over(regions, kind, box, loop):
         if edges.outside_part(well).is_empty():
             return None
     return 3, "dnwell edge leaves the n-well band"
+
+
+def others_of(rings, box):
+    """(name, box) of the other declared boxes of a cell that a ring around box must not enclose.
+
+    Boxes inside this one, this one among them, belong to the ring or to rings nested in it.
+    """
+    found = {}
+    for kind, other in rings:
+        inside = box[0] <= other[0] and box[1] <= other[1] and other[2] <= box[2] and other[3] <= box[3]
+        if not inside and other not in found:
+            found[other] = f"the box of {kind} {fmt(other)}"
+    return [(name, other) for other, name in found.items()]
 
 
 def fmt(box):
@@ -194,7 +240,8 @@ def main(argv):
             unproved += len(rings)
             continue
         for kind, box in rings:
-            reason = open_layer(regions, kind, db.Box(*(step * per_step for step in box)))
+            others = [(name, db.Box(*(step * per_step for step in other))) for name, other in others_of(rings, box)]
+            reason = open_layer(regions, kind, db.Box(*(step * per_step for step in box)), others)
             if reason:
                 problems.append(f"{cell} {kind} {fmt(box)}: {reason}")
                 unproved += 1

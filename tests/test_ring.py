@@ -121,6 +121,11 @@ def label(kind, box=BOX, cell=CELL):
     return f"{cell} {kind} {' '.join(f'{v:g}' for v in box)}"
 
 
+def loops(region, box):
+    """The merged polygons of region NOT box with a hole that holds the box, as the check finds them."""
+    return ring.around(ring.pieces(region - box), box, [])[0]
+
+
 def layers_of(path, cell=CELL):
     return ring.read_layers(Path(path), cell)[1]
 
@@ -186,7 +191,7 @@ def test_one_grid_step_gap_fails(tmp_path, capsys, kind, layer, says, side):
 def test_wide_tap_gap_under_continuous_li_fails(tmp_path, capsys):
     drawing = Drawing()
     drawing.guard("ptap", gaps={"tap": ("right", 0.5)})
-    assert ring.loops(drawing.shapes["li"], db.Region(dbox(*BOX)))
+    assert loops(drawing.shapes["li"], db.Region(dbox(*BOX)))
     code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", BOX)])
     assert code == 1
     assert f"ring: {label('ptap')}: tap does not close around the box" in out
@@ -285,7 +290,7 @@ def test_double_ring_needs_one_whole_tap_loop(tmp_path, capsys, closed):
     path = drawing.write(tmp_path)
     layers = layers_of(path)
     box = db.Region(dbox(*BOX))
-    found = [loop.bbox() for loop in ring.loops(layers["tap"] & layers["psdm"], box)]
+    found = [loop.bbox() for loop in loops(layers["tap"] & layers["psdm"], box)]
     assert found == [dbox(*grow(BOX, TAP[1])), dbox(*grow(BOX, OUTER + TAP[1]))]
     code, out = run(tmp_path, capsys, [(CELL, "ptap", BOX)])
     if closed == "neither":
@@ -336,7 +341,7 @@ def test_patches_on_the_tap_do_not_stand_in(tmp_path, capsys, side, gap, says):
     path = drawing.write(tmp_path)
     layers = layers_of(path)
     box = db.Region(dbox(*BOX))
-    (loop,) = ring.loops(layers["tap"] & layers["nsdm"], box)
+    (loop,) = loops(layers["tap"] & layers["nsdm"], box)
     for layer in ("li", "nwell"):
         over = [p for p in ring.pieces(layers[layer] - box) if ring.overlaps(p, db.Region(loop))]
         assert len(over) == 2
@@ -597,3 +602,147 @@ def test_bad_cell_name_fails(tmp_path, capsys):
 @pytest.mark.parametrize("argv", [["ring.py"], ["ring.py", "rings.tsv"], ["ring.py", "a", "b", "c"]])
 def test_usage_error_exits_2(argv):
     assert ring.main(argv) == 2
+
+
+# Shared rails and nested rings: a hole that holds the box must hold no other declared box (R24)
+
+RAIL = 0.8  # inner edge of the outer p-tap rail of an n-well or deep n-well ring, from its box
+PAIRS = {
+    "ptap against ptap": ("ptap", "ptap"),
+    "nwell against nwell": ("nwell", "nwell"),
+    "ptap against dnwell": ("ptap", "dnwell"),
+}
+
+
+def rail_of(kind):
+    return 0 if kind == "ptap" else RAIL
+
+
+def library_ring(drawing, kind, box, gaps=None):
+    """A ring as midrib draws it: an n-well or deep n-well ring carries an outer p-tap rail on the same box."""
+    drawing.guard(kind, box, gaps=gaps if kind == "ptap" else None)
+    rows = [(CELL, kind, box)]
+    if kind != "ptap":
+        drawing.guard("ptap", grow(box, RAIL), gaps=gaps)
+        rows.append((CELL, "ptap", box))
+    return rows
+
+
+def abutted(first, second, direction):
+    """The second box, placed so that the outer p-tap rails of the two rings coincide, and the shared rail."""
+    reach = rail_of(first) + rail_of(second) + TAP[1]
+    if direction == "x":
+        box = shift(BOX, BOX[2] - BOX[0] + reach, 0)
+        edge = BOX[2] + rail_of(first)
+        return box, (edge, BOX[1], edge + TAP[1], BOX[3])
+    box = shift(BOX, 0, BOX[3] - BOX[1] + reach)
+    edge = BOX[3] + rail_of(first)
+    return box, (BOX[0], edge, BOX[2], edge + TAP[1])
+
+
+def slot(rail, width, direction):
+    """A cut of the given width across the whole shared rail, at its middle."""
+    x1, y1, x2, y2 = rail
+    if direction == "x":
+        middle = (y1 + y2) / 2
+        return (x1 - STEP, middle, x2 + STEP, middle + width)
+    middle = (x1 + x2) / 2
+    return (middle, y1 - STEP, middle + width, y2 + STEP)
+
+
+@pytest.mark.parametrize("direction", ["x", "y"])
+@pytest.mark.parametrize("first, second", PAIRS.values(), ids=PAIRS.keys())
+def test_abutted_rings_left_whole_pass(tmp_path, capsys, first, second, direction):
+    drawing = Drawing()
+    box, _ = abutted(first, second, direction)
+    rows = library_ring(drawing, first, BOX) + library_ring(drawing, second, box)
+    code, out = check(tmp_path, capsys, drawing, rows)
+    assert code == 0, out
+    assert f"ring: PASS: {len(rows)} rings closed in 1 cells" in out
+
+
+CUTS = {"tap": ("tap",), "li": ("li",), "tap and li": ("tap", "li")}
+
+
+@pytest.mark.parametrize("width", [STEP, 0.5], ids=["one grid step", "0.5 um"])
+@pytest.mark.parametrize("direction", ["x", "y"])
+@pytest.mark.parametrize("layers", CUTS.values(), ids=CUTS.keys())
+@pytest.mark.parametrize("first, second", PAIRS.values(), ids=PAIRS.keys())
+def test_cut_across_a_shared_rail_fails(tmp_path, capsys, first, second, layers, direction, width):
+    drawing = Drawing()
+    box, rail = abutted(first, second, direction)
+    rows = library_ring(drawing, first, BOX) + library_ring(drawing, second, box)
+    for layer in layers:
+        drawing.cut(layer, *slot(rail, width, direction))
+    code, out = check(tmp_path, capsys, drawing, rows)
+    assert code == 1
+    layer = "tap" if "tap" in layers else "li over the tap"
+    for own, other, kind in [(BOX, box, second), (box, BOX, first)]:
+        assert f"ring: {label('ptap', own)}: {layer} closes around the box only with the box of {kind} " \
+               f"{' '.join(f'{v:g}' for v in other)}\n" in out
+    # The n-tap and band of an n-well or deep n-well ring are its own, so only the p-tap rows fail.
+    assert "ring: FAIL: 2 of " in out
+
+
+@pytest.mark.parametrize("direction", ["x", "y"])
+def test_cut_across_a_shared_n_well_band_fails(tmp_path, capsys, direction):
+    # Two n-well rings on one n-tap rail share its band too; the band reaches 0.18 um into each box.
+    drawing = Drawing()
+    box, rail = abutted("ptap", "ptap", direction)
+    drawing.guard("nwell", BOX)
+    drawing.guard("nwell", box)
+    band = grow(rail, -NWELL[0])
+    drawing.cut("nwell", *slot(band, STEP, direction))
+    code, out = check(tmp_path, capsys, drawing, [(CELL, "nwell", BOX), (CELL, "nwell", box)])
+    assert code == 1
+    assert f"ring: {label('nwell')}: n-well band closes around the box only with the box of nwell" in out
+    assert f"ring: {label('nwell', box)}: n-well band closes around the box only with the box of nwell" in out
+
+
+NEST = 1.0  # the outer ring's box, from the inner box
+INNER = {
+    "whole": (None, None),
+    "deleted": ("deleted", "tap closes around the box only with the box of {outer}"),
+    "tap open by one grid step": ("tap", "tap closes around the box only with the box of {outer}"),
+    "li open by one grid step": ("li", "li over the tap does not close around the box"),
+}
+
+
+@pytest.mark.parametrize("outer", ["ptap", "dnwell"])
+@pytest.mark.parametrize("state, says", INNER.values(), ids=INNER.keys())
+def test_ring_inside_a_declared_outer_ring(tmp_path, capsys, outer, state, says):
+    drawing = Drawing()
+    outer_box = grow(BOX, NEST)
+    rows = library_ring(drawing, outer, outer_box)
+    if state != "deleted":
+        drawing.guard("ptap", BOX, gaps={state: ("right", STEP)} if state else None)
+    rows.append((CELL, "ptap", BOX))
+    code, out = check(tmp_path, capsys, drawing, rows)
+    if says is None:
+        assert code == 0, out
+        return
+    named = f"{outer} {' '.join(f'{v:g}' for v in outer_box)}"
+    assert code == 1
+    assert out.splitlines() == [f"ring: {label('ptap')}: {says.format(outer=named)}",
+                                f"ring: FAIL: 1 of {len(rows)} rings not proved closed"]
+
+
+NESTED_N_WELL = {
+    "deleted": ("deleted", "tap closes around the box only with the box of dnwell"),
+    "band open by one grid step": ("nwell", "n-well band does not close around the box"),
+}
+
+
+@pytest.mark.parametrize("state, says", NESTED_N_WELL.values(), ids=NESTED_N_WELL.keys())
+def test_n_well_ring_inside_a_deep_n_well_ring(tmp_path, capsys, state, says):
+    # The outer ring's n-tap loop and band hold the inner box as well as its own.
+    drawing = Drawing()
+    outer_box = grow(BOX, NEST + RAIL)
+    rows = library_ring(drawing, "dnwell", outer_box)
+    if state != "deleted":
+        drawing.guard("nwell", BOX, gaps={state: ("left", STEP)})
+    rows.append((CELL, "nwell", BOX))
+    code, out = check(tmp_path, capsys, drawing, rows)
+    assert code == 1
+    assert f"ring: {label('nwell')}: {says}" in out
+    assert f"ring: FAIL: 1 of {len(rows)} rings not proved closed" in out
