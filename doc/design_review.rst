@@ -5,11 +5,12 @@ This page keeps the findings of the plan's design review (Design review of
 the architecture) and, for each, the test or run in this project that covers
 it. The plan is Midrib architecture, cited below as "the plan" with its
 section. The table follows the review's numbering. R1 to R12 come from
-its review of the plan, and R13 to R21 from its review of the changed plan
-and the schematic probe that went with it.
+its review of the plan, R13 to R21 from its review of the changed plan
+and the schematic probe that went with it, and R22 to R24 from its review
+of the layout step.
 
-R8 and R9 are covered for the guard rings and the PNP array, and R10 for
-MOS devices, PNP emitters, resistor bodies and MiM plates, by tests that
+R8, R9 and R24 are covered for the guard rings and the PNP array, and R10
+for MOS devices, PNP emitters, resistor bodies and MiM plates, by tests that
 run in ``make test``. Every other row names the step of the plan's Order of work
 that builds its test, and the rows of ``signoff/pending`` that hold it open
 until then, or says that no row holds it. A row leaves the pending list only
@@ -329,6 +330,65 @@ Findings
      - ``sat_margin`` rows, and the crossing study at low supply as in R12.
      - Steps 6 to 8. Pending under ``ztcref:spec:sat_margin*`` and
        ``midrib:study:crossings``.
+   * - R22
+     - The capacitors cannot be drawn as planned, and the block misses the
+       area goal.
+     - ``midrib::cap_array`` takes exactly two capacitors, and its two-row
+       pattern refuses the Miller capacitor at 7 units and the outputs at
+       3 units each. The nearest counts it takes, {4 4}, need 72.3 x 51.0 µm
+       for 8 units, of which 73 % are dummies and gaps. The plates are
+       metal3 and metal4, so they cannot lie over the mirror or the op-amp,
+       which route on metal3. The parts need about 16900 µm² without
+       overlap, against the goal of 14000.
+     - medium
+     - ``midrib::cap_array`` takes any number of capacitors at any counts,
+       and a plain bank without a dummy ring for capacitors that need no
+       matching. The MiM arrays lie only over the PNP array, the resistors
+       and ring bands. The plan, sections Primitives and Floorplan.
+     - The block's ``area`` row, and test instances of the new array forms.
+     - Step 7. Pending under ``midrib:layout:ztcref``, which holds the
+       block and its area row.
+   * - R23
+     - No layout budget for coupling from VDD into the outputs.
+     - The 10 MHz PSR has 1.7 dB to spare at ff and 125 °C, so with 0.5 pF
+       on an output only 3 to 5 fF of coupling from VDD is allowed. The
+       built mirror already gives 1.5 to 1.7 fF from each output drain's
+       wiring. An output sharing an array with the Miller capacitor adds
+       about 4 fF from ``pbias``, and a metal5 VDD strap across two output
+       units about 2 fF more, each enough to fail.
+     - high
+     - Each output filter at least 0.75 pF at cap low, in an array of its
+       own with the bottom plate on VSS. No VDD above metal3 over an output
+       array, no output wire along a VDD well, and the Miller capacitor's
+       bottom plate on ``pbias``. The block's notes print each output's
+       extracted coupling beside a hand figure. The plan, section
+       Floorplan.
+     - ``psr10m_*`` rows after extraction.
+     - Step 7. Pending under ``ztcref:spec:psr10m_svt*``,
+       ``ztcref:spec:psr10m_lvt*`` and ``ztcref:spec:psr10m_nvt*``.
+   * - R24
+     - The ring check accepts another ring's loop.
+     - A cut across the rail that two abutted rings share, in the tap and
+       li, 5 nm or 0.5 µm wide, joins their holes into one that still
+       holds each box, so both rings passed (``abut_ptap``,
+       ``abut_dnwell_pnp``). A ring deleted inside a deep n-well ring
+       passed too, because the outer ring's loops hold the inner box.
+     - medium
+     - The hole that holds a ring's box must hold no box of another
+       declared ring, other than boxes inside its own. The plan, section
+       Own layout checks.
+     - Tests for a cut across a shared rail in x and in y for each kind,
+       and for a deleted or open ring inside a declared outer ring.
+     - Built. ``checks/ring.py`` rejects a hole that holds the whole box
+       of another declared ring of the cell, unless that box lies inside
+       the ring's own. ``tests/test_ring.py`` cuts the shared rail of two
+       abutted rings in the tap, the li and both, one grid step and
+       0.5 µm wide, in x and in y, for p-tap against p-tap, n-well against
+       n-well and p-tap against deep n-well, and cuts a band that two
+       n-well rings share. It deletes or opens an inner ring inside a
+       declared outer p-tap or deep n-well ring. Each case fails, and the
+       same rings left whole pass. No row of ``signoff/pending`` named
+       this finding.
 
 Second review
 -------------

@@ -27,7 +27,9 @@ Extraction still finds a well tied somewhere else when its ring is open or gone,
 
 The table has a header line `cell kind x1 y1 x2 y2`, tab-separated, and one row per ring with the box in µm that the ring must enclose. It is written apart from the layout scripts, so that deleting a ring from a script leaves its row behind.
 
-A layer holds the box when one of its merged polygons, after the box is taken out, has a hole that covers the whole box. The layers are judged one at a time and never merged, because a gap in the tap under continuous li is DRC and LVS clean.
+A layer holds the box when one of its merged polygons, after the box is taken out, has a hole that covers the whole box and covers no whole box of another declared ring of the cell, other than boxes that lie inside this one. Rows of the same box are one ring, such as the p-tap row of an n-well ring. The layers are judged one at a time and never merged, because a gap in the tap under continuous li is DRC and LVS clean.
+
+The rule about other boxes matters where rings share a rail or nest (design review, finding R24). A cut across the rail that two abutted rings share joins their two holes into one, which holds both boxes, so each ring is open towards the other and both fail. The loop of an outer ring holds the inner box as well as its own, so it cannot stand in for an inner ring that is deleted or open. A ring of the same box, or one nested inside this box, is part of what the ring encloses and is allowed in the hole.
 
 | Kind | Must hold the box |
 |---|---|
@@ -35,13 +37,13 @@ A layer holds the box when one of its merged polygons, after the box is taken ou
 | `nwell` | tap under nsdm, the li over it, and the n-well under it |
 | `dnwell` | as `nwell`, and the deep n-well covers the box with its edge inside the n-well band all round |
 
-Taking the box out first lets content that touches the ring still count, such as an n-well filled up to its band or an li strap from a leaf to the rail. The tap loop itself must lie wholly outside the box, so a tap that runs into the box fails. The li is taken only where it overlaps the tap loop, so the li of an outer p-tap rail cannot stand in for a broken li over an n-tap.
+Taking the box out first lets content that touches the ring still count, such as an n-well filled up to its band or an li strap from a leaf to the rail. The boxes of the other declared rings are taken out as well, except those that hold this ring's box. Then an n-well band that reaches into a neighbour's box leaves the whole of that box in the hole, and a cut across a band that two rings share still shows. The tap loop itself must lie wholly outside the box, so a tap that runs into the box fails. The li is taken only where it overlaps the tap loop, so the li of an outer p-tap rail cannot stand in for a broken li over an n-tap.
 
-The sign-off fault `ring_ptap_deleted` in `signoff/primitives.toml` deletes the ring from the script of `ring_ptap` in a copy of the project and leaves its row, and the check must fail there. `tests/test_ring.py` builds its layouts in memory and covers closed rings of each kind, 5 nm gaps in each layer on each side, a 0.5 µm tap gap under continuous li, a missing ring, a box corner left outside, a ring one grid step into the box, abutted rings on a shared rail, filled wells, and every kind of unreadable GDS and table.
+The sign-off fault `ring_ptap_deleted` in `signoff/primitives.toml` deletes the ring from the script of `ring_ptap` in a copy of the project and leaves its row, and the check must fail there. `tests/test_ring.py` builds its layouts in memory and covers closed rings of each kind, 5 nm gaps in each layer on each side, a 0.5 µm tap gap under continuous li, a missing ring, a box corner left outside, a ring one grid step into the box, abutted rings on a shared rail, filled wells, and every kind of unreadable GDS and table. For shared rails and nesting it draws rings as the library does, an n-well or deep n-well ring with an outer p-tap rail declared on the same box. It cuts the shared rail of two abutted rings in the tap alone, the li alone and both, one grid step and 0.5 µm wide, in x and in y, for a p-tap ring against a p-tap ring, an n-well ring against an n-well ring and a p-tap ring against a deep n-well ring, and expects both p-tap rows to fail and name each other's box. It cuts the n-well band that two n-well rings on one n-tap rail share, in x and in y. Inside a declared outer p-tap or deep n-well ring it deletes the inner p-tap ring or opens its tap or li by one grid step, and inside a deep n-well ring it deletes an n-well ring or opens its band, and each must fail. The same rings left whole pass, and so do an n-well ring's own p-tap row and a lone declared ring inside an undeclared double ring.
 
 ### Limits of the ring check
 
-The check does not look at contacts, so a closed li with a single contact to the tap passes. The li and the n-well need only overlap the tap loop somewhere, not run along it all round. A ring that is drawn but not declared is not checked.
+The check does not look at contacts, so a closed li with a single contact to the tap passes. The li and the n-well need only overlap the tap loop somewhere, not run along it all round. A ring that is drawn but not declared is not checked, and neither is a cut across a rail that a declared ring shares with an undeclared one, because the undeclared ring has no box for the hole to hold. A declared box that partly overlaps another declared box is neither inside it nor around it, and is taken out of the layers like a neighbour's.
 
 ## Matched centroids
 
