@@ -19,10 +19,10 @@ proc abut_rings {kind leaf fill skip} {
         set ring [midrib::ring $kind {*}$options]
         midrib::label_leaf $placed $number $skip
         if {[dict exists $ring ports VDD]} {
-            midrib::label_port VDD$number metal1 [dict get $ring ports VDD]
+            midrib::label_port VDD$number {*}[dict get $ring ports VDD]
         }
         if {$number == 1} {
-            midrib::label_port VSS metal1 [dict get $ring ports VSS]
+            midrib::label_port VSS {*}[dict get $ring ports VSS]
         }
     }
 }

@@ -3,5 +3,4 @@ set margin [midrib::ring::margin dnwell]
 set nfet [midrib::place_leaf nfet_01v8_lvt_unit u1 $margin $margin]
 set ring [midrib::ring dnwell -enclose [dict get $nfet box]]
 midrib::label_leaf $nfet ""
-midrib::label_port VDD metal1 [dict get $ring ports VDD]
-midrib::label_port VSS metal1 [dict get $ring ports VSS]
+midrib::label_ports $ring ""

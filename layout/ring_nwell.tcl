@@ -3,5 +3,4 @@ set margin [midrib::ring::margin nwell]
 set pfet [midrib::place_leaf pfet_01v8_unit u1 $margin $margin]
 set ring [midrib::ring nwell -enclose [dict get $pfet box] -fill 1]
 midrib::label_leaf $pfet "" {B}
-midrib::label_port VDD metal1 [dict get $ring ports VDD]
-midrib::label_port VSS metal1 [dict get $ring ports VSS]
+midrib::label_ports $ring ""

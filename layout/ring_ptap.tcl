@@ -3,4 +3,4 @@ set margin [midrib::ring::margin ptap]
 set nfet [midrib::place_leaf nfet_01v8_unit u1 $margin $margin]
 set ring [midrib::ring ptap -enclose [dict get $nfet box]]
 midrib::label_leaf $nfet "" {B}
-midrib::label_port VSS metal1 [dict get $ring ports VSS]
+midrib::label_ports $ring ""

@@ -13,13 +13,8 @@ namespace eval midrib::capacitor {
 }
 
 # Insets of the leaf's metal3 and metal4 plates from its box
-proc midrib::capacitor::plates {caller view} {
+proc midrib::capacitor::plates {view} {
     set pins [dict get $view pins]
-    foreach {pin layer} {C1 metal4 C2 metal3} {
-        if {![dict exists $pins $pin] || [lindex [dict get $pins $pin] 0] ne $layer} {
-            error "$caller: the leaf has no $pin pin on $layer"
-        }
-    }
     lassign [dict get $view box] bx1
     set bottom [expr {[lindex [dict get $pins C2] 1 0] - $bx1}]
     set top [expr {[lindex [dict get $pins C1] 1 0] - $bx1}]
@@ -92,8 +87,8 @@ proc midrib::cap_array {leaf args} {
     }
     matched::count $caller rows $rows 1
     set pattern [matched::pattern $caller $counts $rows]
-    set view [midrib::leaf_view $leaf]
-    lassign [capacitor::plates $caller $view] bottom_inset top_inset
+    set view [midrib::leaf_of_kind $caller $leaf MiM]
+    lassign [capacitor::plates $view] bottom_inset top_inset
 
     variable capacitor::bottom_space
     variable capacitor::top_space

@@ -277,15 +277,31 @@ proc midrib::matched::pattern {caller counts rows} {
     return $result
 }
 
+# An empty space takes the default for the leaf: 0.5, or 1.0 round a
+# thick-oxide leaf such as the native unit.
 proc midrib::matched::defaults {} {
-    return [dict create name m at {0 0} ring ptap space 0.5]
+    return [dict create name m at {0 0} ring ptap space {}]
 }
 
-proc midrib::matched::check {caller parameters} {
+# Check the options and the MOS leaf before anything is drawn; returns the
+# parameters with the space filled in.
+proc midrib::matched::check {caller leaf parameters} {
     midrib::check_placement $caller $parameters
-    if {[dict get $parameters ring] ni {ptap nwell dnwell none}} {
-        error "$caller: -ring is ptap, nwell, dnwell or none, got '[dict get $parameters ring]'"
+    set ring [dict get $parameters ring]
+    if {$ring ni {ptap nwell dnwell none}} {
+        error "$caller: -ring is ptap, nwell, dnwell or none, got '$ring'"
     }
+    set view [midrib::leaf_of_kind $caller $leaf MOS]
+    set well [expr {"nwell" in [dict get $view types]}]
+    # A filled nwell ring over NMOS units, or a PMOS unit's own well in the
+    # p-well of a dnwell ring, fails Magic's DRC at any space.
+    if {$ring eq "nwell" && !$well} {
+        error "$caller: -ring nwell fills its well over the units, so it takes PMOS leaves only"
+    }
+    if {$ring eq "dnwell" && $well} {
+        error "$caller: -ring dnwell isolates a p-well for NMOS leaves, and $leaf brings its own n-well"
+    }
+    return [midrib::ring::resolve_space $caller $ring $parameters [midrib::thick_oxide $view]]
 }
 
 proc midrib::matched::count {caller option value least} {
@@ -311,9 +327,7 @@ proc midrib::matched::enclosed {kind leaf parameters rows {bands {}}} {
         }
         set drawn_ring [midrib::ring $ring {*}$options]
         set bbox [dict get $drawn_ring bbox]
-        dict for {port rect} [dict get $drawn_ring ports] {
-            dict set ports $port [list metal1 $rect]
-        }
+        set ports [dict merge $ports [dict get $drawn_ring ports]]
     }
     set ports [dict map {port place} $ports {
         list [lindex $place 0] [midrib::snap [lindex $place 1]]
@@ -329,7 +343,7 @@ proc midrib::matched::enclosed {kind leaf parameters rows {bands {}}} {
 proc midrib::pair {leaf args} {
     set caller "midrib::pair $leaf"
     set parameters [midrib::options $caller [dict merge [matched::defaults] {units 4 series 1}] $args]
-    matched::check $caller $parameters
+    set parameters [matched::check $caller $leaf $parameters]
     set units [dict get $parameters units]
     set series [dict get $parameters series]
     matched::count $caller units $units 2
@@ -360,7 +374,7 @@ proc midrib::pair {leaf args} {
 proc midrib::mirror {leaf args} {
     set caller "midrib::mirror $leaf"
     set parameters [midrib::options $caller [dict merge [matched::defaults] {ratios {} units 1 rows 2 cascode 0}] $args]
-    matched::check $caller $parameters
+    set parameters [matched::check $caller $leaf $parameters]
     set ratios [dict get $parameters ratios]
     set units [dict get $parameters units]
     matched::count $caller units $units 1

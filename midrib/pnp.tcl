@@ -22,11 +22,12 @@ proc midrib::pnp::defaults {} {
     return [dict create name q at {0 0} ring nwell]
 }
 
-proc midrib::pnp::check {caller parameters} {
+proc midrib::pnp::check {caller leaf parameters} {
     midrib::check_placement $caller $parameters
     if {[dict get $parameters ring] ni {nwell none}} {
         error "$caller: -ring is nwell or none, got '[dict get $parameters ring]'"
     }
+    midrib::leaf_of_kind $caller $leaf PNP
 }
 
 # Nets of a row's emitters in order of first use
@@ -73,9 +74,11 @@ proc midrib::pnp::draw {leaf parameters} {
     lassign [dict get $unit box] lx1 ly1 lx2 ly2
     set pitch_x [expr {$lx2 - $lx1}]
     set pitch_y [expr {$ly2 - $ly1}]
+    # Without a ring the bases join on a metal2 spine left of the array.
+    set base_spine [expr {$ring eq "none" ? $spine + $gap : 0}]
     set margin [expr {$ring eq "none" ? 0 : [midrib::ring::margin nwell $space]}]
     lassign [dict get $parameters at] x y
-    set x [expr {$x + $margin}]
+    set x [expr {$x + $margin + $base_spine}]
     set y [expr {$y + $margin}]
     set columns [llength [lindex $emitters 0]]
     set right [expr {$x + $columns * $pitch_x}]
@@ -102,20 +105,20 @@ proc midrib::pnp::draw {leaf parameters} {
         incr row_number
     }
 
-    # Rings, whose n-tap joins the bases
+    # Rings, whose n-tap joins the bases, or else the base spine
     set ports [dict create]
-    set base_x1 $x
     if {$ring ne "none"} {
         set drawn [midrib::ring nwell -enclose $enclose -space $space]
         set ntap [dict get $drawn ports VDD]
-        lassign $ntap base_x1 rail_y1 rail_x2 rail_y2
+        lassign [lindex $ntap 1] base_x1 rail_y1 rail_x2 rail_y2
         set rail [expr {$rail_y2 - $rail_y1}]
-        dict set ports B [list metal1 $ntap]
-        dict set ports C [list metal1 [dict get $drawn ports VSS]]
+        dict set ports B $ntap
+        dict set ports C [dict get $drawn ports VSS]
         set bbox [dict get $drawn bbox]
     } else {
         set rail 0
-        set bbox $enclose
+        set base_x1 [expr {$x - $base_spine}]
+        set bbox [list $base_x1 $y $right $top]
         set collector [dict get [lindex $placed 0 0] pins C]
         midrib::paint_box metal1 [lindex $collector 1]
         dict set ports C $collector
@@ -140,6 +143,7 @@ proc midrib::pnp::draw {leaf parameters} {
         }
     }
     set spine_span [dict create]
+    set base_span {}
 
     # Tracks of each row: the base on its lower band, the emitters over the
     # emitter. The band is 0.29 tall, so its via keeps 0.015 in y and more in x.
@@ -173,6 +177,7 @@ proc midrib::pnp::draw {leaf parameters} {
             if {$net eq "B"} {
                 # On to the ring's n-tap at the left, with a via in its rail
                 set x1 $base_x1
+                lappend base_span $t1 $t2
                 if {$ring ne "none"} {
                     set rail_inset [expr {($rail - $via1) / 2.0}]
                     set inset_y [expr {$base ? $band_inset : $via_inset}]
@@ -201,6 +206,12 @@ proc midrib::pnp::draw {leaf parameters} {
         midrib::paint_box metal2 $rect
         dict set ports $net [list metal2 $rect]
     }
+    if {$ring eq "none"} {
+        set ys [lsort -real $base_span]
+        set rect [midrib::snap [list $base_x1 [lindex $ys 0] [expr {$base_x1 + $spine}] [lindex $ys end]]]
+        midrib::paint_box metal2 $rect
+        dict set ports B [list metal2 $rect]
+    }
     set ports [dict map {port place} $ports {
         list [lindex $place 0] [midrib::snap [lindex $place 1]]
     }]
@@ -211,10 +222,11 @@ proc midrib::pnp::draw {leaf parameters} {
 # midrib::pnp_array LEAF ?-name NAME? ?-at {x y}? ?-ring nwell|none?
 #   Draws a 3 x 3 array of the PNP leaf, the centre unit's emitter on E1 and
 #   the eight around it on E8, all bases on B. The nwell ring is the n-well
-#   base ring, its n-tap on B, inside the p-tap collector ring on C.
+#   base ring, its n-tap on B, inside the p-tap collector ring on C. Without a
+#   ring the base tracks join on a metal2 spine at the left, which is B.
 proc midrib::pnp_array {leaf args} {
     set caller "midrib::pnp_array $leaf"
     set parameters [midrib::options $caller [pnp::defaults] $args]
-    pnp::check $caller $parameters
+    pnp::check $caller $leaf $parameters
     return [pnp::draw $leaf $parameters]
 }

@@ -6,22 +6,21 @@ proc midrib::res_array::defaults {} {
     return [dict merge [midrib::matched::defaults] {name r units 4 connect series}]
 }
 
-proc midrib::res_array::check {caller parameters} {
+# Check the options and the resistor leaf before anything is drawn; returns
+# the parameters with the space filled in.
+proc midrib::res_array::check {caller leaf parameters} {
+    midrib::check_placement $caller $parameters
     set ring [dict get $parameters ring]
     if {$ring ni {ptap none}} {
         error "$caller: -ring is ptap or none, got '$ring'"
     }
-    midrib::matched::check $caller $parameters
     midrib::matched::count $caller units [dict get $parameters units] 1
     set connect [dict get $parameters connect]
     if {$connect ni {series parallel}} {
         error "$caller: -connect is series or parallel, got '$connect'"
     }
-    set space [dict get $parameters space]
-    midrib::steps $caller $space
-    if {$space < 0} {
-        error "$caller: -space $space is negative"
-    }
+    midrib::leaf_of_kind $caller $leaf resistor
+    return [midrib::ring::resolve_space $caller $ring $parameters]
 }
 
 proc midrib::res_array::pin_rect {pins pin} {
@@ -67,7 +66,7 @@ proc midrib::res_array::port_pad {rect} {
 proc midrib::res_array {leaf args} {
     set caller "midrib::res_array $leaf"
     set parameters [midrib::options $caller [res_array::defaults] $args]
-    res_array::check $caller $parameters
+    set parameters [res_array::check $caller $leaf $parameters]
     set units [dict get $parameters units]
     set connect [dict get $parameters connect]
     set ring [dict get $parameters ring]
@@ -126,7 +125,7 @@ proc midrib::res_array {leaf args} {
     } else {
         set drawn_ring [midrib::ring $ring -enclose $enclose -space $space]
         set bbox [dict get $drawn_ring bbox]
-        dict set ports VSS [list metal1 [dict get $drawn_ring ports VSS]]
+        dict set ports VSS [dict get $drawn_ring ports VSS]
         # The body rail reaches the ring through the substrate alone, so we
         # join the two in metal1 across the space at each end.
         if {$space > 0} {

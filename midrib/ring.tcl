@@ -16,6 +16,13 @@ namespace eval midrib::ring {
     variable dnwell_inside 1.03 ;# nwell.6
     variable dnwell_outside 0.40 ;# nwell.5a
     variable dnwell_free 4.10   ;# 4.5 (nwell.7) less the band's 0.4 outside the deep n-well
+    # Least space from the box to the ring, for contents drawn to the leaf
+    # rules, with tap, li and metal1 up to the box edge. Magic's full DRC of
+    # the GDS fails one grid step below each.
+    variable least {ptap 0.27 nwell 0.20 dnwell 0.20}  ;# diff/tap.3 to a leaf's tap, diff/tap.9 to the band
+    # Around a thick-oxide leaf, whose hvi reaches 0.53 past its box: diff/tap.3
+    # to the p-tap, hvi.5 with nsd/psd.5 to the n-tap.
+    variable least_thick {ptap 0.53 nwell 0.825 dnwell 0.825}
 }
 
 proc midrib::ring::defaults {} {
@@ -28,11 +35,7 @@ proc midrib::ring::check {kind parameters} {
         error "midrib::ring: kind must be ptap, nwell or dnwell, got '$kind'"
     }
     midrib::check_box $caller [dict get $parameters enclose]
-    set space [dict get $parameters space]
-    midrib::steps $caller $space
-    if {$space < 0} {
-        error "$caller: -space $space is negative"
-    }
+    check_space $caller $kind [dict get $parameters space]
     set fill [dict get $parameters fill]
     if {$fill ni {0 1}} {
         error "$caller: -fill is 0 or 1, got '$fill'"
@@ -40,6 +43,36 @@ proc midrib::ring::check {kind parameters} {
     if {$fill && $kind ne "nwell"} {
         error "$caller: only an nwell ring can be filled"
     }
+}
+
+# Refuse a space that is not a number on the grid, or below the least that
+# the ring needs around thin-oxide contents, or thick-oxide ones if thick is 1
+proc midrib::ring::check_space {caller kind space {thick 0}} {
+    variable least
+    variable least_thick
+    midrib::steps $caller $space
+    set floor [dict get [expr {$thick ? $least_thick : $least}] $kind]
+    if {$space < $floor - 1e-9} {
+        set contents [expr {$thick ? "a thick-oxide leaf" : "thin-oxide contents"}]
+        error "$caller: -space $space is below the least of [format %g $floor] um that a $kind ring needs around $contents"
+    }
+}
+
+# The parameters of a primitive with its ring's space checked, an empty
+# space taking the default for its contents. The space of -ring none is not
+# used, and is checked only as a number on the grid.
+proc midrib::ring::resolve_space {caller kind parameters {thick 0}} {
+    set space [dict get $parameters space]
+    if {$space eq ""} {
+        set space [expr {$thick ? 1.0 : [dict get [defaults] space]}]
+        dict set parameters space $space
+    }
+    if {$kind eq "none"} {
+        midrib::steps $caller $space
+    } else {
+        check_space $caller $kind $space $thick
+    }
+    return $parameters
 }
 
 # Distance from the enclosed box to the outer edge of the ring
@@ -75,11 +108,11 @@ proc midrib::ring::tap_rail {tap contact outer} {
     midrib::paint_loop metal1 $outer $rail
 }
 
-# Bottom side of a rail, for the port label
+# Bottom side of a rail on metal1, for the port label
 proc midrib::ring::rail_port {outer} {
     variable rail
     lassign $outer x1 y1 x2 y2
-    return [list $x1 $y1 $x2 [expr {$y1 + $rail}]]
+    return [list metal1 [list $x1 $y1 $x2 [expr {$y1 + $rail}]]]
 }
 
 proc midrib::ring::draw {kind parameters} {
@@ -125,8 +158,9 @@ proc midrib::ring::draw {kind parameters} {
 
 # midrib::ring KIND -enclose {x1 y1 x2 y2} ?-space S? ?-fill 0|1?
 #   Draws a closed guard ring around the box into the edit cell and returns
-#   {kind bbox enclose ports devices}. Every kind ends in a p-tap rail (VSS) at
-#   its bounding box, so rings abut in x and y on a shared rail.
+#   {kind bbox enclose ports devices}, each port {metal1 rect}. Every kind ends
+#   in a p-tap rail (VSS) at its bounding box, so rings abut in x and y on a
+#   shared rail.
 proc midrib::ring {kind args} {
     set parameters [midrib::options "midrib::ring $kind" [ring::defaults] $args]
     ring::check $kind $parameters

@@ -192,7 +192,7 @@ def test_bad_call_fails(options, says):
 
 
 @pytest.mark.parametrize("leaf, says", [("nokit_unit", "nokit_unit.mag is not on Magic's search path"),
-                                        ("nfet_01v8_unit", "the leaf has no C1 pin on metal4")])
+                                        ("nfet_01v8_unit", "leaf nfet_01v8_unit has no pin C1 on metal4, which a MiM leaf needs (C1 C2)")])
 def test_bad_leaf_fails(leaf, says):
     call = f"midrib::cap_array {leaf} -counts {{2 2}}"
     code, out, err = tcl(f"if {{[catch {{{call}}} message]}} {{ puts $message; exit 3 }}\nputs drawn")

@@ -154,15 +154,39 @@ def test_rings_are_the_nwell_kind():
     assert rects(drawn, "nwell") and rects(drawn, "nsubdiff")
 
 
+# Without a ring a metal2 spine 0.50 wide and 0.28 left of the array joins the base tracks.
+BASE_SPINE = 0.50 + 0.28
+
+
 def test_no_ring_keeps_the_leaves_and_paints_the_collector_port():
     with_ring = draw()
-    bare = draw("-ring none -at {2.55 2.55}")
+    bare = draw(f"-ring none -at {{{2.55 - BASE_SPINE:.2f} 2.55}}")
     assert bare["placed"] == with_ring["placed"]
-    assert bare["bbox"] == bare["enclose"] == with_ring["enclose"]
+    assert bare["enclose"] == with_ring["enclose"]
+    assert bare["bbox"] == pytest.approx((with_ring["enclose"][0] - BASE_SPINE, *with_ring["enclose"][1:]))
     assert not rects(bare, "nwell") and not rects(bare, "nsubdiff")
     layer, collector = bare["ports"]["C"]
     assert layer == "metal1" and collector in rects(bare, "metal1")
-    assert bare["ports"]["B"][0] == "metal2"
+
+
+def test_no_ring_joins_every_base_on_the_spine():
+    bare = draw("-ring none")
+    layer, spine = bare["ports"]["B"]
+    assert layer == "metal2"
+    assert spine[0] == bare["bbox"][0] and spine[2] - spine[0] == pytest.approx(0.50)
+    x0, y0 = bare["enclose"][:2]
+    vias = rects(bare, "via1")
+    metal2 = rects(bare, "metal2")
+    for row in range(3):
+        for column in range(3):
+            band = shift(BASE_BAND, x0 + column * PITCH, y0 + row * PITCH)
+            landed = [via for via in vias if inside(via, band)]
+            assert landed, (row, column)
+            (track,) = [box for box in metal2 if any(inside(via, box) for via in landed)]
+            assert track[0] == spine[0] and spine[1] <= track[1] and track[3] <= spine[3], (row, column)
+    groups_with_spine = [g for g in groups(metal2) if any(metal2[i] == spine for i in g)]
+    emitters = [bare["ports"][net][1] for net in ("E1", "E8")]
+    assert not any(inside(e, metal2[i]) for g in groups_with_spine for i in g for e in emitters)
 
 
 def test_at_moves_everything():

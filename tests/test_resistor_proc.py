@@ -179,7 +179,7 @@ BAD = {
     "nwell ring": (f"midrib::res_array {LEAF} -ring nwell", "-ring is ptap or none"),
     "off-grid space": (f"midrib::res_array {LEAF} -space 0.501", "off the 0.005 um grid"),
     "space not a number": (f"midrib::res_array {LEAF} -space wide", "is not a number"),
-    "negative space": (f"midrib::res_array {LEAF} -space -0.5", "-space -0.5 is negative"),
+    "negative space": (f"midrib::res_array {LEAF} -space -0.5", "-space -0.5 is below the least of 0.27 um"),
     "bad place": (f"midrib::res_array {LEAF} -at {{0 0.001}}", "off the 0.005 um grid"),
     "bad name": (f"midrib::res_array {LEAF} -name 1a", "is not a plain name"),
     "unknown option": (f"midrib::res_array {LEAF} -rows 2", "unknown option '-rows'"),

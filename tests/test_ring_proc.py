@@ -60,7 +60,7 @@ BAD = {
     "box without area": ("midrib::ring ptap -enclose {1 0 1 1}", "has no area"),
     "box not numbers": ("midrib::ring ptap -enclose {0 0 one 1}", "'one' is not a number"),
     "space off grid": ("midrib::ring ptap -enclose {0 0 1 1} -space 0.501", "off the 0.005 um grid"),
-    "space negative": ("midrib::ring ptap -enclose {0 0 1 1} -space -0.5", "is negative"),
+    "space negative": ("midrib::ring ptap -enclose {0 0 1 1} -space -0.5", "-space -0.5 is below the least of 0.27 um"),
     "fill on ptap": ("midrib::ring ptap -enclose {0 0 1 1} -fill 1", "only an nwell ring can be filled"),
     "fill not boolean": ("midrib::ring nwell -enclose {0 0 1 1} -fill yes", "-fill is 0 or 1"),
 }
