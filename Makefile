@@ -10,7 +10,7 @@ SHELL := /bin/bash
 
 MOS_LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit
 LEAVES := $(MOS_LEAVES) pnp_05v5_unit res_xhigh_po_unit cap_mim_m3_1_unit
-INSTANCES := ring_ptap ring_nwell ring_dnwell abut_ptap abut_nwell abut_dnwell abut_kinds pair_lvt pair_series pair_native mirror_pfet abut_pair_mirror abut_mirror_mirror abut_dnwell_mirror mirror_cascode pnp_array abut_dnwell_pnp res_ptat res_parallel cap_pair
+INSTANCES := ring_ptap ring_nwell ring_dnwell abut_ptap abut_nwell abut_dnwell abut_kinds pair_lvt pair_series pair_native mirror_pfet abut_pair_mirror abut_mirror_mirror abut_dnwell_mirror mirror_cascode pnp_array abut_dnwell_pnp res_ptat res_parallel cap_pair pnp_bare least_spaces
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv
