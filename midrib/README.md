@@ -24,9 +24,32 @@ set ring [midrib::ring ptap -enclose [dict get $nfet box]]
 | `resistor.tcl` | `midrib::res_array`, the resistor unit array |
 | `capacitor.tcl` | `midrib::cap_array` |
 
+## Checking a layout as sign-off does
+
+Magic's DRC in the session that drew a cell can pass what sign-off fails. A probe of the native pair at the former default space of 0.5 µm found no error in the drawing session and 45 diff/tap.3 errors in its GDS read back, which is what sign-off checks. So check a cell from its GDS, in a fresh Magic, with the full rule set. After `make instances` (or a GDS of your own), run this from the project's root with Magic's `-dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, putting the cell's name for `CELL`.
+
+```tcl
+gds read build/gds/CELL.gds
+load CELL
+select top cell
+expand
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] { puts "[llength $boxes] $why" }
+quit -noprompt
+```
+
+It prints one line per rule with the number of errors, and nothing when the cell is clean. Sign-off also runs the kit's KLayout deck (`libs.tech/klayout/drc/sky130A_mr.drc`) on the same GDS, and only `signoff run` judges.
+
+## Leaves of the wrong kind
+
+Each primitive checks its leaf before it draws anything. A MOS leaf needs `D G S B` on metal1, a PNP leaf `C B E` on metal1, a resistor leaf `R1 R2 B` on metal1 and a MiM leaf `C1` on metal4 and `C2` on metal3. A call with the wrong leaf stops with a message that names the leaf, the kind and the missing pin, such as `midrib::pair res_xhigh_po_unit: leaf res_xhigh_po_unit has no pin D on metal1, which a MOS leaf needs (D G S B)`. Every option is checked for its type and range before anything is drawn too, so a refused call leaves the edit cell as it was.
+
 ## Guard ring
 
-`midrib::ring KIND -enclose {x1 y1 x2 y2} ?-space S? ?-fill 0|1?` draws a closed ring around the box, S µm clear of it (0.5 by default). Every kind ends in a p-tap rail at its bounding box, tied to VSS, so that rings and the primitives built on them abut on a shared rail. Inside that rail the n-well kinds add their band.
+`midrib::ring KIND -enclose {x1 y1 x2 y2} ?-space S? ?-fill 0|1?` draws a closed ring around the box, S µm clear of it (0.5 by default). It refuses a space below the least that its kind needs (see Least spaces below). Every kind ends in a p-tap rail at its bounding box, tied to VSS, so that rings and the primitives built on them abut on a shared rail. Inside that rail the n-well kinds add their band.
 
 | Kind | From the box outward | Margin at S = 0.5 (µm) | Ports |
 |---|---|---|---|
@@ -40,11 +63,23 @@ The metal1 of every rail is a closed loop, like its tap and li, so wires leave a
 
 `-fill 1` paints n-well over the whole inside of an `nwell` ring. Then a PMOS leaf inside shares the ring's well, and the ring's n-tap is its body. `midrib::ring::margin KIND ?S?` gives the distance from the box to the bounding box, so that a script can place the contents first and the ring's lower left corner at the origin.
 
-The returned dict holds `kind`, `bbox`, `enclose`, `ports` and an empty `devices` list. Each port is the bottom side of its rail on metal1, where a script puts the label.
+The returned dict holds `kind`, `bbox`, `enclose`, `ports` and an empty `devices` list. Each port is `{metal1 rect}`, the bottom side of its rail, as every primitive gives its ports, so `midrib::label_ports $ring ""` labels a ring as it labels the rest.
+
+### Least spaces
+
+Each proc that draws a ring refuses a space below the least that the ring and its contents need to pass Magic's full DRC, and names the least in its message. The least assumes contents drawn to the leaf rules, with tap, li and metal1 up to the box edge. A thick-oxide leaf, the native unit, needs more, because its hvi reaches 0.53 µm past its box. `midrib::ring` does not know its contents, so it holds the thin-oxide least. The pair, the mirror and the resistor array know their leaf and hold the least for it, and they give the native leaf a space of 1.0 µm when `-space` is not given.
+
+| Ring | Thin-oxide contents (µm) | Thick-oxide leaf (µm) | Rule that fails one grid step closer |
+|---|---|---|---|
+| `ptap` | 0.27 | 0.53 | diff/tap.3, from the ring's tap to the leaf's tap or thick oxide |
+| `nwell` | 0.20 | 0.825 | diff/tap.9 to an NMOS leaf, and hvi.5 with nsd/psd.5 from the native leaf to the n-tap |
+| `dnwell` | 0.20 | 0.825 | as `nwell` |
+
+We found these values by building each ring around one leaf of every kind, and the pair, mirror and resistor array, over a sweep of spaces, and reading the GDS back into Magic's full DRC as below. Every value failed one grid step lower. The test instance `least_spaces` holds each ring kind at its least, with the native pair in a p-tap and a deep n-well ring and the resistor array beside them, and sign-off runs DRC, LVS and extraction on it. `tests/test_refusals.py` holds each proc to its least, one grid step below and at it.
 
 ## Pair and mirror
 
-Both draw a grid of one MOS leaf inside a ring. Every unit is placed plain, never mirrored, so each gate sits at the same place in its box, and a device's finger centroid is the mean of its units' places. The ring is `ptap` by default. A `-ring nwell` ring is filled, so the ring's n-tap is the body of PMOS units. `-ring dnwell` puts NMOS units in an isolated p-well, and `-ring none` leaves the grid bare for a larger ring. The native leaf's thick oxide reaches 0.53 µm past its box, and a thin-oxide tap must keep 0.27 µm from thick-oxide diffusion (diff/tap.3), so a ring around native units needs `-space 1.0`. At the default space Magic's DRC fails there.
+Both draw a grid of one MOS leaf inside a ring. Every unit is placed plain, never mirrored, so each gate sits at the same place in its box, and a device's finger centroid is the mean of its units' places. The ring is `ptap` by default. A `-ring nwell` ring is filled, so the ring's n-tap is the body of PMOS units, and it takes PMOS leaves only, because a filled well over NMOS units fails DRC at any space. `-ring dnwell` puts NMOS units in an isolated p-well, and it refuses a PMOS leaf, whose own n-well would sit in that p-well. `-ring none` leaves the grid bare for a larger ring. Around the native leaf the default space is 1.0 µm (see Least spaces).
 
 ```tcl
 set pair [midrib::pair nfet_01v8_lvt_unit -units 4 -name input]
@@ -62,7 +97,7 @@ midrib::label_ports $pair "" {B}
 | `-name NAME` | prefix of the instance names | | `m` |
 | `-at {x y}` | lower left corner of the bounding box | | `0 0` |
 | `-ring KIND` | `ptap`, `nwell`, `dnwell` or `none` | | `ptap` |
-| `-space S` | the ring's space, as in `midrib::ring` | | 0.5 |
+| `-space S` | the ring's space, as in `midrib::ring` | | 0.5, or 1.0 around a thick-oxide leaf |
 
 ### Patterns
 
@@ -103,7 +138,7 @@ set array [midrib::pnp_array pnp_05v5_unit -name q]
 midrib::label_ports $array ""
 ```
 
-The default ring is the `nwell` kind of `midrib::ring`, 1.0 µm clear of the array. Its n-well band with its n-tap rail is the base ring, on `B`, and its outer p-tap rail is the collector ring, on `C`. The leaves' n-well lies 0.64 µm inside their box, so the band keeps 1.64 µm to it (1.27, nwell.2a). The ring is not filled, because a filled well would cover the collectors. `-ring none` leaves the array bare, with `C` on the first leaf's collector rail.
+The default ring is the `nwell` kind of `midrib::ring`, 1.0 µm clear of the array. Its n-well band with its n-tap rail is the base ring, on `B`, and its outer p-tap rail is the collector ring, on `C`. The leaves' n-well lies 0.64 µm inside their box, so the band keeps 1.64 µm to it (1.27, nwell.2a). The ring is not filled, because a filled well would cover the collectors. `-ring none` leaves the array bare, with `C` on the first leaf's collector rail. The base tracks then join on a metal2 spine 0.50 µm wide, 0.28 µm left of the array, and the spine is `B`. The bounding box takes in the spine, and `-at` places its lower left corner.
 
 ### Routing
 
@@ -124,7 +159,7 @@ In the middle row the `E8` track is the lower one and runs over the centre unit,
 |---|---|---|
 | `E1` | metal2 | the centre unit's emitter track |
 | `E8` | metal2 | the spine |
-| `B` | metal1 | the lower side of the ring's n-tap rail, or the first row's base track with `-ring none` |
+| `B` | metal1, or metal2 with `-ring none` | the lower side of the ring's n-tap rail, or the base spine with `-ring none` |
 | `C` | metal1 | the lower side of the ring's p-tap rail |
 
 The dict holds `kind` (`pnp_array`), `ring`, `bbox`, `enclose` (the nine leaves), `ports` and `devices`, with the instances named `NAME_rROWcCOLUMN` from the bottom left. The collector is the substrate, so `C` is VSS wherever the array is used.
@@ -164,7 +199,7 @@ Every join is metal1 at the level of the heads, so the row needs no routing chan
 | Port pad | metal2 over the end head, with via1 0.03 inside it all round | via.5a less via.4a, as for the pair's via1 |
 | Body join | metal1 as tall as the body rail, across the ring's space at each end | it ties the rail to the ring without relying on the substrate |
 
-The leaf keeps its resistor 0.62 µm in from its sides, so that the URPM of neighbouring units keeps its spacing (Leaf cells, section Design). At the default space the ring's tap lies 1.12 µm from the heads at the sides and 0.80 µm above the top head, more than the 0.48 µm of poly.9. We have signed off only the default space.
+The leaf keeps its resistor 0.62 µm in from its sides, so that the URPM of neighbouring units keeps its spacing (Leaf cells, section Design). At the default space the ring's tap lies 1.12 µm from the heads at the sides and 0.80 µm above the top head, more than the 0.48 µm of poly.9. The least space is that of the `ptap` ring, and `least_spaces` signs the array off there.
 
 ### Ports and devices
 
@@ -321,7 +356,7 @@ Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touc
 | `abut_kinds` | an `nwell` ring abutted in x to a `ptap` ring, and a `dnwell` ring abutted in y to both | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3` |
 | `pair_lvt` | pair of `nfet_01v8_lvt_unit`, four units a side | `DA GA DB GB S VSS` |
 | `pair_series` | pair of `nfet_01v8_unit`, two chains of two a side | `DA GA DB GB S VSS` |
-| `pair_native` | as `pair_series`, of `nfet_03v3_nvt_unit`, in a ring 1 µm clear | `DA GA DB GB S VSS` |
+| `pair_native` | as `pair_series`, of `nfet_03v3_nvt_unit`, in a ring at the native leaf's default space of 1 µm | `DA GA DB GB S VSS` |
 | `mirror_pfet` | mirror of `pfet_01v8_unit` at 2:2:1:1:1, `-units 2`, filled `nwell` ring | `D1 ... D5 G S VDD VSS` |
 | `mirror_cascode` | as `mirror_pfet`, with its cascode rows | `O1 ... O5 D1 ... D5 G CG S VDD VSS` |
 | `abut_pair_mirror` | `mirror_pfet`'s mirror with a pair of `pair_lvt` abutted in x and another in y | each port with `_1` to `_3`, and `VSS` |
@@ -332,5 +367,7 @@ Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touc
 | `res_ptat` | the reference's PTAT resistor, four `res_xhigh_po_unit` in series in a `ptap` ring | `R1 R2 VSS` |
 | `res_parallel` | two `res_xhigh_po_unit` in parallel in a `ptap` ring | `R1 R2 VSS` |
 | `cap_pair` | MiM array of `cap_mim_m3_1_unit`, two capacitors of two units cross-coupled in two rows, in its dummy ring | `TOP1 BOTTOM1 TOP2 BOTTOM2 VSS` |
+| `pnp_bare` | the PNP array with `-ring none`, its bases joined on the metal2 spine | `C B E1 E8` |
+| `least_spaces` | in a row abutted in x, each at its least space: a `ptap` ring (0.27) and an `nwell` ring (0.20) each around one `nfet_01v8_unit`, a `dnwell` ring (0.20) around one `nfet_01v8_lvt_unit`, a native pair of one unit a side in a `ptap` ring (0.53) and in a `dnwell` ring (0.825), and a resistor array of two units in series (0.27) | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3`, the pairs' ports with `_4` and `_5`, `R1_6 R2_6` |
 
-The schematics are `cells/CELL.spice`, written apart from the layout. Those of the abutted pairs and mirrors instantiate the test instances' subcircuits. `cells/abut_dnwell_pnp.py` writes the schematic of `abut_dnwell_pnp`. `signoff/primitives.toml` runs DRC, LVS and extraction on every cell. `tests/cases/rings.tsv` declares each ring with the leaf box it must enclose, and `make rings` runs `checks/ring.py` on the built GDS. An `nwell` or `dnwell` ring is declared twice, once for its own kind and once as the `ptap` ring of its outer rail. `tests/test_ring_proc.py` runs the ring in `tclsh` with stand-ins for Magic's commands and checks the margins, the outer rail, the deep n-well's free zone, the fill and the errors of each bad call. `tests/test_matched_proc.py` does the same for the pair and mirror. It checks that each pattern keeps its unit counts and puts every device's centroid at the centre, the ABBA order and the series chains, the cascode's pattern, the even row pitch, the ports, and the errors of each bad call. `tests/test_pnp_proc.py` checks that the PNP array places the centre unit on `E1` and the eight on `E8`, that every emitter lands on its own net's track and the two nets stay apart, that every base band reaches the ring's n-tap, the via sizes, `-ring none` and `-at`, and the errors of each bad call.
+The schematics are `cells/CELL.spice`, written apart from the layout. Those of the abutted pairs and mirrors instantiate the test instances' subcircuits. `cells/abut_dnwell_pnp.py` writes the schematic of `abut_dnwell_pnp`. `signoff/primitives.toml` runs DRC, LVS and extraction on every cell. `tests/cases/rings.tsv` declares each ring with the leaf box it must enclose, and `make rings` runs `checks/ring.py` on the built GDS. An `nwell` or `dnwell` ring is declared twice, once for its own kind and once as the `ptap` ring of its outer rail. `tests/test_ring_proc.py` runs the ring in `tclsh` with stand-ins for Magic's commands and checks the margins, the outer rail, the deep n-well's free zone, the fill and the errors of each bad call. `tests/test_matched_proc.py` does the same for the pair and mirror. It checks that each pattern keeps its unit counts and puts every device's centroid at the centre, the ABBA order and the series chains, the cascode's pattern, the even row pitch, the ports, and the errors of each bad call. `tests/test_pnp_proc.py` checks that the PNP array places the centre unit on `E1` and the eight on `E8`, that every emitter lands on its own net's track and the two nets stay apart, that every base band reaches the ring's n-tap or, with `-ring none`, the base spine, the via sizes, `-at`, and the errors of each bad call. `tests/test_refusals.py` checks, for every primitive, that a space one grid step below its least, an option of the wrong type and a leaf of the wrong kind each stop the call with its own message before anything is painted or placed, that a space at the least draws, that the native leaf takes 1.0 µm by default, and that a ring's ports carry their layer.
