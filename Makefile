@@ -10,7 +10,8 @@ SHELL := /bin/bash
 
 MOS_LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit
 LEAVES := $(MOS_LEAVES) pnp_05v5_unit res_xhigh_po_unit cap_mim_m3_1_unit
-INSTANCES := ring_ptap ring_nwell ring_dnwell abut_ptap abut_nwell abut_dnwell abut_kinds pair_lvt pair_series pair_native mirror_pfet abut_pair_mirror abut_mirror_mirror abut_dnwell_mirror mirror_cascode pnp_array abut_dnwell_pnp res_ptat res_parallel cap_pair pnp_bare least_spaces
+# Every script in layout/ builds one test instance; drivers and helpers live in layout/lib.
+INSTANCES := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := build/venv
@@ -29,20 +30,20 @@ tiles: $(MOS_LEAVES:%=build/mag/tile_%.mag)
 instances: $(INSTANCES:%=build/mag/%.mag)
 
 # One run folder per cell, so that make -j keeps Magic's files apart.
-build/gds/%.gds: leaf/%.mag layout/write_gds.tcl
+build/gds/%.gds: leaf/%.mag layout/lib/write_gds.tcl
 	@mkdir -p build/gds build/run/gds/$*
 	cd build/run/gds/$* && MIDRIB_CELL=$* MIDRIB_GDS=$(CURDIR)/$@ MIDRIB_MAG_PATH=$(CURDIR)/leaf \
-	  $(MAGIC) $(CURDIR)/layout/write_gds.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	  $(MAGIC) $(CURDIR)/layout/lib/write_gds.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 
-build/mag/tile_%.mag: leaf/%.mag layout/leaf_tile.py checks/leafpins.py
+build/mag/tile_%.mag: leaf/%.mag layout/lib/leaf_tile.py checks/leafpins.py
 	@mkdir -p build/mag
-	python3 layout/leaf_tile.py $< $@
+	python3 layout/lib/leaf_tile.py $< $@
 
 # Test instances from the midrib procs; Magic writes the .mag and the GDS together.
-build/mag/%.mag build/gds/%.gds: layout/%.tcl layout/build.tcl layout/abut_rings.tcl midrib/*.tcl $(LEAVES:%=leaf/%.mag)
+build/mag/%.mag build/gds/%.gds: layout/%.tcl layout/lib/build.tcl layout/lib/abut_rings.tcl midrib/*.tcl $(LEAVES:%=leaf/%.mag)
 	@mkdir -p build/mag build/gds build/run/layout/$*
 	cd build/run/layout/$* && MIDRIB_CELL=$* MIDRIB_ROOT=$(CURDIR) MIDRIB_MAG=$(CURDIR)/build/mag/$*.mag \
-	  MIDRIB_GDS=$(CURDIR)/build/gds/$*.gds $(MAGIC) $(CURDIR)/layout/build.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+	  MIDRIB_GDS=$(CURDIR)/build/gds/$*.gds $(MAGIC) $(CURDIR)/layout/lib/build.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 
 rings: instances $(INSTALLED)
 	$(PYTHON) checks/ring.py tests/cases/rings.tsv build/gds

@@ -172,7 +172,7 @@ def test_nfet_leaf_implant_against_the_rule(tmp_path, capsys):
     environment = dict(os.environ, MIDRIB_CELL=leaf, MIDRIB_GDS=str(tmp_path / f"{leaf}.gds"),
                        MIDRIB_MAG_PATH=str(ROOT / "leaf"))
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc),
-                           str(ROOT / "layout" / "write_gds.tcl")], cwd=tmp_path, env=environment,
+                           str(ROOT / "layout" / "lib" / "write_gds.tcl")], cwd=tmp_path, env=environment,
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr[-2000:]
     table = tmp_path / "overhang.tsv"

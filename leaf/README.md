@@ -117,7 +117,7 @@ So thin-oxide devices placed beside the native unit keep their rule spacing from
 
 ## Sign-off
 
-`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Its `leaf` bench simulates each leaf's extracted netlist at the three corners and prints measured rows that gate nothing. These are the MOS gate voltages, diode-connected at 1 µA, the PNP's emitter-base voltage at 1 µA with base and collector at 0 V, the resistor's value with 1 µA through it and its body at 0 V, and the MiM's capacitance from its AC current at 1 MHz with the bottom plate at 0 V. It also signs off one test tile of each MOS leaf, `tile_<leaf>`, which `layout/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. So the tiles hold every abutment that this section allows for MOS leaves.
+`signoff run signoff/primitives.toml` runs DRC (Magic's full rules and the kit's KLayout deck), LVS against the subcircuit beside each `.mag`, and extraction on each leaf. Its `leaf` bench simulates each leaf's extracted netlist at the three corners and prints measured rows that gate nothing. These are the MOS gate voltages, diode-connected at 1 µA, the PNP's emitter-base voltage at 1 µA with base and collector at 0 V, the resistor's value with 1 µA through it and its body at 0 V, and the MiM's capacitance from its AC current at 1 MHz with the bottom plate at 0 V. It also signs off one test tile of each MOS leaf, `tile_<leaf>`, which `layout/lib/leaf_tile.py` builds into `build/mag/` from the leaf's box and pins. A tile holds nine units: two plain rows of three whose third column is mirrored in x, and a row below mirrored in y with its body rails facing the first row's. Its schematic is `cells/tile_<leaf>.spice`. So the tiles hold every abutment that this section allows for MOS leaves.
 
 `signoff run signoff/primitives.toml` at commit 22e7616 measured these rows on the new leaves.
 

@@ -11,7 +11,7 @@ set nfet [midrib::place_leaf nfet_01v8_unit u1 0.91 0.91]
 set ring [midrib::ring ptap -enclose [dict get $nfet box]]
 ```
 
-`layout/build.tcl` does this for every test instance. It sources `layout/CELL.tcl`, writes `build/gds/CELL.gds` and saves `build/mag/CELL.mag`.
+`layout/lib/build.tcl` does this for every test instance. It sources `layout/CELL.tcl`, writes `build/gds/CELL.gds` and saves `build/mag/CELL.mag`. The Makefile takes every script in `layout/` as a test instance, and keeps its drivers and shared helpers in `layout/lib/`.
 
 | File | Procs |
 |---|---|
