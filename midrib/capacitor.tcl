@@ -2,14 +2,10 @@
 
 namespace eval midrib::capacitor {
     # Routing gaps hold one metal3 and one metal4 track of one net.
-    variable bottom_space 1.20  ;# metal3 to any bottom plate (capm.2b, capm.11 as Magic asks it)
-    variable top_space 0.40     ;# metal4 to a top plate wider than 3 um (met4.5b)
-    variable track 0.50
-    variable stub 1.00
-    variable stub_offset 1.00   ;# metal3 and metal4 stubs of one unit sit this far either side of its centre
-    variable strap 2.00         ;# dummy to dummy, on both metals
-    variable via3 0.60
-    variable overlap 0.10       ;# paint reaching into a plate
+    midrib::use_rules {
+        bottom_space mim_bottom_space top_space mim_top_space track mim_track stub mim_stub
+        stub_offset mim_stub_offset strap mim_strap via3 via3 overlap plate_overlap
+    }
 }
 
 # Insets of the leaf's metal3 and metal4 plates from its box
@@ -61,7 +57,7 @@ proc midrib::capacitor::join_dummies {first second} {
     }
     midrib::paint_box metal3 $bottom
     midrib::paint_box metal4 $top
-    midrib::paint_box via3 [midrib::matched::square {*}$centre $via3]
+    midrib::paint_box via3 [midrib::square {*}$centre $via3]
     return $bottom
 }
 
@@ -83,10 +79,10 @@ proc midrib::cap_array {leaf args} {
         error "$caller: -counts takes two capacitors, got '$counts'"
     }
     foreach count $counts {
-        matched::count $caller counts $count 1
+        midrib::count $caller counts $count 1
     }
-    matched::count $caller rows $rows 1
-    set pattern [matched::pattern $caller $counts $rows]
+    midrib::count $caller rows $rows 1
+    set pattern [midrib::pattern $caller $counts $rows]
     set view [midrib::leaf_of_kind $caller $leaf MiM]
     lassign [capacitor::plates $view] bottom_inset top_inset
 
@@ -228,10 +224,7 @@ proc midrib::cap_array {leaf args} {
         }
     }
 
-    set ports [dict map {port place} $ports {
-        list [lindex $place 0] [midrib::snap [lindex $place 1]]
-    }]
     set bbox [list $x0 $y0 [expr {[lindex $column_x end] + $width}] \
         [expr {$y0 + $grid_rows * $height + ($grid_rows - 1) * $gap}]]
-    return [dict create kind cap_array bbox [midrib::snap $bbox] gap $gap ports $ports devices $devices]
+    return [midrib::result [dict create kind cap_array bbox $bbox gap $gap ports $ports devices $devices]]
 }

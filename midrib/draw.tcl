@@ -115,3 +115,90 @@ proc midrib::snap {values} {
     variable grid
     return [lmap value $values {expr {[format %.3f [expr {round($value / $grid) * $grid}]] + 0}}]
 }
+
+proc midrib::square {x y size} {
+    set half [expr {$size / 2.0}]
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+proc midrib::count {caller option value least} {
+    if {![string is integer -strict $value] || $value < $least} {
+        error "$caller: -$option is a whole number of at least $least, got '$value'"
+    }
+}
+
+# The lower left corner of a primitive's contents: -at, moved in by the
+# margin of its ring, if it has one
+proc midrib::origin {parameters ring space} {
+    set margin [expr {$ring eq "none" ? 0 : [ring::margin $ring $space]}]
+    lassign [dict get $parameters at] x y
+    return [list [expr {$x + $margin}] [expr {$y + $margin}]]
+}
+
+# Draw a primitive's ring around its contents, or none; returns the bounding
+# box and the ring's ports
+proc midrib::ring_around {ring enclose space args} {
+    if {$ring eq "none"} {
+        return [list $enclose {}]
+    }
+    set drawn [midrib::ring $ring -enclose $enclose -space $space {*}$args]
+    return [list [dict get $drawn bbox] [dict get $drawn ports]]
+}
+
+# A primitive's returned dict, with its boxes and port rectangles on the grid
+proc midrib::result {fields} {
+    foreach key {bbox enclose} {
+        if {[dict exists $fields $key]} {
+            dict set fields $key [snap [dict get $fields $key]]
+        }
+    }
+    if {[dict exists $fields ports]} {
+        dict set fields ports [dict map {port place} [dict get $fields ports] {
+            list [lindex $place 0] [snap [lindex $place 1]]
+        }]
+    }
+    return $fields
+}
+
+# Rows of device numbers, bottom first, for a common-centroid array: each unit
+# and its image through the array's centre belong to one device, and the
+# halves are dealt out in proportion so that each device spreads evenly.
+proc midrib::pattern {caller counts rows} {
+    set total [tcl::mathop::+ {*}$counts]
+    if {$rows < 1 || $total % $rows} {
+        error "$caller: $total units do not fill $rows rows"
+    }
+    set columns [expr {$total / $rows}]
+    set odd [lsearch -all [lmap count $counts {expr {$count % 2}}] 1]
+    if {[llength $odd] > ($total % 2)} {
+        error "$caller: unit counts {$counts} have no common centroid; every device but one needs an even count, and that one only when both sides of the array are odd"
+    }
+    set half [expr {$total / 2}]
+    set cells [lrepeat $total {}]
+    set given [lrepeat [llength $counts] 0]
+    for {set slot 0} {$slot < $half} {incr slot} {
+        set best -1
+        set lead 0
+        foreach count $counts had $given device [lsearch -all $counts *] {
+            set share [expr {($slot + 1) * ($count / 2) / double($half) - $had}]
+            if {$count >= 2 && $had < $count / 2 && ($best < 0 || $share > $lead + 1e-9)} {
+                set best $device
+                set lead $share
+            }
+        }
+        lset given $best [expr {[lindex $given $best] + 1}]
+        lset cells $slot $best
+        lset cells [expr {$total - 1 - $slot}] $best
+    }
+    if {$total % 2} {
+        lset cells $half [lindex $odd 0]
+    }
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [lrange $cells [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    }
+    return $result
+}
+
+# An empty space takes the default for the leaf: 0.5, or 1.0 round a
+# thick-oxide leaf such as the native unit.

@@ -1,29 +1,17 @@
 # Matched MOS arrays: the interdigitated pair and the common-centroid mirror
 
 namespace eval midrib::matched {
-    # Routing above each active row: metal3 tracks in slots of one pitch.
-    # A track holds a via2 (0.28) with 0.03 of metal3 round it (met3.4),
-    # and the slot leaves 0.36 between tracks (met3.2).
-    variable slot 0.70
-    variable track 0.34
-    variable via1 0.26          ;# via.1a + 2 x via.4a
-    variable via1_end 0.03      ;# via.5a - via.4a, in one direction
-    variable via2 0.28          ;# via2.1a + 2 x via2.4
-    variable via2_end 0.045     ;# via2.4a - via2.4, in one direction
-    variable metal2 0.28        ;# stubs and spines, as wide as a via2
-    # Vertical metal2 spines left of the array join a net's tracks.
-    variable spine_pitch 0.56
-    variable spine_gap 0.28
+    # Routing above each active row: metal3 tracks in slots of one pitch, and
+    # vertical metal2 spines left of the array that join a net's tracks
+    midrib::use_rules {
+        slot channel_slot track channel_track via1 via1 via1_end via1_end via2 via2 via2_end via2_end
+        metal2 metal2_width spine_pitch spine_pitch spine_gap metal2_space
+    }
 }
 
 proc midrib::matched::centre {rect} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-proc midrib::matched::square {x y size} {
-    set half [expr {$size / 2.0}]
-    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
 }
 
 # One active unit: its device and its terminal nets. An empty s or d is
@@ -57,7 +45,7 @@ proc midrib::matched::land {x bottom y} {
     variable metal2
     set half [expr {$metal2 / 2.0}]
     midrib::paint_box metal2 [list [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$y + $via2 / 2.0 + $via2_end}]]
-    midrib::paint_box via2 [square $x $y $via2]
+    midrib::paint_box via2 [midrib::square $x $y $via2]
 }
 
 # Source or drain column up to its track: via1 near the column's top, then a
@@ -68,7 +56,7 @@ proc midrib::matched::drop_column {rect y} {
     lassign $rect x1 y1 x2 y2
     set x [lindex [centre $rect] 0]
     set contact_y [expr {$y2 - $via1_end - $via1 / 2.0}]
-    set contact [square $x $contact_y $via1]
+    set contact [midrib::square $x $contact_y $via1]
     set bottom [expr {$contact_y - $via1 / 2.0 - $via1_end}]
     midrib::paint_box metal1 [list [lindex $contact 0] $bottom [lindex $contact 2] $y2]
     midrib::paint_box via1 $contact
@@ -85,7 +73,7 @@ proc midrib::matched::drop_gate {rect y} {
     set x [lindex [centre $rect] 0]
     set half [expr {$via1 / 2.0}]
     midrib::paint_box metal1 [list [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$y + $half + $via1_end}]]
-    midrib::paint_box via1 [square $x $y $via1]
+    midrib::paint_box via1 [midrib::square $x $y $via1]
     land $x [expr {$y - $via2 / 2.0 - $via2_end}] $y
 }
 
@@ -229,7 +217,7 @@ proc midrib::matched::grid {leaf name rows x y {bands {}}} {
         set ys [lsort -real [dict get $tracks $net]]
         midrib::paint_box metal2 [list $x1 [expr {[lindex $ys 0] - $reach}] $x2 [expr {[lindex $ys end] + $reach}]]
         foreach centre_y $ys {
-            midrib::paint_box via2 [square [expr {($x1 + $x2) / 2.0}] $centre_y $via2]
+            midrib::paint_box via2 [midrib::square [expr {($x1 + $x2) / 2.0}] $centre_y $via2]
         }
     }
     set body [lindex [dict get $unit pins B] 1]
@@ -237,48 +225,6 @@ proc midrib::matched::grid {leaf name rows x y {bands {}}} {
     return [dict create enclose [list $x $y $right $top] ports $ports devices $devices]
 }
 
-# Rows of device numbers, bottom first, for a common-centroid array: each unit
-# and its image through the array's centre belong to one device, and the
-# halves are dealt out in proportion so that each device spreads evenly.
-proc midrib::matched::pattern {caller counts rows} {
-    set total [tcl::mathop::+ {*}$counts]
-    if {$rows < 1 || $total % $rows} {
-        error "$caller: $total units do not fill $rows rows"
-    }
-    set columns [expr {$total / $rows}]
-    set odd [lsearch -all [lmap count $counts {expr {$count % 2}}] 1]
-    if {[llength $odd] > ($total % 2)} {
-        error "$caller: unit counts {$counts} have no common centroid; every device but one needs an even count, and that one only when both sides of the array are odd"
-    }
-    set half [expr {$total / 2}]
-    set cells [lrepeat $total {}]
-    set given [lrepeat [llength $counts] 0]
-    for {set slot 0} {$slot < $half} {incr slot} {
-        set best -1
-        set lead 0
-        foreach count $counts had $given device [lsearch -all $counts *] {
-            set share [expr {($slot + 1) * ($count / 2) / double($half) - $had}]
-            if {$count >= 2 && $had < $count / 2 && ($best < 0 || $share > $lead + 1e-9)} {
-                set best $device
-                set lead $share
-            }
-        }
-        lset given $best [expr {[lindex $given $best] + 1}]
-        lset cells $slot $best
-        lset cells [expr {$total - 1 - $slot}] $best
-    }
-    if {$total % 2} {
-        lset cells $half [lindex $odd 0]
-    }
-    set result {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend result [lrange $cells [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
-    }
-    return $result
-}
-
-# An empty space takes the default for the leaf: 0.5, or 1.0 round a
-# thick-oxide leaf such as the native unit.
 proc midrib::matched::defaults {} {
     return [dict create name m at {0 0} ring ptap space {}]
 }
@@ -304,36 +250,16 @@ proc midrib::matched::check {caller leaf parameters} {
     return [midrib::ring::resolve_space $caller $ring $parameters [midrib::thick_oxide $view]]
 }
 
-proc midrib::matched::count {caller option value least} {
-    if {![string is integer -strict $value] || $value < $least} {
-        error "$caller: -$option is a whole number of at least $least, got '$value'"
-    }
-}
-
 # Draw the grid inside its ring, with the bounding box's lower left at -at
 proc midrib::matched::enclosed {kind leaf parameters rows {bands {}}} {
     set ring [dict get $parameters ring]
     set space [dict get $parameters space]
-    set margin [expr {$ring eq "none" ? 0 : [midrib::ring::margin $ring $space]}]
-    lassign [dict get $parameters at] x y
-    set drawn [grid $leaf [dict get $parameters name] $rows [expr {$x + $margin}] [expr {$y + $margin}] $bands]
+    lassign [midrib::origin $parameters $ring $space] x y
+    set drawn [grid $leaf [dict get $parameters name] $rows $x $y $bands]
     set enclose [dict get $drawn enclose]
-    set ports [dict get $drawn ports]
-    set bbox $enclose
-    if {$ring ne "none"} {
-        set options [list -enclose $enclose -space $space]
-        if {$ring eq "nwell"} {
-            lappend options -fill 1
-        }
-        set drawn_ring [midrib::ring $ring {*}$options]
-        set bbox [dict get $drawn_ring bbox]
-        set ports [dict merge $ports [dict get $drawn_ring ports]]
-    }
-    set ports [dict map {port place} $ports {
-        list [lindex $place 0] [midrib::snap [lindex $place 1]]
-    }]
-    return [dict create kind $kind ring $ring bbox [midrib::snap $bbox] enclose [midrib::snap $enclose] \
-        ports $ports devices [dict get $drawn devices]]
+    lassign [midrib::ring_around $ring $enclose $space {*}[expr {$ring eq "nwell" ? {-fill 1} : {}}]] bbox ring_ports
+    return [midrib::result [dict create kind $kind ring $ring bbox $bbox enclose $enclose \
+        ports [dict merge [dict get $drawn ports] $ring_ports] devices [dict get $drawn devices]]]
 }
 
 # midrib::pair LEAF ?-units N? ?-series N? ?-name NAME? ?-at {x y}? ?-ring KIND? ?-space S?
@@ -346,8 +272,8 @@ proc midrib::pair {leaf args} {
     set parameters [matched::check $caller $leaf $parameters]
     set units [dict get $parameters units]
     set series [dict get $parameters series]
-    matched::count $caller units $units 2
-    matched::count $caller series $series 1
+    midrib::count $caller units $units 2
+    midrib::count $caller series $series 1
     if {$units % 2} {
         error "$caller: -units $units is odd; ABBA needs an even count"
     }
@@ -377,16 +303,16 @@ proc midrib::mirror {leaf args} {
     set parameters [matched::check $caller $leaf $parameters]
     set ratios [dict get $parameters ratios]
     set units [dict get $parameters units]
-    matched::count $caller units $units 1
-    matched::count $caller rows [dict get $parameters rows] 1
+    midrib::count $caller units $units 1
+    midrib::count $caller rows [dict get $parameters rows] 1
     if {[llength $ratios] < 2} {
         error "$caller: -ratios needs two devices or more, got '$ratios'"
     }
     foreach ratio $ratios {
-        matched::count $caller ratios $ratio 1
+        midrib::count $caller ratios $ratio 1
     }
     set counts [lmap ratio $ratios {expr {$ratio * $units}}]
-    set pattern [matched::pattern $caller $counts [dict get $parameters rows]]
+    set pattern [midrib::pattern $caller $counts [dict get $parameters rows]]
     set columns [expr {[llength [lindex $pattern 0]] + 2}]
     set dummies [lrepeat $columns dummy]
     set cascode [dict get $parameters cascode]

@@ -1,8 +1,10 @@
 # Midrib: SKY130 layout primitives for matched analog devices
-namespace eval midrib {
-    variable grid 0.005
-}
+namespace eval midrib {}
 
+source [file join [file dirname [info script]] rules.tcl]
+namespace eval midrib {
+    use_rules {grid grid}
+}
 source [file join [file dirname [info script]] draw.tcl]
 source [file join [file dirname [info script]] leaf.tcl]
 source [file join [file dirname [info script]] ring.tcl]

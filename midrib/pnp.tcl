@@ -7,15 +7,9 @@ namespace eval midrib::pnp {
         {E8 E1 E8}
         {E8 E8 E8}
     }
-    # The leaves' n-well lies 0.64 inside their box, so a ring band 1.0 out
-    # keeps 1.64 to it (1.27, nwell.2a) and leaves room for the spine.
-    variable space 1.0
-    # Metal2 tracks over each row's emitters and base, 0.28 apart (met2.2, 0.14)
-    variable gap 0.28
-    variable spine 0.50
-    # Via1 areas keep 0.03 of metal1 and metal2 round them (via.5a, via.4a)
-    variable via_inset 0.03
-    variable via1 0.26
+    # Metal2 tracks over each row's emitters and base, and via1 areas with
+    # metal1 and metal2 round them
+    midrib::use_rules {space pnp_ring_space gap metal2_space spine pnp_spine via_inset via1_end via1 via1}
 }
 
 proc midrib::pnp::defaults {} {
@@ -76,10 +70,8 @@ proc midrib::pnp::draw {leaf parameters} {
     set pitch_y [expr {$ly2 - $ly1}]
     # Without a ring the bases join on a metal2 spine left of the array.
     set base_spine [expr {$ring eq "none" ? $spine + $gap : 0}]
-    set margin [expr {$ring eq "none" ? 0 : [midrib::ring::margin nwell $space]}]
-    lassign [dict get $parameters at] x y
-    set x [expr {$x + $margin + $base_spine}]
-    set y [expr {$y + $margin}]
+    lassign [midrib::origin $parameters $ring $space] x y
+    set x [expr {$x + $base_spine}]
     set columns [llength [lindex $emitters 0]]
     set right [expr {$x + $columns * $pitch_x}]
     set top [expr {$y + [llength $emitters] * $pitch_y}]
@@ -96,9 +88,7 @@ proc midrib::pnp::draw {leaf parameters} {
             set instance ${name}_r${row_number}c$column
             lappend views [midrib::place_leaf $leaf $instance \
                 [expr {$x + $column * $pitch_x}] [expr {$y + $row_number * $pitch_y}]]
-            if {$net ne "B"} {
-                dict lappend devices $net $instance
-            }
+            dict lappend devices $net $instance
             incr column
         }
         lappend placed $views
@@ -106,17 +96,15 @@ proc midrib::pnp::draw {leaf parameters} {
     }
 
     # Rings, whose n-tap joins the bases, or else the base spine
+    lassign [midrib::ring_around $ring $enclose $space] bbox ring_ports
     set ports [dict create]
     if {$ring ne "none"} {
-        set drawn [midrib::ring nwell -enclose $enclose -space $space]
-        set ntap [dict get $drawn ports VDD]
+        set ntap [dict get $ring_ports VDD]
         lassign [lindex $ntap 1] base_x1 rail_y1 rail_x2 rail_y2
         set rail [expr {$rail_y2 - $rail_y1}]
         dict set ports B $ntap
-        dict set ports C [dict get $drawn ports VSS]
-        set bbox [dict get $drawn bbox]
+        dict set ports C [dict get $ring_ports VSS]
     } else {
-        set rail 0
         set base_x1 [expr {$x - $base_spine}]
         set bbox [list $base_x1 $y $right $top]
         set collector [dict get [lindex $placed 0 0] pins C]
@@ -128,9 +116,7 @@ proc midrib::pnp::draw {leaf parameters} {
     set rows_of [dict create]
     foreach row $emitters {
         foreach net [row_nets $row] {
-            if {$net ne "B"} {
-                dict incr rows_of $net
-            }
+            dict incr rows_of $net
         }
     }
     set spines [dict create]
@@ -157,30 +143,26 @@ proc midrib::pnp::draw {leaf parameters} {
         foreach net $nets span [tracks $ey1 $ey2 [llength $nets]] {
             lappend lanes $net $span
         }
-        set base 1
         foreach {net span} $lanes {
+            set base [expr {$net eq "B"}]
+            set inset_y [expr {$base ? $band_inset : $via_inset}]
             lassign $span t1 t2
             set first ""
             set last ""
             foreach cell $row view $views {
                 if {$base || $cell eq $net} {
                     lassign [lindex [dict get $view pins E] 1] ux1 uy1 ux2 uy2
-                    if {$base} {
-                        via [list $ux1 $t1 $ux2 $t2] $via_inset $band_inset
-                    } else {
-                        via [list $ux1 $t1 $ux2 $t2] $via_inset $via_inset
-                    }
+                    via [list $ux1 $t1 $ux2 $t2] $via_inset $inset_y
                     if {$first eq ""} { set first $ux1 }
                     set last $ux2
                 }
             }
-            if {$net eq "B"} {
+            if {$base} {
                 # On to the ring's n-tap at the left, with a via in its rail
                 set x1 $base_x1
                 lappend base_span $t1 $t2
                 if {$ring ne "none"} {
                     set rail_inset [expr {($rail - $via1) / 2.0}]
-                    set inset_y [expr {$base ? $band_inset : $via_inset}]
                     via [list $base_x1 $t1 [expr {$base_x1 + $rail}] $t2] $rail_inset $inset_y
                 }
             } else {
@@ -196,7 +178,6 @@ proc midrib::pnp::draw {leaf parameters} {
             if {![dict exists $ports $net]} {
                 dict set ports $net [list metal2 $rect]
             }
-            set base 0
         }
     }
     dict for {net span} $spines {
@@ -212,11 +193,8 @@ proc midrib::pnp::draw {leaf parameters} {
         midrib::paint_box metal2 $rect
         dict set ports B [list metal2 $rect]
     }
-    set ports [dict map {port place} $ports {
-        list [lindex $place 0] [midrib::snap [lindex $place 1]]
-    }]
-    return [dict create kind pnp_array ring $ring bbox [midrib::snap $bbox] enclose $enclose \
-        ports $ports devices $devices]
+    return [midrib::result [dict create kind pnp_array ring $ring bbox $bbox enclose $enclose \
+        ports $ports devices $devices]]
 }
 
 # midrib::pnp_array LEAF ?-name NAME? ?-at {x y}? ?-ring nwell|none?

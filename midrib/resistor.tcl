@@ -3,7 +3,7 @@
 namespace eval midrib::res_array {}
 
 proc midrib::res_array::defaults {} {
-    return [dict merge [midrib::matched::defaults] {name r units 4 connect series}]
+    return [dict create name r at {0 0} ring ptap space {} units 4 connect series]
 }
 
 # Check the options and the resistor leaf before anything is drawn; returns
@@ -14,7 +14,7 @@ proc midrib::res_array::check {caller leaf parameters} {
     if {$ring ni {ptap none}} {
         error "$caller: -ring is ptap or none, got '$ring'"
     }
-    midrib::matched::count $caller units [dict get $parameters units] 1
+    midrib::count $caller units [dict get $parameters units] 1
     set connect [dict get $parameters connect]
     if {$connect ni {series parallel}} {
         error "$caller: -connect is series or parallel, got '$connect'"
@@ -51,7 +51,7 @@ proc midrib::res_array::tie_dummy {placed side} {
 
 # Metal2 over a head, joined to it by an array of via1 cuts
 proc midrib::res_array::port_pad {rect} {
-    set inset $midrib::matched::via1_end
+    set inset [midrib::rule via1_end]
     midrib::paint_box metal2 $rect
     midrib::paint_box via1 [midrib::grow $rect -$inset]
     return [list metal2 $rect]
@@ -72,10 +72,7 @@ proc midrib::res_array {leaf args} {
     set ring [dict get $parameters ring]
     set space [dict get $parameters space]
     set name [dict get $parameters name]
-    set margin [expr {$ring eq "none" ? 0 : [midrib::ring::margin $ring $space]}]
-    lassign [dict get $parameters at] x y
-    set x [expr {$x + $margin}]
-    set y [expr {$y + $margin}]
+    lassign [midrib::origin $parameters $ring $space] x y
     lassign [dict get [midrib::leaf_view $leaf] box] lx1 ly1 lx2 ly2
     set width [expr {$lx2 - $lx1}]
 
@@ -118,14 +115,11 @@ proc midrib::res_array {leaf args} {
     set enclose [list $x $y [expr {$x + ($units + 2) * $width}] [expr {$y + $ly2 - $ly1}]]
     lassign $enclose x1 y1 x2 y2
     lassign [res_array::pin_rect $first B] body_x1 body_y1 body_x2 body_y2
-    set body [list $x1 $body_y1 $x2 $body_y2]
-    set bbox $enclose
+    lassign [midrib::ring_around $ring $enclose $space] bbox ring_ports
     if {$ring eq "none"} {
-        dict set ports VSS [list metal1 $body]
+        dict set ports VSS [list metal1 [list $x1 $body_y1 $x2 $body_y2]]
     } else {
-        set drawn_ring [midrib::ring $ring -enclose $enclose -space $space]
-        set bbox [dict get $drawn_ring bbox]
-        dict set ports VSS [dict get $drawn_ring ports VSS]
+        dict set ports VSS [dict get $ring_ports VSS]
         # The body rail reaches the ring through the substrate alone, so we
         # join the two in metal1 across the space at each end.
         if {$space > 0} {
@@ -133,9 +127,6 @@ proc midrib::res_array {leaf args} {
             midrib::paint_box metal1 [list $x2 $body_y1 [expr {$x2 + $space}] $body_y2]
         }
     }
-    set ports [dict map {port place} $ports {
-        list [lindex $place 0] [midrib::snap [lindex $place 1]]
-    }]
-    return [dict create kind res_array ring $ring bbox [midrib::snap $bbox] enclose [midrib::snap $enclose] \
-        ports $ports devices $devices]
+    return [midrib::result [dict create kind res_array ring $ring bbox $bbox enclose $enclose \
+        ports $ports devices $devices]]
 }

@@ -1,32 +1,16 @@
 # Closed guard rings: ptap, nwell and dnwell
 
 namespace eval midrib::ring {
-    # Tap rail: tap, li and metal1 of one width, contacts 0.12 in from each edge.
-    variable rail 0.41          ;# 0.17 contact + 2 x 0.12 (licon.7)
-    variable inset 0.12         ;# tap enclosure of licon in one direction (licon.7)
-    variable cut 0.17           ;# licon.1, ct.1
-    variable licon_space 0.17   ;# licon.2
-    variable mcon_space 0.19    ;# ct.2
-    # n-well band of an nwell ring, with the n-tap rail at its middle
-    variable band 0.84          ;# nwell.1
-    # Band to outer p-tap needs 0.13 (difftap.11). We keep 0.30, so that the
-    # bands of two abutted rings stay 1.27 apart (nwell.2a).
-    variable tap_gap 0.30
-    # n-well band of a dnwell ring, over the deep n-well edge
-    variable dnwell_inside 1.03 ;# nwell.6
-    variable dnwell_outside 0.40 ;# nwell.5a
-    variable dnwell_free 4.10   ;# 4.5 (nwell.7) less the band's 0.4 outside the deep n-well
-    # Least space from the box to the ring, for contents drawn to the leaf
-    # rules, with tap, li and metal1 up to the box edge. Magic's full DRC of
-    # the GDS fails one grid step below each.
-    variable least {ptap 0.27 nwell 0.20 dnwell 0.20}  ;# diff/tap.3 to a leaf's tap, diff/tap.9 to the band
-    # Around a thick-oxide leaf, whose hvi reaches 0.53 past its box: diff/tap.3
-    # to the p-tap, hvi.5 with nsd/psd.5 to the n-tap.
-    variable least_thick {ptap 0.53 nwell 0.825 dnwell 0.825}
+    midrib::use_rules {
+        rail tap_rail inset tap_contact_inset cut contact licon_space licon_space mcon_space mcon_space
+        band nwell_band tap_gap band_to_ptap
+        dnwell_inside dnwell_inside dnwell_outside dnwell_outside dnwell_free dnwell_free
+        least least_space least_thick least_space_thick thick_space thick_space
+    }
 }
 
 proc midrib::ring::defaults {} {
-    return [dict create enclose {} space 0.5 fill 0]
+    return [dict create enclose {} space [midrib::rule ring_space] fill 0]
 }
 
 proc midrib::ring::check {kind parameters} {
@@ -62,9 +46,10 @@ proc midrib::ring::check_space {caller kind space {thick 0}} {
 # space taking the default for its contents. The space of -ring none is not
 # used, and is checked only as a number on the grid.
 proc midrib::ring::resolve_space {caller kind parameters {thick 0}} {
+    variable thick_space
     set space [dict get $parameters space]
     if {$space eq ""} {
-        set space [expr {$thick ? 1.0 : [dict get [defaults] space]}]
+        set space [expr {$thick ? $thick_space : [dict get [defaults] space]}]
         dict set parameters space $space
     }
     if {$kind eq "none"} {
@@ -153,7 +138,7 @@ proc midrib::ring::draw {kind parameters} {
             dict set ports VSS [rail_port $bbox]
         }
     }
-    return [dict create kind $kind bbox $bbox enclose $enclose ports $ports devices {}]
+    return [midrib::result [dict create kind $kind bbox $bbox enclose $enclose ports $ports devices {}]]
 }
 
 # midrib::ring KIND -enclose {x1 y1 x2 y2} ?-space S? ?-fill 0|1?

@@ -6,7 +6,7 @@ from scripts import tcl
 
 
 def pattern(counts, rows):
-    code, out, err = tcl(f"puts [midrib::matched::pattern test {{{counts}}} {rows}]")
+    code, out, err = tcl(f"puts [midrib::pattern test {{{counts}}} {rows}]")
     assert code == 0, err
     return [[int(v) for v in row.split()] for row in re.findall(r"\{([^{}]*)\}", out)]
 
