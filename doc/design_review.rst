@@ -420,8 +420,9 @@ Status: not built yet, on the pending list under
 Case 2, the resistor's temperature law
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan notes that ngspice holds ``res_xhigh_po`` flat over temperature,
-so the ``tc_svt`` row sees a PTAT current that rises as T. A chip follows the model card
+ngspice holds ``res_xhigh_po`` flat over temperature, because the kit writes
+its body as a behavioural resistor, whose tc1 and tc2 ngspice drops. So the
+``tc_svt`` row sees a PTAT current that rises as T. A chip follows the model card
 (tc1 = -2.47e-3/K, tc2 = 2.7e-6/K²), and its current rises faster. The low
 resistor corner raises the current by a further 1/0.85. A W/L chosen under
 one law may miss 250 ppm/°C under the other, or at one resistor corner.
@@ -538,7 +539,7 @@ older library ``libs.tech/ngspice/sky130.lib.spice`` is micro-binned, and for
 There the native unit of W 0.7 and L 0.9 stops ngspice with "could not find a
 valid modelname". The continuous models in
 ``libs.tech/combined/sky130.lib.spice`` cover L from 0.5 to 0.908 µm, and
-``signoff`` simulates with them. So the unit keeps the plan's size, and every
+``signoff`` simulates with them. So the unit keeps its W 0.7 and L 0.9 µm, and every
 deck of ours includes the continuous library.
 
 The ``leaf`` bench of ``signoff/primitives.toml`` simulates the extracted

@@ -1,8 +1,12 @@
 # Midrib
 
-Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. All six primitives are built, in the Tcl package `midrib/` (`package require midrib` in Magic). The library is proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current.
+Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. All six primitives are built, in the Tcl package `midrib/` (`package require midrib` in Magic). The library is to be proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current. The reference is not built yet, and `signoff/pending` lists what it still needs.
 
 The only process is `$PDK_ROOT/sky130A`.
+
+## Set-up
+
+The machine must have Magic, Netgen, KLayout, ngspice and `signoff` on the path, Python 3 with its venv module, GNU make, patch and tclsh, and `PDK_ROOT` set to the folder that holds `sky130A`. The first `make test` (or `make venv`) makes a Python environment in `build/venv` and installs the packages that `requirements.txt` pins into it: pytest, KLayout's Python module and numpy. `.ci/run` installs make, patch, Python 3 with venv and tclsh from Debian's packages when they are missing, and stops with a message when Magic, Netgen, KLayout, ngspice, `signoff` or `PDK_ROOT` is missing.
 
 ## Use
 
@@ -25,7 +29,7 @@ Other targets are `leaves`, `tiles`, `instances`, `rings` (the ring closure chec
 | xschem, OpenVAF | the symbol and the Verilog-A model, in later work |
 | Python 3, GNU make, tclsh | the build, the hand analysis and the unit tests; `requirements.txt` pins the Python packages, KLayout's module among them |
 
-Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the machine image. `.ci/run` stops with a message naming any of them that is missing.
+Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the machine image.
 
 ## Sign-off
 

@@ -13,7 +13,7 @@ Each bench is a plain ngspice deck with a title line, the supply from `{vdd}`, t
 
 The rows `pair_offset_sigma` (the sigma of `offset_mv`) and `mirror_sigma` (sigma/mean of `ratio`) draw 40 mismatch samples each at the typical corner, tt at 1.8 V and 27 °C. Both are stretch rows and gate nothing. Without samples, the benches run at every corner.
 
-The pair runs at the current of the reference's op-amp first stage, whose tail carries 0.25 µA at tt and 27 °C (the plan, section First-order numbers), half of it on each side. The offset follows the threshold difference of the two sides alone, as shown below, so it hardly depends on the current we choose.
+The pair runs at the current of the reference's op-amp first stage, whose tail carries 0.25 µA at tt and 27 °C, half of it on each side. The offset follows the threshold difference of the two sides alone, as shown below, so it hardly depends on the current we choose.
 
 The mirror's input D1 has four units and carries the current of a core branch of the reference. We read D3, the smallest device with two units, because its spread is the largest. The outputs are held close to the voltage at which the diode-connected D1 settles at tt, so the mean ratio stays at the area ratio of 0.5 and the spread is mismatch alone.
 

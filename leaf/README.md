@@ -29,7 +29,7 @@ The PNP leaf is three concentric squares. The emitter is a p+ diffusion in the `
 
 The resistor's body runs along y between two `xpolycontact` heads of 1.41 x 2.16 µm, each under a metal1 pad. R1 is the top head and R2 the bottom one, because that is the order in which Magic writes the kit's `r0` and `r1`. The body tap is a p-tap rail along the bottom, as in the MOS leaves, 0.48 µm below the lower head (poly.9). Magic extracts l as the drawn body plus 0.16 µm, the distance between the contact slots of the two heads. The resistor keeps 0.62 µm to the left and right sides of the box, so that the implant that Magic grows 0.2 µm around it (URPM) stays 0.84 µm from the next leaf's (urpm.2).
 
-The MiM leaf is a capm square on a metal3 bottom plate that encloses it by 0.14 µm (capm.3). The top plate contact (`mimcapcontact`) covers the capm but for 0.08 µm at each side, so Magic writes a full via3 array up to a metal4 plate the size of the capm. The bottom plate stays 0.6 µm inside the box. Two abutted leaves then keep 1.2 µm between bottom plates (capm.2b) and 1.34 µm from one leaf's metal3 to the other's capm, as Magic's capm.11 asks. The array that tiles the unit, which is not written yet, joins bottom plates on metal3 and top plates on metal4.
+The MiM leaf is a capm square on a metal3 bottom plate that encloses it by 0.14 µm (capm.3). The top plate contact (`mimcapcontact`) covers the capm but for 0.08 µm at each side, so Magic writes a full via3 array up to a metal4 plate the size of the capm. The bottom plate stays 0.6 µm inside the box. Two abutted leaves then keep 1.2 µm between bottom plates (capm.2b) and 1.34 µm from one leaf's metal3 to the other's capm, as Magic's capm.11 asks. The array that tiles the unit, `midrib::cap_array`, joins bottom plates on metal3 and top plates on metal4.
 
 Magic's extraction of the MiM leaf, `signoff extract signoff/primitives.toml cap_mim_m3_1_unit` at commit 22e7616, adds 8.8 fF between the plates beside the device. This is the metal4 to metal3 overlap over the capm, which Magic counts although the capm's own top plate lies between them. It is about 4 % of the unit, and every simulation of the extracted leaf carries it.
 

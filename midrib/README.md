@@ -16,10 +16,11 @@ set ring [midrib::ring ptap -enclose [dict get $nfet box]]
 | File | Procs |
 |---|---|
 | `midrib.tcl` | the package, which sources the files below |
-| `draw.tcl` | option parsing against a defaults dict, grid checks, painting boxes, loops of four sides and contact strips, port labels |
-| `leaf.tcl` | `leaf_view` reads a leaf's box and pins from its `.mag`, `place_leaf` places it, `label_leaf` labels its pins in the parent |
-| `ring.tcl` | `midrib::ring` and `midrib::ring::margin` |
-| `matched.tcl` | `midrib::pair`, `midrib::mirror`, and the grid, pattern and routing that they share |
+| `rules.tcl` | the one table of layout rules and sizes that every primitive reads, each with the rule behind it |
+| `draw.tcl` | option parsing against a defaults dict, grid checks, painting boxes, loops of four sides and contact strips, port labels, the common-centroid pattern and counts, the placement of a primitive's contents and ring at `-at`, and the returned dict on the grid |
+| `leaf.tcl` | `leaf_view` reads a leaf's box, pins and layer types from its `.mag`, `leaf_of_kind` checks that it has the pins of its kind, `place_leaf` places it, `label_leaf` labels its pins in the parent |
+| `ring.tcl` | `midrib::ring`, `midrib::ring::margin` and the check of a ring's space against its least |
+| `matched.tcl` | `midrib::pair`, `midrib::mirror`, and the grid and routing that they share |
 | `pnp.tcl` | `midrib::pnp_array` |
 | `resistor.tcl` | `midrib::res_array`, the resistor unit array |
 | `capacitor.tcl` | `midrib::cap_array` |
