@@ -41,7 +41,7 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 |---|---|
 | `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it, and `leaf/README.md` with pins and pitch |
 | `midrib/` | the Tcl package of primitives, and `midrib/README.md` with each primitive's geometry and ports |
-| `layout/` | Magic Tcl scripts that build GDS and the test instances from the primitives |
+| `layout/` | one Magic Tcl script per test instance, built by the drivers in `layout/lib/`; a new instance needs its script, its schematic in `cells/`, a `[[cell]]` in `signoff/primitives.toml` and its rows in `tests/cases/`, and the Makefile finds it |
 | `analysis/` | the hand analysis, such as the resistor unit's length and the mismatch of the pair and mirror, and studies |
 | `benches/` | the ngspice decks of the sign-off benches, and `benches/README.md` with their conditions and the hand figures |
 | `cells/` | schematics of the test instances |
