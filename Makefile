@@ -35,7 +35,7 @@ build/gds/%.gds: leaf/%.mag layout/lib/write_gds.tcl
 	cd build/run/gds/$* && MIDRIB_CELL=$* MIDRIB_GDS=$(CURDIR)/$@ MIDRIB_MAG_PATH=$(CURDIR)/leaf \
 	  $(MAGIC) $(CURDIR)/layout/lib/write_gds.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 
-build/mag/tile_%.mag: leaf/%.mag layout/lib/leaf_tile.py checks/leafpins.py
+build/mag/tile_%.mag: leaf/%.mag layout/lib/leaf_tile.py layout/lib/layout_files.py
 	@mkdir -p build/mag
 	python3 layout/lib/leaf_tile.py $< $@
 

@@ -5,11 +5,10 @@ import sys
 from collections import Counter
 from decimal import Decimal
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as db
 
-from inputs import open_cell, table_rows
+from inputs import GDS_LAYERS, Verdict, command, gds_folder, judge_cells, open_cell, table_rows
 
 HEADER = ("cell", "group", "kind", "devices")
 # Terminals by kind, in the order a device is written in the table
@@ -18,15 +17,17 @@ KINDS = {"mos": ("D", "G", "S"), "pnp": ("E", "B"), "res": ("R1", "R2"), "mim": 
 PAIRS = {"mos": (0, 2), "res": (0, 1)}
 LABEL = re.compile(r"[^\s,]+")
 
-DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
-NWELL, NSDM, PNP_MARKER, POLY_RESISTOR, CAPM = (64, 20), (93, 44), (82, 44), (66, 13), (89, 44)
-METAL3, VIA3, METAL4 = (70, 20), (70, 44), (71, 20)
+DIFF, TAP, POLY, NWELL, NSDM = (GDS_LAYERS[name] for name in ("diff", "tap", "poly", "nwell", "nsdm"))
+PNP_MARKER, POLY_RESISTOR, CAPM = (GDS_LAYERS[name] for name in ("pnp", "poly.res", "capm"))
+METAL3, VIA3, METAL4 = (GDS_LAYERS[name] for name in ("met3", "via3", "met4"))
+LICON = GDS_LAYERS["licon1"]
 # Conductors and cuts from diffusion up, each cut joining the layers either side of it
-STACK = [(66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)]
+STACK = [GDS_LAYERS[name] for name in ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")]
 # Where Magic's sky130A style writes the text of a label, by the conductor it names. The pin boxes on
 # datatype 16 carry no text, and a port label on tap goes on the tap layer itself.
-LABELS = {(65, 6): DIFF, (65, 5): TAP, (65, 44): TAP, (66, 5): POLY, (67, 5): (67, 20), (68, 5): (68, 20),
-          (69, 5): (69, 20), (70, 5): (70, 20), (71, 5): (71, 20)}
+LABELS = {GDS_LAYERS[f"{name}.label"]: GDS_LAYERS[name] for name in ("diff", "tap", "poly", "li1", "met1", "met2",
+                                                                     "met3", "met4")}
+LABELS[TAP] = TAP
 
 
 class CentroidError(Exception):
@@ -35,21 +36,12 @@ class CentroidError(Exception):
 
 def parse_table(path):
     """Rows of the matched table as (where, cell, group, kind, devices), in file order."""
-    rows = []
-    for where, fields in table_rows(path, HEADER, CentroidError, "matched table"):
-        row = parse_row(fields, where)
-        if any(row[1:3] == other[1:3] for other in rows):
-            raise CentroidError(f"{where}: {row[1]} {row[2]} appears twice")
-        rows.append(row)
-    if not rows:
-        raise CentroidError(f"{path}: no groups after the header")
-    return rows
+    return table_rows(path, HEADER, CentroidError, "matched table", parse_row, lambda row: f"{row[1]} {row[2]}",
+                      "no groups after the header")
 
 
 def parse_row(fields, where):
     """One row of the matched table, checked field by field."""
-    if len(fields) != len(HEADER):
-        raise CentroidError(f"{where}: expected {len(HEADER)} tab-separated fields, got {len(fields)}")
     cell, group, kind, devices = fields
     if not re.fullmatch(r"\w+", cell):
         raise CentroidError(f"{where}: cell name '{cell}' is not a plain name")
@@ -231,7 +223,7 @@ def extract(flat):
     stack = [source_drain] + list(conductors.values())
     for region in stack + [tap, poly, gate, body, emitter, nwell, ntap, capm, plate_via]:
         l2n.connect(region)
-    licon = conductors[(66, 44)]
+    licon = conductors[LICON]
     l2n.connect(tap, licon)
     l2n.connect(poly, licon)
     l2n.connect(gate, poly)
@@ -370,43 +362,31 @@ def judge(row, devices, labels, per_step, dbu):
             f"{device} against {','.join(spelled[0])}"), offset <= per_step
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: centroid.py MATCHED_TSV GDS_DIR", file=sys.stderr)
-        return 2
-    gds_dir = Path(argv[2])
-    try:
-        rows = parse_table(argv[1])
-        if not gds_dir.is_dir():
-            raise CentroidError(f"{gds_dir} is not a folder")
-    except CentroidError as error:
-        print(f"centroid: FAIL: {error}")
-        return 1
-    cells = {}
-    for row in rows:
-        cells.setdefault(row[1], []).append(row)
-    failed = 0
-    for cell, groups in cells.items():
-        try:
-            flat, per_step = read_flat(gds_dir / f"{cell}.gds", cell)
-            units, labels = extract(flat)
-            devices = combine(units, labels)
-        except CentroidError as error:
-            print(f"centroid: {cell}: {error}")
-            failed += len(groups)
-            continue
+def check(table, folder):
+    rows = parse_table(table)
+    folder = gds_folder(folder, CentroidError)
+
+    def read(cell):
+        flat, per_step = read_flat(folder / f"{cell}.gds", cell)
+        units, labels = extract(flat)
+        return combine(units, labels), labels, per_step, flat.dbu
+
+    def judge_groups(opened, groups):
         for row in groups:
             try:
-                line, passed = judge(row, devices, labels, per_step, flat.dbu)
+                line, passed = judge(row, *opened)
             except CentroidError as error:
-                line, passed = f"{cell} {row[2]}: FAIL, {error}", False
-            print(f"centroid: {line}")
-            failed += not passed
+                line, passed = f"{row[1]} {row[2]}: FAIL, {error}", False
+            yield line, passed
+
+    lines, failed, cells = judge_cells(rows, lambda row: row[1], read, judge_groups, CentroidError)
     if failed:
-        print(f"centroid: FAIL: {failed} of {len(rows)} groups not proved matched")
-        return 1
-    print(f"centroid: PASS: {len(rows)} groups matched in {len(cells)} cells")
-    return 0
+        return Verdict(False, f"{failed} of {len(rows)} groups not proved matched", lines)
+    return Verdict(True, f"{len(rows)} groups matched in {cells} cells", lines)
+
+
+def main(argv):
+    return command(argv, "centroid.py MATCHED_TSV GDS_DIR", CentroidError, check)
 
 
 if __name__ == "__main__":

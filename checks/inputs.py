@@ -1,65 +1,109 @@
-"""The tables and GDS files that our layout checks read."""
-from decimal import Decimal
+"""The tables that our layout checks read, and the command line that every check shares."""
+import dataclasses
+import sys
 from pathlib import Path
 
-import klayout.db as db
-
-GRID_UM = Decimal("0.005")
-# The HEADER record that every GDS file opens with
-GDS_START = b"\x00\x06\x00\x02"
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout" / "lib"))
+from layout_files import GDS_LAYERS, GRID_UM, grid_steps, open_cell, parse_mag  # noqa: E402,F401
 
 
-def table_rows(path, header, error, name):
-    """(where, fields) of each row after the header line of a tab-separated table, blank and # lines skipped."""
+@dataclasses.dataclass
+class Verdict:
+    """What a check found: a line for each finding, whether it passes, and its summary."""
+    passed: bool
+    summary: str
+    lines: list = dataclasses.field(default_factory=list)
+
+
+def command(argv, usage, error, check):
+    """Run a check from its command line, print its verdict and return its exit code.
+
+    usage names the script and its arguments, as in "ring.py RINGS_TSV GDS_DIR", and a last word "..." lets the
+    argument before it repeat. check takes the arguments and returns a Verdict, or None when it has printed a
+    result of its own. An input that it cannot read raises error, which fails the check.
+    """
+    words = usage.split()
+    name = Path(words[0]).stem
+    given = len(argv) - 1
+    wanted = len(words) - 1
+    if given < wanted - 1 or (words[-1] != "..." and given != wanted):
+        print(f"usage: {usage}", file=sys.stderr)
+        return 2
+    try:
+        verdict = check(*argv[1:])
+    except error as reason:
+        print(f"{name}: FAIL: {reason}")
+        return 1
+    if verdict is None:
+        return 0
+    for line in verdict.lines:
+        print(f"{name}: {line}")
+    print(f"{name}: {'PASS' if verdict.passed else 'FAIL'}: {verdict.summary}")
+    return 0 if verdict.passed else 1
+
+
+def gds_folder(path, error):
+    folder = Path(path)
+    if not folder.is_dir():
+        raise error(f"{folder} is not a folder")
+    return folder
+
+
+def judge_cells(rows, cell_of, read, judge, error):
+    """Lines on the rows that need one, the number of rows that fail, and the number of cells.
+
+    Each cell is read once, by read(cell), and an error there fails all its rows. judge(opened, group) takes what
+    read returned and the cell's rows in table order, and gives (line or None, passed) for each row.
+    """
+    cells = {}
+    for row in rows:
+        cells.setdefault(cell_of(row), []).append(row)
+    lines, failed = [], 0
+    for cell, group in cells.items():
+        try:
+            opened = read(cell)
+        except error as reason:
+            lines.append(f"{cell}: {reason}")
+            failed += len(group)
+            continue
+        for line, passed in judge(opened, group):
+            if line:
+                lines.append(line)
+            failed += not passed
+    return lines, failed, len(cells)
+
+
+def table_rows(path, header, error, name, parse, key, empty):
+    """The rows of a tab-separated table after its header line, each as parse(fields, where) gives it, in file order.
+
+    Blank lines and lines that begin with # are skipped. Each row must have a field for each column of the header,
+    and no two rows may have the same key(row), the text that names the row. A table without rows fails with the
+    message empty.
+    """
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as reason:
         raise error(f"cannot read the {name}: {reason}") from None
-    rows = None
+    rows, keys = None, set()
     for number, line in enumerate(lines, start=1):
         if not line.strip() or line.startswith("#"):
             continue
         where = f"{path} line {number}"
         fields = [field.strip() for field in line.split("\t")]
-        if rows is not None:
-            rows.append((where, fields))
-        elif tuple(fields) == header:
+        if rows is None:
+            if tuple(fields) != header:
+                raise error(f"{where}: expected the header '{' '.join(header)}', tab-separated, got '{line}'")
             rows = []
-        else:
-            raise error(f"{where}: expected the header '{' '.join(header)}', tab-separated, got '{line}'")
+            continue
+        if len(fields) != len(header):
+            raise error(f"{where}: expected {len(header)} tab-separated fields, got {len(fields)}")
+        row = parse(fields, where)
+        if key(row) in keys:
+            raise error(f"{where}: {key(row)} appears twice")
+        keys.add(key(row))
+        rows.append(row)
     if rows is None:
         raise error(f"{path}: no header line")
+    if not rows:
+        raise error(f"{path}: {empty}")
     return rows
-
-
-def open_cell(path, cell, error):
-    """The layout of a GDS file, its cell CELL, and the database units in one grid step."""
-    if not path.is_file():
-        raise error(f"{path} does not exist")
-    with open(path, "rb") as stream:
-        if stream.read(len(GDS_START)) != GDS_START:
-            raise error(f"{path} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as reason:
-        raise error(f"{path} cannot be read: {reason}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise error(f"{path} has no cell {cell}")
-    per_step = GRID_UM / Decimal(repr(layout.dbu))
-    if per_step != per_step.to_integral_value():
-        raise error(f"{path} has a database unit of {layout.dbu} um, which does not divide the grid")
-    return layout, top, int(per_step)
-
-
-# GDS layers by the names of the kit's KLayout layer table (sky130A.lyp), drawing datatypes
-GDS_LAYERS = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44), "hvi": (75, 20),
-    "hvntm": (125, 20), "areaid.lvNative": (81, 60), "pnp": (82, 44), "poly.res": (66, 13), "urpm": (79, 20),
-    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "capm": (89, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-    "prBoundary": (235, 4), "li1.pin": (67, 16), "met1.pin": (68, 16), "met2.pin": (69, 16), "met3.pin": (70, 16),
-    "met4.pin": (71, 16), "met5.pin": (72, 16),
-}

@@ -3,7 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-GRID_UM = 0.005
+from inputs import GRID_UM, Verdict, command, grid_steps, parse_mag
+
 METAL = "metal1"
 
 
@@ -63,55 +64,12 @@ def parse_rect(cell, column, value):
     if len(numbers) != 4:
         raise LeafError(f"{cell} {column}: expected x1 y1 x2 y2, got '{value}'")
     try:
-        steps = [float(n) / GRID_UM for n in numbers]
+        steps = [grid_steps(n) for n in numbers]
     except ValueError:
         raise LeafError(f"{cell} {column}: not a number in '{value}'") from None
-    if any(abs(s - round(s)) > 1e-6 for s in steps):
+    if None in steps:
         raise LeafError(f"{cell} {column}: '{value}' is off the 0.005 um grid")
-    return tuple(round(s) for s in steps)
-
-
-def parse_mag(text):
-    """The FIXED_BBOX, rectangles by layer and labels as {name: (layer, rect)} of a flat .mag file, in grid steps."""
-    layer = None
-    box = None
-    shapes = {}
-    labels = {}
-    lines = text.splitlines()
-    if not lines or lines[0] != "magic":
-        raise LeafError("not a .mag file (first line is not 'magic')")
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        key = words[0]
-        if key == "tech":
-            if words[1:] != ["sky130A"]:
-                raise LeafError(f"line {number}: technology is not sky130A")
-        elif key == "magscale":
-            if words[1:] != ["1", "2"]:
-                raise LeafError(f"line {number}: magscale must be 1 2 (one unit = 0.005 um)")
-        elif key == "timestamp" or key == "port":
-            pass
-        elif key == "<<" and len(words) == 3 and words[2] == ">>":
-            layer = words[1]
-        elif key == "rect" and len(words) == 5:
-            shapes.setdefault(layer, []).append(tuple(int(w) for w in words[1:]))
-        elif key == "flabel" and len(words) >= 13:
-            if words[-1] in labels:
-                raise LeafError(f"line {number}: label {words[-1]} appears twice")
-            labels[words[-1]] = (words[1], tuple(int(w) for w in words[3:7]))
-        elif key == "string" and len(words) == 6 and words[1] == "FIXED_BBOX":
-            box = tuple(int(w) for w in words[2:])
-        elif key == "string":
-            pass
-        else:
-            raise LeafError(f"line {number}: unexpected '{line.strip()}'")
-    if layer != "end":
-        raise LeafError("file ends without '<< end >>'")
-    if box is None:
-        raise LeafError("no FIXED_BBOX property")
-    return box, shapes, labels
+    return tuple(steps)
 
 
 # Magic types that carry each metal: the metal, its resistor type and the contacts that reach it
@@ -202,7 +160,7 @@ def port_shape(metal, label, ring, shapes):
 
 def compare(cell, row, mag_text):
     """Differences between one table row and one .mag file, as messages."""
-    box, shapes, labels = parse_mag(mag_text)
+    box, shapes, labels = parse_mag(mag_text, LeafError)
     problems = []
     if box != row["Box"]:
         problems.append(f"{cell}: box is {fmt(box)}, table says {fmt(row['Box'])}")
@@ -233,32 +191,26 @@ def fmt(rect):
     return " ".join(f"{v * GRID_UM:.3f}" for v in rect)
 
 
-def main(argv):
-    if len(argv) < 3:
-        print("usage: leafpins.py README.md CELL.mag ...", file=sys.stderr)
-        return 2
-    try:
-        table = parse_table(Path(argv[1]).read_text())
-        problems = []
-        seen = set()
-        for path in map(Path, argv[2:]):
-            cell = path.stem
-            if cell not in table:
-                problems.append(f"{cell}: not in the pin table")
-                continue
-            seen.add(cell)
-            problems += compare(cell, table[cell], path.read_text())
-        problems += [f"{cell}: in the pin table but no .mag was given" for cell in sorted(set(table) - seen)]
-    except (OSError, LeafError, ValueError) as error:
-        print(f"leafpins: FAIL: {error}")
-        return 1
-    for problem in problems:
-        print(f"leafpins: {problem}")
+def check(readme, *mags):
+    table = parse_table(Path(readme).read_text())
+    problems = []
+    seen = set()
+    for path in map(Path, mags):
+        cell = path.stem
+        if cell not in table:
+            problems.append(f"{cell}: not in the pin table")
+            continue
+        seen.add(cell)
+        problems += compare(cell, table[cell], path.read_text())
+    problems += [f"{cell}: in the pin table but no .mag was given" for cell in sorted(set(table) - seen)]
     if problems:
-        print(f"leafpins: FAIL: {len(problems)} differences")
-        return 1
-    print(f"leafpins: PASS: {len(seen)} leaves agree with the pin table")
-    return 0
+        return Verdict(False, f"{len(problems)} differences", problems)
+    return Verdict(True, f"{len(seen)} leaves agree with the pin table")
+
+
+def main(argv):
+    # A file that cannot be read or decoded fails the check like a garbled one.
+    return command(argv, "leafpins.py README.md CELL.mag ...", (LeafError, OSError, UnicodeDecodeError), check)
 
 
 if __name__ == "__main__":

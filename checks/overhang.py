@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from inputs import GDS_LAYERS, open_cell, table_rows
+from inputs import GDS_LAYERS, command, open_cell, table_rows
 
 HEADER = ("cell", "layer")
 SIDES = ("left", "bottom", "right", "top")
@@ -20,19 +20,14 @@ class OverhangError(Exception):
 
 def read_table(path):
     """(cell, layer) rows, with layer a name of GDS_LAYERS or 'any'."""
-    rows = []
-    for where, fields in table_rows(path, HEADER, OverhangError, "overhang table"):
-        if len(fields) != len(HEADER):
-            raise OverhangError(f"{where}: expected {len(HEADER)} tab-separated fields, got {len(fields)}")
-        cell, layer = fields
-        if layer != "any" and layer not in GDS_LAYERS:
-            raise OverhangError(f"{where}: unknown layer '{layer}'")
-        if (cell, layer) in rows:
-            raise OverhangError(f"{where}: {cell} {layer} appears twice")
-        rows.append((cell, layer))
-    if not rows:
-        raise OverhangError(f"{path}: no rows")
-    return rows
+    return table_rows(path, HEADER, OverhangError, "overhang table", parse_row, " ".join, "no rows")
+
+
+def parse_row(fields, where):
+    cell, layer = fields
+    if layer != "any" and layer not in GDS_LAYERS:
+        raise OverhangError(f"{where}: unknown layer '{layer}'")
+    return cell, layer
 
 
 def layer_bounds(layout, top):
@@ -102,20 +97,16 @@ def fmt(value, name):
     return f"{value:.3f} ({name})" if name else f"{value:.3f}"
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: overhang.py TABLE GDSDIR", file=sys.stderr)
-        return 2
-    try:
-        results = measure(read_table(argv[1]), argv[2])
-    except OverhangError as error:
-        print(f"overhang: FAIL: {error}")
-        return 1
+def check(table, folder):
+    results = measure(read_table(table), folder)
     print("| Cell | Layer | Left | Bottom | Right | Top |")
     print("|---|---|---|---|---|---|")
     for cell, layer, sides in results:
         print(f"| `{cell}` | {layer} | " + " | ".join(fmt(value, name) for value, name in sides) + " |")
-    return 0
+
+
+def main(argv):
+    return command(argv, "overhang.py TABLE GDSDIR", OverhangError, check)
 
 
 if __name__ == "__main__":

@@ -1,17 +1,14 @@
 """Prove each guard ring of the rings table closed in its GDS, with tap, li and wells taken one at a time."""
 import re
 import sys
-from decimal import Decimal
-from pathlib import Path
 
 import klayout.db as db
 
-from inputs import GRID_UM, open_cell, table_rows
+from inputs import GDS_LAYERS, GRID_UM, Verdict, command, gds_folder, grid_steps, judge_cells, open_cell, table_rows
 
 HEADER = ("cell", "kind", "x1", "y1", "x2", "y2")
-LAYERS = {"tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "nwell": (64, 20), "dnwell": (64, 18)}
+LAYERS = {name: GDS_LAYERS[name] for name in ("tap", "nsdm", "psdm", "li1", "nwell", "dnwell")}
 IMPLANTS = {"ptap": "psdm", "nwell": "nsdm", "dnwell": "nsdm"}
-NUMBER = re.compile(r"[-+]?(\d+(\.\d*)?|\.\d+)")
 
 
 class RingError(Exception):
@@ -20,27 +17,18 @@ class RingError(Exception):
 
 def parse_table(path):
     """Rows of the rings table as (cell, kind, (x1, y1, x2, y2) in grid steps), in file order."""
-    rows = []
-    for where, fields in table_rows(path, HEADER, RingError, "rings table"):
-        row = parse_row(fields, where)
-        if row in rows:
-            raise RingError(f"{where}: {row[0]} {row[1]} {fmt(row[2])} appears twice")
-        rows.append(row)
-    if not rows:
-        raise RingError(f"{path}: no rings after the header")
-    return rows
+    return table_rows(path, HEADER, RingError, "rings table", parse_row, lambda row: f"{row[0]} {row[1]} {fmt(row[2])}",
+                      "no rings after the header")
 
 
 def parse_row(fields, where):
     """One row of the rings table, checked field by field."""
-    if len(fields) != len(HEADER):
-        raise RingError(f"{where}: expected {len(HEADER)} tab-separated fields, got {len(fields)}")
     cell, kind = fields[:2]
     if not re.fullmatch(r"\w+", cell):
         raise RingError(f"{where}: cell name '{cell}' is not a plain name")
     if kind not in IMPLANTS:
         raise RingError(f"{where}: {cell}: unknown kind '{kind}', expected ptap, nwell or dnwell")
-    box = tuple(grid_steps(value, f"{where}: {cell} {name}") for name, value in zip(HEADER[2:], fields[2:]))
+    box = tuple(steps(value, f"{where}: {cell} {name}") for name, value in zip(HEADER[2:], fields[2:]))
     if box[0] >= box[2]:
         raise RingError(f"{where}: {cell}: x1 must be less than x2")
     if box[1] >= box[3]:
@@ -48,22 +36,20 @@ def parse_row(fields, where):
     return cell, kind, box
 
 
-def grid_steps(value, where):
+def steps(value, where):
     """A coordinate in um as a whole number of grid steps."""
-    if not NUMBER.fullmatch(value):
-        raise RingError(f"{where}: '{value}' is not a number")
-    steps = Decimal(value) / GRID_UM
-    if steps != steps.to_integral_value():
+    try:
+        found = grid_steps(value)
+    except ValueError:
+        raise RingError(f"{where}: '{value}' is not a number") from None
+    if found is None:
         raise RingError(f"{where}: {value} is off the 0.005 um grid")
-    return int(steps)
+    return found
 
 
 def read_layers(path, cell):
     """Database units per grid step, and the ring layers of cell CELL flattened, as Regions."""
-    try:
-        layout, top, per_step = open_cell(path, cell, RingError)
-    except RingError as error:
-        raise RingError(f"{cell}: {error}") from None
+    layout, top, per_step = open_cell(path, cell, RingError)
     # A Region made straight from a shape iterator reads the layout lazily and goes empty once the layout
     # is freed, so we copy the flattened shapes into plain Regions.
     regions = {}
@@ -166,21 +152,17 @@ def open_layer(regions, kind, box, others=()):
 def open_over(regions, kind, box, cut, loop, others):
     """Why the li, n-well band or deep n-well of one tap loop is open, as (stage, message), or None."""
     loop = db.Region(loop)
-    straps = [polygon for polygon in pieces(regions["li"] - cut) if overlaps(polygon, loop)]
-    if not straps:
-        return 1, "no li over the tap"
-    closing, shared = around(straps, box, others)
-    if not closing:
-        return 1, not_closed("li over the tap", shared)
-    if kind == "ptap":
-        return None
-    wells = [polygon for polygon in pieces(regions["nwell"] - cut) if overlaps(polygon, loop)]
-    if not wells:
-        return 2, "no n-well under the tap"
-    bands, shared = around(wells, box, others)
-    if not bands:
-        return 2, not_closed("n-well band", shared)
-    if kind == "nwell":
+    stages = [("li1", "no li over the tap", "li over the tap")]
+    if kind != "ptap":
+        stages.append(("nwell", "no n-well under the tap", "n-well band"))
+    for stage, (layer, missing, name) in enumerate(stages, start=1):
+        over = [polygon for polygon in pieces(regions[layer] - cut) if overlaps(polygon, loop)]
+        if not over:
+            return stage, missing
+        closing, shared = around(over, box, others)
+        if not closing:
+            return stage, not_closed(name, shared)
+    if kind != "dnwell":
         return None
     deep = regions["dnwell"]
     if deep.is_empty():
@@ -191,7 +173,7 @@ def open_over(regions, kind, box, cut, loop, others):
     # as inside. An edge on the n-well's border counts as outside.
     edges = region_of(polygon for polygon in pieces(deep) if overlaps(polygon, box)).edges()
     whole = pieces(regions["nwell"])
-    for band in bands:
+    for band in closing:
         well = region_of(polygon for polygon in whole if overlaps(polygon, db.Region(band)))
         if edges.outside_part(well).is_empty():
             return None
@@ -215,43 +197,27 @@ def fmt(box):
     return " ".join(format((step * GRID_UM).normalize(), "f") for step in box)
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: ring.py RINGS_TSV GDS_DIR", file=sys.stderr)
-        return 2
-    gds_dir = Path(argv[2])
-    try:
-        rows = parse_table(argv[1])
-        if not gds_dir.is_dir():
-            raise RingError(f"{gds_dir} is not a folder")
-    except RingError as error:
-        print(f"ring: FAIL: {error}")
-        return 1
-    cells = {}
-    for cell, kind, box in rows:
-        cells.setdefault(cell, []).append((kind, box))
-    problems = []
-    unproved = 0
-    for cell, rings in cells.items():
-        try:
-            per_step, regions = read_layers(gds_dir / f"{cell}.gds", cell)
-        except RingError as error:
-            problems.append(str(error))
-            unproved += len(rings)
-            continue
-        for kind, box in rings:
+def check(table, folder):
+    rows = parse_table(table)
+    folder = gds_folder(folder, RingError)
+
+    def judge(opened, group):
+        per_step, regions = opened
+        rings = [(kind, box) for _, kind, box in group]
+        for cell, kind, box in group:
             others = [(name, db.Box(*(step * per_step for step in other))) for name, other in others_of(rings, box)]
             reason = open_layer(regions, kind, db.Box(*(step * per_step for step in box)), others)
-            if reason:
-                problems.append(f"{cell} {kind} {fmt(box)}: {reason}")
-                unproved += 1
-    for problem in problems:
-        print(f"ring: {problem}")
-    if problems:
-        print(f"ring: FAIL: {unproved} of {len(rows)} rings not proved closed")
-        return 1
-    print(f"ring: PASS: {len(rows)} rings closed in {len(cells)} cells")
-    return 0
+            yield (f"{cell} {kind} {fmt(box)}: {reason}" if reason else None), not reason
+
+    lines, failed, cells = judge_cells(rows, lambda row: row[0], lambda cell: read_layers(folder / f"{cell}.gds", cell),
+                                       judge, RingError)
+    if failed:
+        return Verdict(False, f"{failed} of {len(rows)} rings not proved closed", lines)
+    return Verdict(True, f"{len(rows)} rings closed in {cells} cells")
+
+
+def main(argv):
+    return command(argv, "ring.py RINGS_TSV GDS_DIR", RingError, check)
 
 
 if __name__ == "__main__":

@@ -76,7 +76,7 @@ class Drawing:
         """
         gaps = gaps or {}
         implant = implant or ring.IMPLANTS[kind]
-        stack = {"tap": TAP, implant: IMPLANT, "li": LI}
+        stack = {"tap": TAP, implant: IMPLANT, "li1": LI}
         if kind != "ptap" and well:
             stack["nwell"] = NWELL
         for layer, (offset, width) in stack.items():
@@ -169,9 +169,9 @@ def test_comments_and_blank_lines_are_skipped(tmp_path, capsys):
 
 GAPS = {
     "ptap tap": ("ptap", "tap", "tap does not close around the box"),
-    "ptap li": ("ptap", "li", "li over the tap does not close around the box"),
+    "ptap li": ("ptap", "li1", "li over the tap does not close around the box"),
     "nwell tap": ("nwell", "tap", "tap does not close around the box"),
-    "nwell li": ("nwell", "li", "li over the tap does not close around the box"),
+    "nwell li": ("nwell", "li1", "li over the tap does not close around the box"),
     "nwell band": ("nwell", "nwell", "n-well band does not close around the box"),
     "dnwell band": ("dnwell", "nwell", "n-well band does not close around the box"),
 }
@@ -191,7 +191,7 @@ def test_one_grid_step_gap_fails(tmp_path, capsys, kind, layer, says, side):
 def test_wide_tap_gap_under_continuous_li_fails(tmp_path, capsys):
     drawing = Drawing()
     drawing.guard("ptap", gaps={"tap": ("right", 0.5)})
-    assert loops(drawing.shapes["li"], db.Region(dbox(*BOX)))
+    assert loops(drawing.shapes["li1"], db.Region(dbox(*BOX)))
     code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", BOX)])
     assert code == 1
     assert f"ring: {label('ptap')}: tap does not close around the box" in out
@@ -228,7 +228,7 @@ def test_box_with_a_corner_outside_the_ring_fails(tmp_path, capsys):
 def ring_on_the_box():
     """A ptap ring of tap, psdm and li alone, whose inner edge lies on the box."""
     drawing = Drawing()
-    for layer in ("tap", "psdm", "li"):
+    for layer in ("tap", "psdm", "li1"):
         drawing.ring(layer, BOX, TAP[1])
     return drawing
 
@@ -270,7 +270,7 @@ OUTER = 0.8
 @pytest.mark.parametrize("gap, code", [(None, 0), (("right", STEP), 1)], ids=["closed", "inner li gap"])
 def test_n_well_ring_inside_a_p_tap_ring(tmp_path, capsys, gap, code):
     drawing = Drawing()
-    drawing.guard("nwell", gaps={"li": gap} if gap else None)
+    drawing.guard("nwell", gaps={"li1": gap} if gap else None)
     drawing.guard("ptap", grow(BOX, OUTER))
     rows = [(CELL, "nwell", BOX), (CELL, "ptap", BOX)]
     result, out = check(tmp_path, capsys, drawing, rows)
@@ -284,7 +284,7 @@ def test_n_well_ring_inside_a_p_tap_ring(tmp_path, capsys, gap, code):
 @pytest.mark.parametrize("closed", ["outer", "inner", "neither"])
 def test_double_ring_needs_one_whole_tap_loop(tmp_path, capsys, closed):
     drawing = Drawing()
-    gap = {"li": ("top", STEP)}
+    gap = {"li1": ("top", STEP)}
     drawing.guard("ptap", gaps=None if closed == "inner" else gap)
     drawing.guard("ptap", grow(BOX, OUTER), gaps=None if closed == "outer" else gap)
     path = drawing.write(tmp_path)
@@ -302,8 +302,8 @@ def test_double_ring_needs_one_whole_tap_loop(tmp_path, capsys, closed):
 
 def test_li_that_only_touches_the_tap_does_not_stand_in(tmp_path, capsys):
     drawing = Drawing()
-    drawing.guard("ptap", gaps={"li": ("right", STEP)})
-    drawing.ring("li", grow(BOX, TAP[1]), LI[1])
+    drawing.guard("ptap", gaps={"li1": ("right", STEP)})
+    drawing.ring("li1", grow(BOX, TAP[1]), LI[1])
     code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", BOX)])
     assert code == 1
     assert f"{label('ptap')}: li over the tap does not close around the box" in out
@@ -324,14 +324,14 @@ def stub(drawing, side):
     drawing.rect("tap", x, low, x + TAP[1], high)
     drawing.rect("nsdm", x - 0.125, low - 0.125, x + TAP[1] + 0.125, high + 0.125)
     tip = sorted((far, far + (0.6 if side == "below" else -0.6)))
-    drawing.rect("li", x + 0.06, tip[0], x + 0.23, tip[1])
+    drawing.rect("li1", x + 0.06, tip[0], x + 0.23, tip[1])
     drawing.rect("nwell", x - 0.18, tip[0] - 0.18, x + TAP[1] + 0.18, tip[1])
 
 
 @pytest.mark.parametrize("side", ["below", "above"])
 @pytest.mark.parametrize("gap, says", [
     (None, None),
-    ("li", "li over the tap does not close around the box"),
+    ("li1", "li over the tap does not close around the box"),
     ("nwell", "n-well band does not close around the box"),
 ], ids=["closed", "li gap", "band gap"])
 def test_patches_on_the_tap_do_not_stand_in(tmp_path, capsys, side, gap, says):
@@ -342,7 +342,7 @@ def test_patches_on_the_tap_do_not_stand_in(tmp_path, capsys, side, gap, says):
     layers = layers_of(path)
     box = db.Region(dbox(*BOX))
     (loop,) = loops(layers["tap"] & layers["nsdm"], box)
-    for layer in ("li", "nwell"):
+    for layer in ("li1", "nwell"):
         over = [p for p in ring.pieces(layers[layer] - box) if ring.overlaps(p, db.Region(loop))]
         assert len(over) == 2
         ring_piece = 1 if side == "below" else 0
@@ -423,7 +423,7 @@ def draw_strap(drawing, layers):
 def test_li_strap_from_the_content_to_the_ring_passes(tmp_path, capsys):
     drawing = Drawing()
     drawing.guard("ptap")
-    draw_strap(drawing, ("li",))
+    draw_strap(drawing, ("li1",))
     code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", BOX)])
     assert code == 0, out
 
@@ -431,7 +431,7 @@ def test_li_strap_from_the_content_to_the_ring_passes(tmp_path, capsys):
 def test_tap_strap_into_the_box_fails(tmp_path, capsys):
     drawing = Drawing()
     drawing.guard("ptap")
-    draw_strap(drawing, ("tap", "psdm", "li"))
+    draw_strap(drawing, ("tap", "psdm", "li1"))
     code, out = check(tmp_path, capsys, drawing, [(CELL, "ptap", BOX)])
     assert code == 1
     assert f"{label('ptap', BOX)}: tap reaches into the box" in out
@@ -451,7 +451,7 @@ def test_abutted_rings_share_one_rail(tmp_path, capsys, gap, named):
     path = drawing.write(tmp_path)
     layers = layers_of(path)
     (tap,) = ring.pieces(layers["tap"])
-    (li,) = ring.pieces(layers["li"])
+    (li,) = ring.pieces(layers["li1"])
     assert (tap.holes(), li.holes()) == (1 if gap else 2, 2)
     code, out = run(tmp_path, capsys, [(CELL, "ptap", BOX), (CELL, "ptap", SECOND)])
     if named is None:
@@ -466,7 +466,7 @@ def test_abutted_rings_share_one_rail(tmp_path, capsys, gap, named):
 
 def test_every_open_ring_is_reported(tmp_path, capsys):
     open_ptap, open_nwell, closed = Drawing("open_ptap"), Drawing("open_nwell"), Drawing("closed")
-    open_ptap.guard("ptap", gaps={"li": ("top", STEP)})
+    open_ptap.guard("ptap", gaps={"li1": ("top", STEP)})
     open_nwell.guard("nwell", gaps={"nwell": ("bottom", STEP)})
     closed.guard("ptap")
     for drawing in (open_ptap, open_nwell, closed):
@@ -661,7 +661,7 @@ def test_abutted_rings_left_whole_pass(tmp_path, capsys, first, second, directio
     assert f"ring: PASS: {len(rows)} rings closed in 1 cells" in out
 
 
-CUTS = {"tap": ("tap",), "li": ("li",), "tap and li": ("tap", "li")}
+CUTS = {"tap": ("tap",), "li": ("li1",), "tap and li": ("tap", "li1")}
 
 
 @pytest.mark.parametrize("width", [STEP, 0.5], ids=["one grid step", "0.5 um"])
@@ -704,7 +704,7 @@ INNER = {
     "whole": (None, None),
     "deleted": ("deleted", "tap closes around the box only with the box of {outer}"),
     "tap open by one grid step": ("tap", "tap closes around the box only with the box of {outer}"),
-    "li open by one grid step": ("li", "li over the tap does not close around the box"),
+    "li open by one grid step": ("li1", "li over the tap does not close around the box"),
 }
 
 

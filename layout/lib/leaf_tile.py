@@ -2,8 +2,7 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "checks"))
-from leafpins import parse_mag  # noqa: E402
+from layout_files import parse_mag
 
 
 def placements(width, height):
