@@ -1,25 +1,19 @@
 """Pair offset and mirror ratio spread by hand from the kit's mismatch parameters, against the benches' samples."""
-import argparse
 import ast
 import concurrent.futures
 import math
-import os
 import re
-import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from res_unit import (ERROR, SPICEINIT, Expression, ModelError, Scope, assignments, logical_lines,  # noqa: E402
-                      read, subcircuit)
+from ngspice import LIMITS, BenchDeck, arguments, printed, simulate, typical
+from spice import (LIBRARY_FILE, Expression, ModelError, Scope, assignments, combined_library, logical_lines, read,
+                   section, subcircuit, top_parameters)
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "primitives.limits.toml"
-LIBRARY_FILE = "sky130.lib.spice"
 RANDOM = ("agauss", "gauss")
 # The one parameter whose spread the hand calculation models, a threshold shift in volts.
 THRESHOLD = "delvto"
@@ -37,14 +31,6 @@ class Case:
 
 PAIR = Case("pair", "pair_lvt", "offset_mv", ("DA", "DB"))
 MIRROR = Case("mirror", "mirror_pfet", "ratio", ("D1", "D3"))
-
-
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 class Draw(Expression):
@@ -73,50 +59,6 @@ class Draw(Expression):
 
 def random_calls(text):
     return len(re.findall(rf"\b(?:{'|'.join(RANDOM)})\s*\(", text, re.I))
-
-
-def section(path, name):
-    """The .param values, included files and cards of one section of a model library, nested sections written out."""
-    lines = logical_lines(path)
-    start = [i for i, line in enumerate(lines) if re.fullmatch(rf"\.lib\s+{re.escape(name)}", line, re.I)]
-    if len(start) != 1:
-        raise ModelError(f"{path}: expected one section {name}, found {len(start)}")
-    switches, files, cards = {}, [], []
-    for line in lines[start[0] + 1:]:
-        words = [word.strip("\"'") for word in line.split()]
-        lower = line.lower()
-        if re.fullmatch(rf"\.endl(\s+{re.escape(name)})?", line, re.I):
-            return switches, files, cards
-        if lower.startswith(".lib") and len(words) == 2:
-            break
-        if lower.startswith(".param"):
-            switches.update(assignments(line[len(".param"):]))
-            cards.append(line)
-        elif lower.startswith(".include") and len(words) == 2:
-            files.append(Path(path).parent / words[1])
-            cards.append(f".include {files[-1]}")
-        elif lower.startswith(".lib") and len(words) == 3:
-            inner, more, written = section(Path(path).parent / words[1], words[2])
-            switches.update(inner)
-            files += more
-            cards += written
-        elif lower.startswith("."):
-            raise ModelError(f"{path}: section {name} has a line that the analysis cannot follow: '{line}'")
-    raise ModelError(f"{path}: section {name} has no .endl")
-
-
-def top_parameters(lines):
-    """The .param values of a file outside its subcircuits, as expression text."""
-    values, depth = {}, 0
-    for line in lines:
-        lower = line.lower()
-        if lower.startswith(".subckt"):
-            depth += 1
-        elif lower.startswith(".ends"):
-            depth -= 1
-        elif depth == 0 and lower.startswith(".param"):
-            values.update(assignments(line[len(".param"):]))
-    return values
 
 
 class Plain(Scope):
@@ -231,100 +173,21 @@ def units(case, root=ROOT):
     return leaf(kinds.pop(), root), drains
 
 
-def typical(path=LIMITS):
-    """The typical corner, at which sign-off draws its samples, and the samples of each bench's row."""
-    try:
-        limits = tomllib.loads(read(path))
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: {error}") from None
-    found = [entry for entry in limits.get("corner", []) if entry.get("process") == "tt"
-             and entry.get("res", "typ") == "typ" and entry.get("cap", "typ") == "typ"]
-    if not found or not {"name", "vdd", "temp"} <= set(found[0]):
-        raise ModelError(f"{path}: no typical corner with a name, vdd and temp")
-    samples = {str(row.get("figure", "")).split(".")[0]: int(row["samples"])
-               for row in limits.get("spec", []) if row.get("samples")}
-    return Corner(found[0]["name"], "tt", float(found[0]["vdd"]), float(found[0]["temp"])), samples
-
-
-def combined_library(given):
-    """The kit's combined SPICE library: the one given, or the one under PDK_ROOT."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk and not given:
-        raise ModelError("PDK_ROOT is not set")
-    return Path(given or f"{pdk}/sky130A/libs.tech/combined")
-
-
-def deck_body(path):
-    """The lines of a bench deck after its title and before .end, which must hold no models or cells of its own."""
-    lines = read(path).splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    if own := [line for line in body if re.match(r"\s*\.(include|lib|subckt|temp|option)\b", line, re.I)]:
-        raise ModelError(f"{path}: the analysis runs the deck as it stands, so it cannot hold '{own[0]}'")
-    return body
-
-
-class Bench:
-    """A bench deck as sign-off runs it, after the models, seed, temperature, supply and cells."""
+class Bench(BenchDeck):
+    """A bench of a case, with the units of its test instance."""
 
     def __init__(self, case, root=ROOT):
-        self.case, self.root = case, root
-        path = root / "benches" / f"{case.bench}.sp"
-        self.path = path
-        self.body = deck_body(path)
-        duts = [line.split()[0].lower() for line in self.body
-                if re.fullmatch(rf"(?i)x\S*\s.*\s{re.escape(case.cell)}\s*", line)]
+        super().__init__(case.bench, root)
+        self.case = case
+        duts = [words[0].lower() for words in self.instances(case.cell)]
         if len(duts) != 1:
-            raise ModelError(f"{path}: expected one instance of {case.cell}, found {len(duts)}")
+            raise ModelError(f"{self.path}: expected one instance of {case.cell}, found {len(duts)}")
         self.dut = duts[0]
         self.leaf, self.units = units(case, root)
 
-    def deck(self, cards, corner, seed, prints=()):
-        """The deck after the cards of a library section, with more lines printed at the end of its control block.
-
-        ngspice reads a .lib section many times slower than the same files included, so the cards are written out.
-        """
-        end = [i for i, line in enumerate(self.body) if line.strip().lower() == ".endc"]
-        if len(end) != 1:
-            raise ModelError(f"{self.path}: expected one .endc")
-        lines = [f"* {self.case.bench} at {corner.name}, seed {seed}", *cards, f".option seed={seed}",
-                 f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-                 f".include {self.root / 'leaf' / self.leaf.name}.spice",
-                 f".include {self.root / 'cells' / self.case.cell}.spice"]
-        return "\n".join(lines + self.body[:end[0]] + list(prints) + self.body[end[0]:] + [".end", ""])
-
-
-def simulate(ngspice, folder, name, deck):
-    """One ngspice run in its own folder, with sign-off's start-up file. Returns its output and its log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ModelError(f"ngspice did not run: {error}") from None
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"ngspice exited {done.returncode}, see {log}")
-    if errors := [match.group(0).strip() for match in ERROR.finditer(done.stdout + done.stderr)]:
-        raise ModelError(f"ngspice reported '{errors[0]}', see {log}")
-    return done.stdout, log
-
-
-def printed(text, name, log):
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
-    if len(found) != 1:
-        raise ModelError(f"ngspice printed {len(found)} values of {name}, see {log}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ModelError(f"ngspice printed {name} = {found[0]}, not a number, see {log}") from None
-    if not math.isfinite(value):
-        raise ModelError(f"ngspice printed {name} = {found[0]}, not a finite number, see {log}")
-    return value
+    def sample(self, cards, corner, seed, prints=()):
+        return self.deck(f"{self.case.bench} at {corner.name}, seed {seed}", cards, corner, self.leaf.name,
+                         self.case.cell, prints, seed)
 
 
 def gm_over_id(bench, element, cards, corner, folder, ngspice):
@@ -334,7 +197,7 @@ def gm_over_id(bench, element, cards, corner, folder, ngspice):
     for (device, unit), name in names.items():
         probe = f"@m.{bench.dut}.{unit}.{bench.leaf.instance}.{element}"
         prints += [f"let gm_{name} = {probe}[gm]", f"let id_{name} = abs({probe}[id])", f"print gm_{name} id_{name}"]
-    text, log = simulate(ngspice, folder, f"{bench.case.bench}_op", bench.deck(cards, corner, 1, prints))
+    text, log = simulate(ngspice, folder, f"{bench.case.bench}_op", bench.sample(cards, corner, 1, prints))
     ratios = {}
     for device, units_ in bench.units.items():
         values = []
@@ -351,7 +214,7 @@ def samples(bench, cards, corner, count, folder, ngspice):
     """The bench's figure in each mismatch sample, drawn with sign-off's seeds 1 to count, one run each."""
 
     def one(seed):
-        deck = bench.deck(cards, corner, seed)
+        deck = bench.sample(cards, corner, seed)
         text, log = simulate(ngspice, Path(folder) / f"{bench.case.bench}_{seed}", "sample", deck)
         return printed(text, bench.case.figure, log)
 
@@ -394,10 +257,7 @@ def rows(case, kit, nominal, corner, count, folder, ngspice):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--library", help="the kit's combined SPICE library (default: under PDK_ROOT)")
-    parser.add_argument("--folder", default=str(ROOT / "build" / "mismatch"), help="ngspice run folder")
-    parser.add_argument("--ngspice", default="ngspice")
+    parser = arguments(__doc__, "mismatch")
     parser.add_argument("--samples", type=int, help="samples of each bench (default: its row's)")
     args = parser.parse_args(argv[1:])
     found = []

@@ -1,15 +1,13 @@
 """Emitter-base voltage difference of the PNP array by hand from the kit's Gummel-Poon card, checked in ngspice."""
-import argparse
 import dataclasses
 import math
 import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from mismatch import combined_library, deck_body, printed, simulate, typical  # noqa: E402
-from res_unit import (BOLTZMANN, CHARGE, MODEL_FILES, PARAMETER_FILES, SWITCHES, ZERO_C, Expression,  # noqa: E402
-                      ModelError, Scope, file_parameters, logical_lines, read, subcircuit)
+from ngspice import BenchDeck, arguments, printed, simulate, typical
+from spice import (BOLTZMANN, CHARGE, SWITCHES, ZERO_C, Expression, ModelError, Scope, combined_library,
+                   kit_parameters, logical_lines, number, subcircuit, typical_cards)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "pnp_array"
@@ -30,7 +28,6 @@ OPTIONAL = tuple(f"{prefix}{order}" for prefix in (*COEFFICIENTS.values(), "tbf"
 # Parameters of charge, noise and the substrate, which the DC solution does not use.
 UNUSED = ("subs", "cjc", "cje", "cjs", "fc", "mjc", "mje", "mjs", "vjc", "vje", "vjs", "xcjc", "ptf", "tf", "tr",
           "vtf", "xtf", "itf", "af", "kf", "tlevc", "iss", "ns")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,13 +63,6 @@ class Side:
     veb: float
 
 
-def number(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip(), re.I)
-    if not match:
-        raise ModelError(f"{where}: cannot read the value '{text}'")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
-
-
 class Card:
     """The card of the kit's PNP as the combined continuous library writes it, at tt."""
 
@@ -95,9 +85,7 @@ class Card:
         if kinds != ["pnp"]:
             raise ModelError(f"{path}: model {self.model} is not one PNP card")
         self.card = models[self.model]
-        kit = {}
-        for name in ("continuous/models_global.spice",) + PARAMETER_FILES:
-            kit.update(file_parameters(library / name))
+        kit = kit_parameters(library)
         self.scope = Scope((self.where, parameters), ("switches", SWITCHES), ("kit parameters", kit))
         if missing := [name for name in REQUIRED if name not in self.card]:
             raise ModelError(f"{self.where}: the card has no {', '.join(missing)}")
@@ -223,14 +211,12 @@ def difference(device, one, eight):
     return (solve(device, one).veb - solve(device, eight).veb) * 1e3
 
 
-class Bench:
+class Bench(BenchDeck):
     """The pnp bench deck and the array's schematic, as far as the hand calculation takes its conditions from them."""
 
     def __init__(self, root=ROOT):
-        self.root = root
-        path = root / "benches" / f"{BENCH}.sp"
-        self.path = path
-        self.body = deck_body(path)
+        super().__init__(BENCH, root)
+        path = self.path
         leaf_path = root / "leaf" / f"{LEAF}.spice"
         leaf_pins, _, leaf_elements, _ = subcircuit(leaf_path, LEAF)
         words = leaf_elements[0].split() if len(leaf_elements) == 1 else []
@@ -252,7 +238,7 @@ class Bench:
         if not all(units.values()):
             raise ModelError(f"{cell_path}: an emitter of {CELL} has no unit")
         self.units = units
-        duts = [line.split() for line in self.body if re.fullmatch(rf"(?i)x\S*\s.*\s{CELL}\s*", line)]
+        duts = self.instances(CELL)
         if len(duts) != 1 or len(duts[0]) != len(pins) + 2:
             raise ModelError(f"{path}: expected one instance of {CELL} on its four pins")
         nets = dict(zip(pins, (word.lower() for word in duts[0][1:-1])))
@@ -269,29 +255,15 @@ class Bench:
             if not self.currents[pin] > 0:
                 raise ModelError(f"{path}: the source into {net} gives no current into the emitter")
 
-    def deck(self, library, corner):
-        """The bench after the tt section's switches and files, the temperature, the supply and the cells."""
-        end = [i for i, line in enumerate(self.body) if line.strip().lower() == ".endc"]
-        if len(end) != 1:
-            raise ModelError(f"{self.path}: expected one .endc")
-        files = [Path(library) / name for name in PARAMETER_FILES + MODEL_FILES]
-        if missing := [str(path) for path in files if not path.is_file()]:
-            raise ModelError(f"model files missing: {' '.join(missing)}")
+    def schematic(self, library, corner):
+        """The bench after the typical switches and files, the temperature, the supply and the cells."""
         prints = [f"let veb_{pin}_mv = 1000*v({net})" for pin, net in self.nets.items()]
         prints.append(f"print {' '.join(f'veb_{pin}_mv' for pin in self.nets)}")
-        lines = [f"* {BENCH} at {corner.name}, schematic", *(f".param {name}={value:g}" for name, value in
-                                                             SWITCHES.items()),
-                 *(f".include {path}" for path in files), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-                 f".include {self.root / 'leaf' / LEAF}.spice", f".include {self.root / 'cells' / CELL}.spice"]
-        return "\n".join(lines + self.body[:end[0]] + prints + self.body[end[0]:] + [".end", ""])
+        return self.deck(f"{BENCH} at {corner.name}, schematic", typical_cards(library), corner, LEAF, CELL, prints)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--library", help="the kit's combined SPICE library (default: under PDK_ROOT)")
-    parser.add_argument("--folder", default=str(ROOT / "build" / "pnp_dvbe"), help="ngspice run folder")
-    parser.add_argument("--ngspice", default="ngspice")
-    args = parser.parse_args(argv[1:])
+    args = arguments(__doc__, "pnp_dvbe").parse_args(argv[1:])
     try:
         library = combined_library(args.library)
         corner, _ = typical()
@@ -308,7 +280,7 @@ def main(argv):
         no_var = difference(dataclasses.replace(device, early_reverse=0.0), one, eight)
         no_knee = difference(dataclasses.replace(device, knee_forward=0.0), one, eight)
         no_resistance = difference(dataclasses.replace(device, rb=0.0, rbm=0.0, re=0.0, rc=0.0), one, eight)
-        text, log = simulate(args.ngspice, args.folder, BENCH, bench.deck(library, corner))
+        text, log = simulate(args.ngspice, args.folder, BENCH, bench.schematic(library, corner))
         simulated = printed(text, FIGURE, log)
         simulated_sides = {pin: printed(text, f"veb_{pin}_mv", log) for pin in sides}
     except (ModelError, OSError) as error:

@@ -13,6 +13,14 @@ def run(script, folder, *args):
                           capture_output=True, text=True, timeout=600)
 
 
+def fake_ngspice(folder, body):
+    """A stand-in for ngspice in folder that runs body as a shell script; returns its path."""
+    fake = folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\n{body}\n")
+    fake.chmod(0o755)
+    return str(fake)
+
+
 def figures(text):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)", text, re.M)}
 

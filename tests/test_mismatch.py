@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 import scripts
-from scripts import figures
+from scripts import fake_ngspice, figures
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "mismatch.py"
@@ -107,13 +107,6 @@ def hand_library(tmp_path, name=None, edit=None):
         path = library / name
         path.write_bytes(edit(path.read_bytes()))
     return library
-
-
-def fake_ngspice(tmp_path, body):
-    fake = tmp_path / "ngspice"
-    fake.write_text(f"#!/bin/sh\n{body}\n")
-    fake.chmod(0o755)
-    return str(fake)
 
 
 def test_intact_copy_stops_only_at_the_simulation(tmp_path):

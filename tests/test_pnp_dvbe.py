@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 import scripts
-from scripts import figures, library_copy
+from scripts import fake_ngspice, figures, library_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "pnp_dvbe.py"
@@ -166,19 +166,13 @@ FAKE_NGSPICE = {
 
 @pytest.mark.parametrize("body, says", FAKE_NGSPICE.values(), ids=FAKE_NGSPICE.keys())
 def test_bad_ngspice_run_fails(tmp_path, body, says):
-    fake = tmp_path / "ngspice"
-    fake.write_text(f"#!/bin/sh\n{body}\n")
-    fake.chmod(0o755)
-    done = run(tmp_path / "run", "--ngspice", str(fake))
+    done = run(tmp_path / "run", "--ngspice", fake_ngspice(tmp_path, body))
     assert done.returncode == 1, done.stdout
     assert "pnp_dvbe: FAIL" in done.stdout and says in done.stdout, done.stdout
 
 
 def test_fake_ngspice_with_figures_passes(tmp_path):
-    fake = tmp_path / "ngspice"
-    fake.write_text(f"#!/bin/sh\n{FIGURES}\n")
-    fake.chmod(0o755)
-    done = run(tmp_path / "run", "--ngspice", str(fake))
+    done = run(tmp_path / "run", "--ngspice", fake_ngspice(tmp_path, FIGURES))
     assert done.returncode == 0, done.stdout
     assert figures(done.stdout)["dvbe_ngspice_mv"] == 54.42
 

@@ -1,13 +1,17 @@
 import os
 import re
+import shutil
+import sys
 from pathlib import Path
 
 import pytest
 
 import scripts
-from scripts import figures, library_copy
+from scripts import fake_ngspice, figures, library_copy
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "analysis"))
+import res_unit  # noqa: E402
 SCRIPT = ROOT / "analysis" / "res_unit.py"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
 HAND_FILES = ("continuous/models_resistors.spice", "continuous/models_global.spice",
@@ -112,10 +116,7 @@ FAKE_NGSPICE = {
 
 @pytest.mark.parametrize("body, says", FAKE_NGSPICE.values(), ids=FAKE_NGSPICE.keys())
 def test_bad_ngspice_run_fails(tmp_path, body, says):
-    fake = tmp_path / "ngspice"
-    fake.write_text(f"#!/bin/sh\n{body}\n")
-    fake.chmod(0o755)
-    done = run(tmp_path / "run", "--ngspice", str(fake))
+    done = run(tmp_path / "run", "--ngspice", fake_ngspice(tmp_path, body))
     assert done.returncode == 1, done.stdout
     assert "res_unit: FAIL" in done.stdout and says in done.stdout
 
@@ -124,3 +125,24 @@ def test_no_ngspice_fails(tmp_path):
     done = run(tmp_path / "run", "--ngspice", str(tmp_path / "none"))
     assert done.returncode == 1
     assert "ngspice did not run" in done.stdout
+
+
+def test_leaf_length_honours_magscale(tmp_path):
+    # The same leaf at magscale 1 4, each coordinate doubled, must give the same body.
+    (tmp_path / "leaf").mkdir()
+    shutil.copy(ROOT / "leaf" / "res_xhigh_po_unit.spice", tmp_path / "leaf")
+    text = (ROOT / "leaf" / "res_xhigh_po_unit.mag").read_text().replace("magscale 1 2", "magscale 1 4")
+    text = re.sub(r"^(rect|string FIXED_BBOX|flabel metal1 s) (-?\d+) (-?\d+) (-?\d+) (-?\d+)",
+                  lambda m: " ".join([m.group(1), *(str(2 * int(v)) for v in m.groups()[1:])]), text, flags=re.M)
+    (tmp_path / "leaf" / "res_xhigh_po_unit.mag").write_text(text)
+    assert res_unit.leaf_length(tmp_path) == res_unit.leaf_length()
+    (tmp_path / "leaf" / "res_xhigh_po_unit.mag").write_text(text.replace("magscale 1 4", "magscale 1 2"))
+    length, drawn, width = res_unit.leaf_length(tmp_path)
+    assert (drawn, width) == pytest.approx((2 * res_unit.leaf_length()[1], 2 * res_unit.leaf_length()[2]))
+
+
+def test_leaf_without_its_layout_fails(tmp_path):
+    (tmp_path / "leaf").mkdir()
+    shutil.copy(ROOT / "leaf" / "res_xhigh_po_unit.spice", tmp_path / "leaf")
+    with pytest.raises(res_unit.ModelError, match="cannot read .*res_xhigh_po_unit.mag: No such file"):
+        res_unit.leaf_length(tmp_path)
