@@ -41,8 +41,8 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 |---|---|
 | `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it, and `leaf/README.md` with pins and pitch |
 | `midrib/` | the Tcl package of primitives, and `midrib/README.md` with each primitive's geometry and ports |
-| `layout/` | one Magic Tcl script per test instance, built by the drivers in `layout/lib/`; a new instance needs its script, its schematic in `cells/`, a `[[cell]]` in `signoff/primitives.toml` and its rows in `tests/cases/`, and the Makefile finds it |
-| `analysis/` | the hand analysis, such as the resistor unit's length and the mismatch of the pair and mirror, and studies |
+| `layout/` | one Magic Tcl script per test instance; `layout/lib/` holds the drivers that build them, the leaf tile writer and `layout_files.py`, the reader of `.mag` and GDS files. A new instance needs its script, its schematic in `cells/`, a `[[cell]]` in `signoff/primitives.toml` and its rows in `tests/cases/`, and the Makefile finds it |
+| `analysis/` | the hand analysis, such as the resistor unit's length and the mismatch of the pair and mirror, and studies, with `spice.py`, which reads SPICE and the kit's library, and `ngspice.py`, which runs the decks with one thread, a run folder and a fixed seed |
 | `benches/` | the ngspice decks of the sign-off benches, and `benches/README.md` with their conditions and the hand figures |
 | `cells/` | schematics of the test instances |
 | `checks/` | our own layout checks: the leaf pin check, the ring closure check and the centroid check |

@@ -9,7 +9,7 @@ Sign-off runs DRC, LVS and extraction. The checks here prove what those cannot s
 | `ring.py` | `make rings` | every ring that `tests/cases/rings.tsv` declares is closed in the built GDS |
 | `centroid.py` | `make centroid` | every matched group that `tests/cases/matched.tsv` declares has its devices' unit centroids within one grid step of each other in the built GDS |
 
-`inputs.py` reads the tables and the GDS files for the ring, centroid and overhang scripts, and fails on any that it cannot read.
+`inputs.py` reads the tables of the ring, centroid and overhang scripts and gives every check its command line: the usage, a FAIL for any input that it cannot read, and the PASS or FAIL line. `layout/lib/layout_files.py` reads the `.mag` and GDS files and holds the 5 nm grid and the GDS layer map, named as in the kit's KLayout layer table.
 
 ## Leaf pins
 
