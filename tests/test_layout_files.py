@@ -65,7 +65,7 @@ def test_magscale_off_the_grid_fails():
 
 GARBLED = {
     "not magic": (lambda text: text.replace("magic\n", "magik\n", 1), "not a .mag file"),
-    "other technology": (lambda text: text.replace("tech sky130A", "tech gf180mcuD"), "technology is not sky130A"),
+    "other technology": (lambda text: text.replace("tech sky130A", "tech nokit"), "technology is not sky130A"),
     "magscale of one number": (lambda text: text.replace("magscale 1 2", "magscale 2"), "unexpected 'magscale 2'"),
     "magscale of zero": (lambda text: text.replace("magscale 1 2", "magscale 1 0"), "unexpected 'magscale 1 0'"),
     "word in a rectangle": (lambda text: text.replace("rect 124 622 406 2413", "rect 124 622 406 x"),
