@@ -162,6 +162,8 @@ def open_over(regions, kind, box, cut, loop, others):
         closing, shared = around(over, box, others)
         if not closing:
             return stage, not_closed(name, shared)
+        if layer == "nwell":
+            bands = closing
     if kind != "dnwell":
         return None
     deep = regions["dnwell"]
@@ -173,7 +175,7 @@ def open_over(regions, kind, box, cut, loop, others):
     # as inside. An edge on the n-well's border counts as outside.
     edges = region_of(polygon for polygon in pieces(deep) if overlaps(polygon, box)).edges()
     whole = pieces(regions["nwell"])
-    for band in closing:
+    for band in bands:
         well = region_of(polygon for polygon in whole if overlaps(polygon, db.Region(band)))
         if edges.outside_part(well).is_empty():
             return None
