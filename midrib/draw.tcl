@@ -199,6 +199,3 @@ proc midrib::pattern {caller counts rows} {
     }
     return $result
 }
-
-# An empty space takes the default for the leaf: 0.5, or 1.0 round a
-# thick-oxide leaf such as the native unit.

@@ -225,6 +225,8 @@ proc midrib::matched::grid {leaf name rows x y {bands {}}} {
     return [dict create enclose [list $x $y $right $top] ports $ports devices $devices]
 }
 
+# An empty space takes the default for the leaf: 0.5, or 1.0 round a
+# thick-oxide leaf such as the native unit.
 proc midrib::matched::defaults {} {
     return [dict create name m at {0 0} ring ptap space {}]
 }
