@@ -1,10 +1,13 @@
 # Each ring kind at the least space that its contents allow, abutted in x:
 # rings round one leaf, the native pair in a p-tap and a deep n-well ring, and
 # the resistor array. Magic's full DRC fails each one grid step closer.
+set least [midrib::rule least_space]
+set least_thick [midrib::rule least_space_thick]
 set x 0
 set number 0
-foreach {kind leaf space} {ptap nfet_01v8_unit 0.27 nwell nfet_01v8_unit 0.2 dnwell nfet_01v8_lvt_unit 0.2} {
+foreach {kind leaf} {ptap nfet_01v8_unit nwell nfet_01v8_unit dnwell nfet_01v8_lvt_unit} {
     incr number
+    set space [dict get $least $kind]
     set margin [midrib::ring::margin $kind $space]
     set placed [midrib::place_leaf $leaf u$number [expr {$x + $margin}] $margin]
     set ring [midrib::ring $kind -enclose [dict get $placed box] -space $space]
@@ -17,11 +20,11 @@ foreach {kind leaf space} {ptap nfet_01v8_unit 0.27 nwell nfet_01v8_unit 0.2 dnw
     }
     set x [lindex [dict get $ring bbox] 2]
 }
-set native [midrib::pair nfet_03v3_nvt_unit -units 2 -space 0.53 -name native -at [list $x 0]]
+set native [midrib::pair nfet_03v3_nvt_unit -units 2 -space [dict get $least_thick ptap] -name native -at [list $x 0]]
 midrib::label_ports $native _4 {B VSS}
 set x [lindex [dict get $native bbox] 2]
-set isolated [midrib::pair nfet_03v3_nvt_unit -units 2 -ring dnwell -space 0.825 -name isolated -at [list $x 0]]
+set isolated [midrib::pair nfet_03v3_nvt_unit -units 2 -ring dnwell -space [dict get $least_thick dnwell] -name isolated -at [list $x 0]]
 midrib::label_ports $isolated _5 {VSS}
 set x [lindex [dict get $isolated bbox] 2]
-set resistor [midrib::res_array res_xhigh_po_unit -units 2 -space 0.27 -name resistor -at [list $x 0]]
+set resistor [midrib::res_array res_xhigh_po_unit -units 2 -space [dict get $least ptap] -name resistor -at [list $x 0]]
 midrib::label_ports $resistor _6 {VSS}
