@@ -22,11 +22,12 @@ PNP_MARKER, POLY_RESISTOR, CAPM = (GDS_LAYERS[name] for name in ("pnp", "poly.re
 METAL3, VIA3, METAL4 = (GDS_LAYERS[name] for name in ("met3", "via3", "met4"))
 LICON = GDS_LAYERS["licon1"]
 # Conductors and cuts from diffusion up, each cut joining the layers either side of it
-STACK = [GDS_LAYERS[name] for name in ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")]
+STACK = [GDS_LAYERS[name] for name in ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4",
+                                       "via4", "met5")]
 # Where Magic's sky130A style writes the text of a label, by the conductor it names. The pin boxes on
 # datatype 16 carry no text, and a port label on tap goes on the tap layer itself.
 LABELS = {GDS_LAYERS[f"{name}.label"]: GDS_LAYERS[name] for name in ("diff", "tap", "poly", "li1", "met1", "met2",
-                                                                     "met3", "met4")}
+                                                                     "met3", "met4", "met5")}
 LABELS[TAP] = TAP
 
 

@@ -175,20 +175,11 @@ proc midrib::pattern {caller counts rows} {
     }
     set half [expr {$total / 2}]
     set cells [lrepeat $total {}]
-    set given [lrepeat [llength $counts] 0]
-    for {set slot 0} {$slot < $half} {incr slot} {
-        set best -1
-        set lead 0
-        foreach count $counts had $given device [lsearch -all $counts *] {
-            set share [expr {($slot + 1) * ($count / 2) / double($half) - $had}]
-            if {$count >= 2 && $had < $count / 2 && ($best < 0 || $share > $lead + 1e-9)} {
-                set best $device
-                set lead $share
-            }
-        }
-        lset given $best [expr {[lindex $given $best] + 1}]
-        lset cells $slot $best
-        lset cells [expr {$total - 1 - $slot}] $best
+    set slot 0
+    foreach device [spread [lmap count $counts {expr {$count / 2}}]] {
+        lset cells $slot $device
+        lset cells [expr {$total - 1 - $slot}] $device
+        incr slot
     }
     if {$total % 2} {
         lset cells $half [lindex $odd 0]
@@ -198,4 +189,26 @@ proc midrib::pattern {caller counts rows} {
         lappend result [lrange $cells [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
     }
     return $result
+}
+
+# Devices for a run of pair slots, dealt in proportion to each device's pairs,
+# so that each device spreads evenly along the run
+proc midrib::spread {pairs} {
+    set total [tcl::mathop::+ {*}$pairs]
+    set given [lrepeat [llength $pairs] 0]
+    set order {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best -1
+        set lead 0
+        foreach count $pairs had $given device [lsearch -all $pairs *] {
+            set share [expr {($slot + 1) * $count / double($total) - $had}]
+            if {$had < $count && ($best < 0 || $share > $lead + 1e-9)} {
+                set best $device
+                set lead $share
+            }
+        }
+        lset given $best [expr {[lindex $given $best] + 1}]
+        lappend order $best
+    }
+    return $order
 }

@@ -71,9 +71,13 @@ midrib::define pnp_spine 0.50
 # MiM arrays
 midrib::define mim_bottom_space 1.20     ;# metal3 to any bottom plate (capm.2b, capm.11 as Magic asks it)
 midrib::define mim_top_space 0.40        ;# metal4 to a top plate wider than 3 um (met4.5b)
-midrib::define mim_track 0.50
 midrib::define mim_stub 1.00
 midrib::define mim_stub_offset 1.00      ;# a unit's metal3 and metal4 stubs sit this far either side of its centre
 midrib::define mim_strap 2.00            ;# dummy to dummy, on both metals
 midrib::define via3 0.60
 midrib::define plate_overlap 0.10        ;# paint reaching into a plate
+midrib::define mim_column_slot 3.20      ;# metal5 tracks over a column, a width and a space apart
+midrib::define via4 1.18                 ;# via4.1 + 2 x via4.4
+midrib::define metal4_space 0.30         ;# met4.2
+midrib::define metal5_width 1.60         ;# met5.1
+midrib::define metal5_enclosure 0.12     ;# met5.3 - via4.4, past the via4's metal4

@@ -215,10 +215,11 @@ def test_device_on_two_nets_of_one_name_fails(tmp_path, capsys):
 SHEET_LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "poly_resistor": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44),
     "pnp_marker": (82, 44), "nsdm": (93, 44), "psdm": (94, 20), "urpm": (79, 20), "npc": (95, 20),
 }
-TEXT_LAYERS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5)}
+TEXT_LAYERS = {"met1": (68, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 PNP_PITCH, RESISTOR_PITCH, CAPACITOR_PITCH = 6160, 2650, 11480
 # The resistor's top and bottom heads, each as the y spans of its poly, its licon slots and its li and metal1 pad
 HEADS = (((12145, 14225), (12145, 14145), (12065, 14225)), ((950, 3030), (1030, 3030), (950, 3110)))
@@ -637,6 +638,35 @@ def test_mim_device_not_in_the_layout_fails(tmp_path, capsys, devices, missing):
     code, out = run(tmp_path, capsys, [(CELL, "filter", "mim", devices)])
     assert code == 1
     assert f"centroid: {CELL} filter: FAIL, device {missing} is not found" in out
+
+
+@pytest.mark.parametrize("missing, code", [(None, 0), ((1, 1), 1), ((0, 1), 1)],
+                         ids=["every via4", "no via4 on one A unit", "no via4 on one B unit"])
+def test_mim_top_plates_joined_on_metal5(tmp_path, capsys, missing, code):
+    # As cap_array joins them: a via4 beside each top plate's centre, under a metal5 track over its column,
+    # A's tracks joined above the array and B's below, and the top plates labelled on metal5 only.
+    sheet = Sheet()
+    tracks = {"A": 3000, "B": 8000}
+    for row, line in enumerate(("AB", "BA")):
+        for column, device in enumerate(line):
+            x, y = column * CAPACITOR_PITCH, row * CAPACITOR_PITCH
+            sheet.capacitor(None, f"B{device}", x, y, slot=row)
+            track = x + tracks[device]
+            if (column, row) != missing:
+                sheet.rect("via4", track - 400, y + 5000, track + 400, y + 5800)
+            if device == "A":
+                sheet.rect("met5", track - 800, y + 4800, track + 800, 2 * CAPACITOR_PITCH + 2600)
+            else:
+                sheet.rect("met5", track - 800, -2600, track + 800, y + 6000)
+    sheet.rect("met5", 0, 2 * CAPACITOR_PITCH + 1000, 2 * CAPACITOR_PITCH, 2 * CAPACITOR_PITCH + 2600)
+    sheet.rect("met5", 0, -2600, 2 * CAPACITOR_PITCH, -1000)
+    sheet.label("met5", "TA", 1000, 2 * CAPACITOR_PITCH + 1800)
+    sheet.label("met5", "TB", 1000, -1800)
+    sheet.write(tmp_path)
+    result, out = run(tmp_path, capsys, [(CELL, "filter", "mim", MIM_GROUP)])
+    assert result == code, out
+    says = "pass, worst offset 0.0000 um" if code == 0 else "FAIL, worst offset 5.7400 um"
+    assert f"{CELL} filter: {says}" in out
 
 
 def test_mim_plate_off_metal3_fails(tmp_path, capsys):

@@ -250,95 +250,88 @@ The chain is four times the leaf to within 0.002 %. Sign-off extracts only the w
 
 ## MiM array
 
-`midrib::cap_array` draws two capacitors from one MiM leaf in a common-centroid array, with a ring of dummy units on all four sides. Every unit is placed plain, so a capacitor's centroid is the mean of its units' places. The bottom plates of each capacitor join on metal3 and its top plates on metal4, and nothing is drawn below metal3, so the array can lie over other circuits. There is no guard ring, because a MiM has no tap.
+`midrib::cap_array` draws capacitors from one MiM leaf in two forms. The common-centroid array deals the units of any number of capacitors over a grid, as near a common centroid as their counts allow, inside a ring of dummy units. The plain bank abuts the units of one capacitor in rows, without dummies, for a capacitor that needs no matching, such as the reference's Miller capacitor and output filters. Every unit is placed plain, so a capacitor's centroid is the mean of its units' places. Nothing is drawn below metal3, so both forms can lie over other circuits. There is no guard ring, because a MiM has no tap.
 
 ```tcl
-set array [midrib::cap_array cap_mim_m3_1_unit -counts {2 2} -name cap]
+set array [midrib::cap_array cap_mim_m3_1_unit -counts {4 2 1} -rows 3 -name cap]
+set filter [midrib::cap_array cap_mim_m3_1_unit -counts 4 -dummies 0 -name filter -at {80 0}]
 midrib::label_ports $array ""
 ```
 
 | Option | Meaning | Default |
 |---|---|---|
-| `-counts {N1 N2}` | units of capacitors 1 and 2 | |
-| `-rows N` | rows of the active array | 2 |
+| `-counts {N1 N2 ...}` | units of capacitors 1, 2 and so on; a bank takes one count of at least 2 | |
+| `-dummies 1\|0` | the common-centroid array in its dummy ring, or a plain bank | 1 |
+| `-rows N\|auto` | rows of the grid, or of the bank | `auto` |
 | `-name NAME` | prefix of the instance names | `c` |
 | `-at {x y}` | lower left corner of the bounding box | `0 0` |
 
+Every grid has `ceil(T / N)` columns for T units in N rows. A grid or bank whose last row would hold nothing is refused with a message that names the counts and rows. So is a grid in which one column would hold units of more than three nets (see Routing).
+
+### Areas
+
+The figures below are the bounding boxes that the proc returns for `cap_mim_m3_1_unit`, whose box is 11.48 µm square (131.8 µm²).
+
+| Form | Size (µm) | Area per unit (µm²) |
+|---|---|---|
+| Plain bank of 4, two rows of two (an output filter) | 22.96 x 22.96 | 131.8 |
+| Plain bank of 7, rows of four and three (the Miller capacitor) | 45.92 x 22.96 | 150.6 |
+| Plain bank of 7 in one row | 80.36 x 11.48 | 131.8 |
+| Array of {2 2}, two rows | 48.62 x 51.34 | 624.0 |
+| Array of {4 4}, two rows | 71.58 x 51.34 | 459.4 |
+| Array of {4 2 1}, three rows, two filling dummies | 61.90 x 72.36 | 639.9 |
+| Array of {1 50}, five rows of eleven, four filling dummies | 152.84 x 96.20 | 288.3 |
+
+The reference's Miller capacitor and three output filters take 4 x 527.2 + 1054.3 = 3163 µm² as plain banks, where {4 4} arrays for the same units would take 3674.9 µm² each.
+
 ### Pattern
 
-The active array is dealt by the mirror's pattern (see Patterns above), so the same counts have a common centroid here as there. With `-counts {2 2}` and two rows it is the cross-coupled square, 1 2 in the first row and 2 1 in the second. A dummy unit sits at each end of every row, and a full row of dummies lies below and above, corners included.
+Each unit of the grid and its image through the grid's centre belong to one capacitor wherever the counts allow. One unit of each odd count has no image. The smallest odd capacitor takes the centre cell, which exists when both the rows and the columns are odd, and the others share the image pairs nearest the centre, the smallest count with the largest. The grid's places left over go to filling dummies, in image pairs from the corners. The remaining pairs are dealt along the grid in row order so that each capacitor's share grows evenly, as in the mirror (see Patterns above). So the centroid is exact when at most one count is odd and, with a given number of rows, the grid has a centre cell whenever one count is odd. Two or more odd counts always leave an offset.
+
+With `-rows auto` the proc tries every number of rows and takes the least worst offset, counted in unit pitches, then the fewest units with the dummy ring, then the fewest rows. For every count from 1 to 9 for one, two and three capacitors this gives an exact centroid when at most one count is odd, and otherwise a worst offset of at most one unit pitch. At {3 3} it is a sixth of a pitch, at {9 9 9} 0.079 of one, and at {1 1 3} a whole pitch, because capacitor 2 must sit beside capacitor 1's centre unit. The result's `offset` is the worst distance in µm from a capacitor's drawn centroid to the grid's centre, 2.41 µm for {3 3} in two rows.
 
 ### Routing
 
-In a row the units abut at the leaf's box, as the leaf is drawn to do. A routing gap runs below each active row and above the last, and one between each dummy column and the active array. Each gap between rows holds one metal4 and one metal3 track of one capacitor, and the gaps take turns, with capacitor 1 in the lowest and in every second gap above it, and capacitor 2 in the others. So every row has capacitor 1 on one side and capacitor 2 on the other, and each unit reaches its own tracks with short stubs that cross nothing of the other capacitor. The tracks of capacitor 1 end in a metal4 and a metal3 spine in the left gap, and those of capacitor 2 in spines in the right gap. Both pairs of spines run from the lowest gap to the highest. The metal3 and metal4 stubs of a unit stand either side of its centre, in the order that turns over with the unit's image through the centre, so every unit and its image carry the same stubs.
+In a row the units abut at the leaf's box, as the leaf is drawn to do. Each unit routes into the gap below its row or the gap above it. Rows pair off to share one gap, the first row going up and the second down, and a unit and its image through the centre use gaps that are images too. The middle row of an odd number of rows splits, its left half going down and its right half up. A gap that no unit uses closes, so rows 1 and 2, and the outer rows and the dummy rows, abut.
+
+A gap holds one metal4 track for each net that uses it, between two clear strips along the rows. Each unit reaches its track with a metal3 stub from its bottom plate, beside its centre on the side of its gap, and a via3 at the track. The metal3 stub passes under other nets' metal4 tracks. The tracks end on the left, in a side gap between the left dummy column and the grid, on one metal3 spine for each net. The spines run down through the band below the array to 0.6 µm above the bounding box, so the level above reaches the bottom plates from below on metal3.
+
+The top plates cannot take a via4 on their face, because the MiM contact fills it. Each unit has a via4 on its top plate's edge towards its gap, and over each column runs one metal5 track for each net in that column, at most three, 3.2 µm apart. The metal5 tracks run down over the lower dummy row to a band below the array, where each lands by a via4 on its net's metal4 spine. The spines span the grid's width and are the `TOP` ports, so the level above reaches the top plates from below or from the side on metal4. Filling dummies are one more net, routed like a capacitor. Their metal3 spine is the leftmost and their metal4 spine the uppermost, and each has a short strap to the dummy ring.
 
 | Part | Size (µm) | Rule behind it |
 |---|---|---|
-| Routing gap | 1.70 | a metal3 track with its clearance to the bottom plates on both sides, which lie 0.60 inside their boxes |
-| metal3 track and spine | 0.50 wide, 1.20 from any bottom plate | capm.2b, and Magic's capm.11 of 1.34 from metal3 to another capm, with the plate 0.14 beyond its capm |
-| metal4 track and spine | 0.50 wide, 0.40 from any top plate | met4.5b, as the top plates are wider than 3 µm |
-| Stub | 1.00 wide, its centre 1.00 from the unit's centre | keeps a unit's metal3 and metal4 stubs apart |
-| Dummy strap | 2.00 wide, on metal3 and on metal4 | |
-| via3 | 0.60 square, in the middle of each strap | at least 0.44 from any capm, above the 0.14 of capm.5 |
+| Clear strip along a row | 1.34 from the bottom plate to the first track | the via4 on the top plate's edge (1.18, 0.14 beyond the bottom plate's edge) with 0.30 to the track (met4.2), which also keeps 1.2 from the bottom plates (capm.2b, and Magic's capm.11 of 1.34 from metal3 to another capm) |
+| Gap for k nets | 2.08 + 0.90 (k - 1) | two strips, and tracks of 0.60 at a pitch of 0.90 |
+| Side gap for k nets | 1.80 + 0.90 (k - 1) | metal3 spines of 0.60 at 0.90, 1.2 from the bottom plates on both sides |
+| Band for k nets | 0.96 + 1.48 (k - 1) | metal4 spines of 1.18 (a via4) at 1.48, the uppermost 0.40 from the dummy row's top plates (met4.5b), the lowest 0.12 inside the box for the metal5 around its via4 |
+| metal3 stub | 1.00 wide, its centre 1.00 from the unit's centre | |
+| via3 | 0.60 square | a 0.60 track holds it |
+| metal5 track | 1.60 wide, centres 0 or 1.6 or 3.2 from the column's centre | met5.1, met5.2, and 0.12 of metal5 past a via4 (met5.3) |
+| Dummy strap | 2.00 wide, on metal3 and on metal4 with a via3 | |
 
-The metal4 track lies nearer the row below and the metal3 track nearer the row above, 0.44 apart in y, so the two plates of one capacitor never overlap in a gap except where a stub crosses a track. Every dummy is strapped to the next round the ring on both metals, with a via3 in each strap, so that both plates of every dummy lie on VSS. The ports lie inside this ring, whose straps close round it on both metals. The level above can reach a top track from metal5 through a via4, and a bottom track through a via3 and via4 stack, because no metal4 lies over the metal3 tracks.
+Every dummy is strapped to the next round the ring on both metals, with a via3 in each strap, so that both plates of every dummy lie on VSS. The strap across the side gap in the lower dummy row is metal4 alone, because the metal3 spines pass under it. It is the `VSS` port. Over a common-centroid array metal5 belongs to the array, so the level above must not cross it on metal5.
 
-Two arrays should abut on their bounding boxes as two leaves do, because the dummies' plates keep the leaf's distance from the box. No test instance holds two arrays yet.
+A plain bank joins each unit to its right and its upper neighbour with a metal3 strap between the bottom plates and a metal4 strap between the top plates, and draws nothing else. Its ports are the first pair of straps.
+
+Two arrays or banks abut on their bounding boxes as two leaves do. The dummies' and bank units' plates keep the leaf's distance from the box, and the array's spines and band stay inside it by the margins above. `abut_caps` signs off a bank abutted to an array's right side and another below its band.
 
 ### Ports and devices
 
-The dict holds `kind` (`cap_array`), `bbox`, `gap` (the routing gap), `ports` and `devices`. Each port is `{LAYER rect}`, and `midrib::label_ports` labels them. `devices` maps capacitors `1` and `2` to their instances, named `NAME_rROWcCOLUMN` from the bottom left, with the dummy ring in row 0 and column 0.
+The dict holds `kind` (`cap_array` or `cap_bank`), `bbox`, `rows`, `ports` and `devices`, and for an array the `grid` of net numbers (0 for a filling dummy) and the worst `offset` in µm. Each port is `{LAYER rect}`, and `midrib::label_ports` labels them. `devices` maps each capacitor's number to its instances, named `NAME_rROWcCOLUMN` from the bottom left. In an array the dummy ring is row 0 and column 0.
 
 | Port | Layer | Place |
 |---|---|---|
-| `TOP1`, `TOP2` | metal4 | the capacitor's lowest metal4 track |
-| `BOTTOM1`, `BOTTOM2` | metal3 | the capacitor's lowest metal3 track |
-| `VSS` | metal3 | the strap between the first two dummies of the bottom row |
+| `TOPn` | metal4 | capacitor n's spine in the band below the array, or a bank's first metal4 strap |
+| `BOTTOMn` | metal3 | capacitor n's spine in the side gap, or a bank's first metal3 strap |
+| `VSS` | metal4 | an array's strap across the side gap in the lower dummy row |
 
 ### Extracted value
 
-We ran the commands below at commit 14368ca, on the netlist that sign-off extracts. The deck drives each top plate in turn at 1 MHz with every other port at 0 V. It reads the capacitance between the plates from the current in the bottom plate's source, and the total from the current in the top plate's source.
+EXTRACTED
 
-```sh
-signoff extract signoff/primitives.toml cap_pair
-cat > build/cap_pair_ac.sp <<EOF
-cap_pair at 1 MHz, each top plate driven in turn, every other port at 0 V
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/extracted/cap_pair.spice
-Vtop1 t1 0 dc 0 ac 1
-Vbottom1 b1 0 0
-X1 t1 b1 0 0 0 cap_pair
-Vtop2 t2 0 dc 0 ac 1
-Vbottom2 b2 0 0
-X2 0 0 t2 b2 0 cap_pair
-.control
-set num_threads=1
-ac lin 1 1e6 1e6
-let scale = 1e15/(2*pi*1e6)
-let c1_total_ff = -imag(i(vtop1))*scale
-let c1_plates_ff = imag(i(vbottom1))*scale
-let c2_total_ff = -imag(i(vtop2))*scale
-let c2_plates_ff = imag(i(vbottom2))*scale
-print c1_total_ff c1_plates_ff c2_total_ff c2_plates_ff
-.endc
-.end
-EOF
-ngspice -b build/cap_pair_ac.sp
-```
+### Tests
 
-| Figure at tt (fF) | Capacitor 1 | Capacitor 2 |
-|---|---|---|
-| Top plate to bottom plate | 432.56 | 431.92 |
-| Top plate to every other port and the substrate | 444.85 | 440.67 |
-| Wiring between the plates, from the netlist's `Cw` lines, less the leaves' own | 2.84 | 2.19 |
-
-Twice the leaf's extracted value (see the leaf cells' Sign-off section) is 432.62 fF, and each capacitor's plate figure lies within 0.2 % of it. The leaf's figure also holds 1.4 fF from its top plate to the substrate, which the plate figure leaves out and the total keeps. The wiring between a capacitor's plates adds 0.5 to 0.7 % to it.
-
-### Limits
-
-The array holds two capacitors. A row reaches only the gap below it and the gap above it, and one metal cannot bring a third net to a row without a crossing. With an even number of rows capacitor 1 has one gap more than capacitor 2, and so one pair of tracks more. Capacitor 1 leads by 0.64 fF in `cap_pair`, about 0.15 %, and we take that track pair to be the cause, since the spines and stubs of the two are alike. The top plates also see the other capacitor and VSS through the tracks, which is why the totals differ by 4.2 fF.
-
-`tests/test_capacitor_proc.py` runs the array in `tclsh` with the Magic stand-ins. It checks the unit counts and each capacitor's centroid at the array's centre for seven sets of counts and rows, the cross-coupled square, the complete dummy ring, the bounding box, the ports, and the errors of each bad call. It also joins the leaves' plates and everything painted into nets, and checks that each capacitor's tops form one net on metal4 alone and its bottoms one net on metal3 alone, that the dummies' plates form one more net with every via3 in it, and that nothing floats.
+`tests/test_capacitor_proc.py` runs the proc in `tclsh` with the Magic stand-ins. For every count from 1 to 9 for one, two and three capacitors it checks that the pattern keeps each count, that the offsets it returns are the grid's own centroids, that the centroid is exact when at most one count is odd and within one pitch otherwise, and five worst offsets worked by hand. On drawn arrays it checks each capacitor's centroid, the returned offset against the drawn units, the complete dummy ring, the bounding box, the ports and the errors of each bad call. It joins the leaves' plates and everything painted into nets, and checks that each capacitor's tops and bottoms form one net each, that no top reaches metal3 and no bottom metal5, that the dummies form one more net, and that nothing floats. For banks it checks the places, the bounding box and the two nets.
 
 ## Abutment
 
