@@ -75,7 +75,7 @@ Each kind finds its units on its own layers and puts their terminals on nets of 
 | `res` | a body, poly under the poly-resistor marker (66/13) | R1 and R2 on the poly outside the marker at each end of the body |
 | `mim` | a top plate, capm (89/44) | TOP on the capm and the metal4 (71/20) over it, BOTTOM on the metal3 (70/20) under it |
 
-The nets follow the sky130 stack from diffusion, tap (65/44) and poly through licon, li, mcon, metal1 and the vias up to metal4. Tap is not joined to diffusion except through licon and li. An n-well is joined to the n-tap inside it, which is tap under nsdm (93/44), so a PNP's base reaches its label through licon and li. A p-tap that overlaps the well stays apart from it.
+The nets follow the sky130 stack from diffusion, tap (65/44) and poly through licon, li, mcon, metal1 and the vias up to metal5, which a common-centroid MiM array uses to join its top plates. Tap is not joined to diffusion except through licon and li. An n-well is joined to the n-tap inside it, which is tap under nsdm (93/44), so a PNP's base reaches its label through licon and li. A p-tap that overlaps the well stays apart from it.
 
 We cut the stack in two places on purpose. The resistor body belongs to no net, because otherwise it would join the two ends of its own resistor. A via3 (70/44) that overlaps capm joins the capm to metal4 and does not reach metal3, while every other via3 joins metal3 and metal4. Without that split the two plates of every MiM unit would short in the extraction. A poly label names only the poly outside the marker, since the body carries no net.
 
@@ -86,7 +86,7 @@ Nets take their names from the text labels of the top cell alone, because every 
 | diffusion | 65/6 |
 | tap | 65/5, and 65/44 for a port |
 | poly | 66/5 |
-| li, metal1 to metal4 | 67/5, 68/5 to 71/5 |
+| li, metal1 to metal5 | 67/5, 68/5 to 72/5 |
 
 Each gate, emitter, body or top plate polygon is one unit. Two MOS units under one gate net are merged in series through a net that touches exactly their two source or drain terminals, no other terminal of any unit and no label. Two resistor units are merged in series the same way through a net that touches exactly two of their ends, and a resistor has no gate to agree on. The merge repeats, so a chain of N units counts once. Parallel units or chains of one kind with the same terminal nets then form one device, with the pair of a MOS or a resistor taken either way round. PNP and MiM units are merged in parallel only. The centroid of a device is the area-weighted mean of its units' centroids, taken from the unit polygons themselves, so a unit turned by 90° counts where its gate is.
 
@@ -109,7 +109,7 @@ Every input that cannot be read fails the check. These are a missing or unreadab
 
 `tests/test_centroid.py` builds its layouts in memory. Its MOS units are diffusion, poly, licon and li, with each terminal taken up on li to a labelled metal1 rail of its net. It covers a D ABBA D pair, offsets of one and two grid steps in x and in y and of one and a half in x, a swapped unit (ABAB), series chains of two and three units, a unit turned by 90° whose gate lies off its box centre, the worst offset of three devices in both orders, a missing layout, a missing cell, a device not found, a device on two nets of one name, and every kind of unreadable table.
 
-Its PNP, resistor and MiM units follow the layers of the leaves as `make leaves` writes them, and each terminal is taken by a metal2 stub to a labelled metal1 rail of its net. For each of the three kinds the tests cover a matched arrangement, offsets of one and two grid steps in x and in y, a swapped unit, parallel units merged into one device, the worst offset of three devices in both orders, a device not found, a device written in the wrong form, and a unit that our extractor rejects. The matched arrangements are a unit at the centre of a 3 x 3 PNP array against the eight around it, two series chains of two resistor units between shorted dummies, and two MiM capacitors cross-coupled in a 2 x 2 array. Three cases guard the way the stack is joined. Two resistors that share one end node, and two capacitors that share one bottom plate, would each fall into one device if a body joined its ends or a via3 on capm reached metal3. A collector p-tap under a grown n-well must not lend its label to the base. Further cases cover a labelled junction that stops a series merge, MiM labels on the plates themselves, a capacitor written bottom plate first, and a MOS pair that keeps its line beside resistor and PNP units in one cell.
+Its PNP, resistor and MiM units follow the layers of the leaves as `make leaves` writes them, and each terminal is taken by a metal2 stub to a labelled metal1 rail of its net. For each of the three kinds the tests cover a matched arrangement, offsets of one and two grid steps in x and in y, a swapped unit, parallel units merged into one device, the worst offset of three devices in both orders, a device not found, a device written in the wrong form, and a unit that our extractor rejects. The matched arrangements are a unit at the centre of a 3 x 3 PNP array against the eight around it, two series chains of two resistor units between shorted dummies, and two MiM capacitors cross-coupled in a 2 x 2 array. Three cases guard the way the stack is joined. Two resistors that share one end node, and two capacitors that share one bottom plate, would each fall into one device if a body joined its ends or a via3 on capm reached metal3. A collector p-tap under a grown n-well must not lend its label to the base. A cross-coupled MiM pair whose top plates join only through via4 and metal5, as in `midrib::cap_array`, passes, and fails when one unit's via4 is missing. Further cases cover a labelled junction that stops a series merge, MiM labels on the plates themselves, a capacitor written bottom plate first, and a MOS pair that keeps its line beside resistor and PNP units in one cell.
 
 ### Limits of the centroid check
 

@@ -29,7 +29,7 @@ The PNP leaf is three concentric squares. The emitter is a p+ diffusion in the `
 
 The resistor's body runs along y between two `xpolycontact` heads of 1.41 x 2.16 µm, each under a metal1 pad. R1 is the top head and R2 the bottom one, because that is the order in which Magic writes the kit's `r0` and `r1`. The body tap is a p-tap rail along the bottom, as in the MOS leaves, 0.48 µm below the lower head (poly.9). Magic extracts l as the drawn body plus 0.16 µm, the distance between the contact slots of the two heads. The resistor keeps 0.62 µm to the left and right sides of the box, so that the implant that Magic grows 0.2 µm around it (URPM) stays 0.84 µm from the next leaf's (urpm.2).
 
-The MiM leaf is a capm square on a metal3 bottom plate that encloses it by 0.14 µm (capm.3). The top plate contact (`mimcapcontact`) covers the capm but for 0.08 µm at each side, so Magic writes a full via3 array up to a metal4 plate the size of the capm. The bottom plate stays 0.6 µm inside the box. Two abutted leaves then keep 1.2 µm between bottom plates (capm.2b) and 1.34 µm from one leaf's metal3 to the other's capm, as Magic's capm.11 asks. The array that tiles the unit, `midrib::cap_array`, joins bottom plates on metal3 and top plates on metal4.
+The MiM leaf is a capm square on a metal3 bottom plate that encloses it by 0.14 µm (capm.3). The top plate contact (`mimcapcontact`) covers the capm but for 0.08 µm at each side, so Magic writes a full via3 array up to a metal4 plate the size of the capm. The bottom plate stays 0.6 µm inside the box. Two abutted leaves then keep 1.2 µm between bottom plates (capm.2b) and 1.34 µm from one leaf's metal3 to the other's capm, as Magic's capm.11 asks. The array that tiles the unit, `midrib::cap_array`, joins bottom plates on metal3 and top plates on metal4, through metal4 tracks and metal5 where a common-centroid array needs them.
 
 Magic's extraction of the MiM leaf, `signoff extract signoff/primitives.toml cap_mim_m3_1_unit` at commit 22e7616, adds 8.8 fF between the plates beside the device. This is the metal4 to metal3 overlap over the capm, which Magic counts although the capm's own top plate lies between them. It is about 4 % of the unit, and every simulation of the extracted leaf carries it.
 
@@ -90,7 +90,7 @@ The MiM's port order is `C1 C2`, the top plate first as in the kit's `c0 c1`.
 
 The pitch is the box. MOS leaves of one kind abut in x, plain or mirrored about a vertical axis, and their taps and body rails then merge into one rail. In y they abut plain, or mirrored so that two body rails face each other. Two gate heads must never face each other. A leaf mirrored so that its gate contact meets its neighbour's fails li.3, met1.2 and poly.2 in Magic's full DRC.
 
-The PNP and MiM leaves are symmetric about both axes but for their labels, and they are drawn to abut in x and y, plain or mirrored. Two abutted PNP leaves share a collector rail made of both rings. The resistor leaf is drawn to abut like a MOS leaf. In y its upper head then meets the next leaf's body rail 0.48 µm away. Two resistor heads must never face each other, because their URPM areas would lie 0.2 µm apart. The arrays sign off these leaves abutted plain: nine PNP leaves in x and y in `pnp_array`, resistor leaves in x in `res_ptat` and `res_parallel`, and MiM leaves in x in `cap_pair`. No signed-off cell holds a mirrored PNP or MiM leaf, or resistor or MiM leaves abutted in y, so those rules rest on the spacings given under Design.
+The PNP and MiM leaves are symmetric about both axes but for their labels, and they are drawn to abut in x and y, plain or mirrored. Two abutted PNP leaves share a collector rail made of both rings. The resistor leaf is drawn to abut like a MOS leaf. In y its upper head then meets the next leaf's body rail 0.48 µm away. Two resistor heads must never face each other, because their URPM areas would lie 0.2 µm apart. The arrays sign off these leaves abutted plain: nine PNP leaves in x and y in `pnp_array`, resistor leaves in x in `res_ptat` and `res_parallel`, and MiM leaves in x and y in `cap_bank7`, `cap_bank4` and the arrays' outer rows. No signed-off cell holds a mirrored PNP or MiM leaf, or resistor leaves abutted in y, so those rules rest on the spacings given under Design.
 
 Magic grows some layers past the box when it writes GDS. `make overhang` measures them with KLayout in the GDS that `make leaves` writes, for the cells and layers listed in `tests/cases/overhang.tsv`. The table below is its output at commit 6c76053. Each figure is how far the layer reaches past that side of the box in µm, and a negative figure means that it stays inside. The row `any` gives, for each side, the layer of the leaf that reaches furthest, named in brackets.
 

@@ -292,7 +292,7 @@ With `-rows auto` the proc tries every number of rows and takes the least worst 
 
 ### Routing
 
-In a row the units abut at the leaf's box, as the leaf is drawn to do. Each unit routes into the gap below its row or the gap above it. Rows pair off to share one gap, the first row going up and the second down, and a unit and its image through the centre use gaps that are images too. The middle row of an odd number of rows splits, its left half going down and its right half up. A gap that no unit uses closes, so rows 1 and 2, and the outer rows and the dummy rows, abut.
+In a row the units abut at the leaf's box, as the leaf is drawn to do. Each unit routes into the gap below its row or the gap above it. Rows pair off to share one gap, the first row going up and the second down, and a unit and its image through the centre use gaps that are images too. The middle row of an odd number of rows splits, its left half going down and its right half up. A gap that no unit uses closes. So in four rows the second and third abut, and from two rows up the outer rows abut the dummy rows.
 
 A gap holds one metal4 track for each net that uses it, between two clear strips along the rows. Each unit reaches its track with a metal3 stub from its bottom plate, beside its centre on the side of its gap, and a via3 at the track. The metal3 stub passes under other nets' metal4 tracks. The tracks end on the left, in a side gap between the left dummy column and the grid, on one metal3 spine for each net. The spines run down through the band below the array to 0.6 µm above the bounding box, so the level above reaches the bottom plates from below on metal3.
 
@@ -313,7 +313,7 @@ Every dummy is strapped to the next round the ring on both metals, with a via3 i
 
 A plain bank joins each unit to its right and its upper neighbour with a metal3 strap between the bottom plates and a metal4 strap between the top plates, and draws nothing else. Its ports are the first pair of straps.
 
-Two arrays or banks abut on their bounding boxes as two leaves do. The dummies' and bank units' plates keep the leaf's distance from the box, and the array's spines and band stay inside it by the margins above. `abut_caps` signs off a bank abutted to an array's right side and another below its band.
+Two arrays or banks abut on their bounding boxes as two leaves do. The dummies' and bank units' plates keep the leaf's distance from the box, and the array's spines and band stay inside it by the margins above. `abut_caps` signs off a bank abutted to an array's right side and another below its band. Other abutments rest on those margins.
 
 ### Ports and devices
 
@@ -327,7 +327,53 @@ The dict holds `kind` (`cap_array` or `cap_bank`), `bbox`, `rows`, `ports` and `
 
 ### Extracted value
 
-EXTRACTED
+We ran the commands below at commit 29303cd, on the netlists that sign-off extracts. Each deck drives a top plate at 1 MHz with every other port at 0 V. It reads the capacitance between the plates from the current in the bottom plate's source, and the total from the current in the top plate's source.
+
+```sh
+make instances
+signoff extract signoff/primitives.toml cap_bank7
+signoff extract signoff/primitives.toml cap_bank4
+cat > build/cap_bank_ac.sp <<EOF
+cap_bank7 and cap_bank4 at 1 MHz, each top plate driven, its bottom plate at 0 V
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/extracted/cap_bank7.spice
+.include build/extracted/cap_bank4.spice
+Vtop7 t7 0 dc 0 ac 1
+Vbottom7 b7 0 0
+X7 t7 b7 cap_bank7
+Vtop4 t4 0 dc 0 ac 1
+Vbottom4 b4 0 0
+X4 t4 b4 cap_bank4
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let scale = 1e15/(2*pi*1e6)
+let c7_total_ff = -imag(i(vtop7))*scale
+let c7_plates_ff = imag(i(vbottom7))*scale
+let c4_total_ff = -imag(i(vtop4))*scale
+let c4_plates_ff = imag(i(vbottom4))*scale
+print c7_total_ff c7_plates_ff c4_total_ff c4_plates_ff
+.endc
+.end
+EOF
+ngspice -b build/cap_bank_ac.sp
+```
+
+The deck for `cap_pair` is the same with `X1 t1 b1 0 0 0 cap_pair` and `X2 0 0 t2 b2 0 cap_pair`, each with its own two sources.
+
+| Figure at tt (fF) | Bank of 7 | Bank of 4 | `cap_pair` capacitor 1 | `cap_pair` capacitor 2 |
+|---|---|---|---|---|
+| Top plate to bottom plate | 1506.20 | 860.53 | 430.92 | 430.80 |
+| Top plate to every other port and the substrate | 1511.92 | 864.11 | 456.64 | 453.81 |
+| The same number of leaves, each at the leaf's value | 1514.17 | 865.24 | 432.62 | 432.62 |
+
+The leaf's extracted value at tt is 216.31 fF (see the leaf cells' Sign-off section), and it holds 1.4 fF from the top plate to the substrate. The bank of 7 comes to 2.25 fF (0.15 %) below seven leaves. Abutted plates shield each other from the substrate (5.7 fF from the top plate to the substrate, against 9.8 fF for seven leaves), while the straps add about 1.8 fF between the plates. The two capacitors of `cap_pair` differ by 0.12 fF between their plates.
+
+### Limits
+
+In a common-centroid array each metal5 track runs over the top plates of the units below its highest via4, and those may belong to other capacitors. The extracted `cap_pair` couples the two top plates by 12.7 fF and the two bottom plates by 7.8 fF, and each top plate sees 6.8 to 9.3 fF to VSS. In `cap_three` the top plate of the one-unit capacitor couples 8.7 fF to capacitor 1's, 4 % of its value (the `Cw` line between `TOP1` and `TOP3` that `signoff extract signoff/primitives.toml cap_three` writes at the same commit). A circuit whose capacitors must not couple, such as an amplifier's input and feedback capacitors, needs that figure in its own analysis, or a bank for one of them. A plain bank draws no metal5 and couples to nothing but its own plates.
+
+`-rows auto` counts offsets in unit pitches, while a row pitch holds a routing gap as well, so its choice is the best in pitches and not always in µm. A grid of one row has no filling dummies, and its units route into the gaps either side. The proc cannot draw more than three nets in one column, and for such counts `-rows auto` takes another number of rows.
 
 ### Tests
 
@@ -361,6 +407,10 @@ Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touc
 | `res_ptat` | the reference's PTAT resistor, four `res_xhigh_po_unit` in series in a `ptap` ring | `R1 R2 VSS` |
 | `res_parallel` | two `res_xhigh_po_unit` in parallel in a `ptap` ring | `R1 R2 VSS` |
 | `cap_pair` | MiM array of `cap_mim_m3_1_unit`, two capacitors of two units cross-coupled in two rows, in its dummy ring | `TOP1 BOTTOM1 TOP2 BOTTOM2 VSS` |
+| `cap_three` | MiM array of three capacitors of 4, 2 and 1 units in three rows, with two filling dummies, in its dummy ring | `TOP1 BOTTOM1 TOP2 BOTTOM2 TOP3 BOTTOM3 VSS` |
+| `cap_bank7` | plain bank of seven `cap_mim_m3_1_unit` in rows of four and three, the size of the reference's Miller capacitor | `TOP1 BOTTOM1` |
+| `cap_bank4` | plain bank of four units in two rows, the size of one output filter | `TOP1 BOTTOM1` |
+| `abut_caps` | the array of `cap_pair` with a bank of four abutted on its right and a bank of seven below | `TOP1_1 BOTTOM1_1 TOP2_1 BOTTOM2_1 VSS_1 TOP1_2 BOTTOM1_2 TOP1_3 BOTTOM1_3` |
 | `pnp_bare` | the PNP array with `-ring none`, its bases joined on the metal2 spine | `C B E1 E8` |
 | `least_spaces` | in a row abutted in x, each at its least space: a `ptap` ring (0.27) and an `nwell` ring (0.20) each around one `nfet_01v8_unit`, a `dnwell` ring (0.20) around one `nfet_01v8_lvt_unit`, a native pair of one unit a side in a `ptap` ring (0.53) and in a `dnwell` ring (0.825), and a resistor array of two units in series (0.27) | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3`, the pairs' ports with `_4` and `_5`, `R1_6 R2_6` |
 
