@@ -86,8 +86,7 @@ proc midrib::capacitor::deal {caller counts rows} {
         error "$caller: $total units in $rows rows leave a row empty"
     }
     # Nets and their counts, the filling dummies last
-    set nets [lsearch -all $counts *]
-    set nets [lmap net $nets {expr {$net + 1}}]
+    set nets [lmap index [lsearch -all $counts *] {expr {$index + 1}}]
     set sizes $counts
     if {$fill} {
         lappend nets 0
@@ -148,7 +147,9 @@ proc midrib::capacitor::deal {caller counts rows} {
         lappend grid [lrange $cells [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]]
     }
     set offsets {}
-    foreach count $counts net [lrange $nets 0 [expr {[llength $counts] - 1}]] {
+    set net 0
+    foreach count $counts {
+        incr net
         set sx 0.0
         set sy 0.0
         foreach slot [lsearch -all $cells $net] {
@@ -182,7 +183,7 @@ proc midrib::capacitor::check_grid {caller grid offsets} {
     }
     set worst 0.0
     foreach offset $offsets {
-        set worst [expr {max($worst, hypot(abs([lindex $offset 0]), abs([lindex $offset 1])))}]
+        set worst [expr {max($worst, hypot([lindex $offset 0], [lindex $offset 1]))}]
     }
     return $worst
 }
