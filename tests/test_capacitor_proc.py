@@ -361,3 +361,23 @@ def test_auto_rows_prefer_the_smaller_array():
     assert len(every_deal_rows("3 3")) == 2
     # {1 50}: five rows of eleven, two filling dummies, against three rows of 17 with none
     assert len(every_deal_rows("1 50")) == 5
+
+
+# The sizes in the Areas table of midrib/README.md
+@pytest.mark.parametrize("options, size", [
+    ("-counts 4 -dummies 0", (22.96, 22.96)),
+    ("-counts 7 -dummies 0 -rows 2", (45.92, 22.96)),
+    ("-counts 7 -dummies 0 -rows 1", (80.36, 11.48)),
+    ("-counts {2 2}", (48.62, 51.34)),
+    ("-counts {4 4}", (71.58, 51.34)),
+    ("-counts {4 2 1} -rows 3", (61.90, 72.36)),
+    ("-counts {1 50}", (152.84, 96.20)),
+])
+def test_sizes_of_the_areas_table(options, size):
+    x1, y1, x2, y2 = draw(options)["bbox"]
+    assert (x2 - x1, y2 - y1) == pytest.approx(size, abs=1e-6)
+
+
+def test_offset_of_three_and_three():
+    # A sixth of the row pitch, which is a leaf and the shared gap of 2.98
+    assert draw("-counts {3 3} -rows 2")["offset"] == pytest.approx((BOX + 2.98) / 6, abs=0.001)

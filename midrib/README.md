@@ -270,7 +270,7 @@ Every grid has `ceil(T / N)` columns for T units in N rows. A grid or bank whose
 
 ### Areas
 
-The figures below are the bounding boxes that the proc returns for `cap_mim_m3_1_unit`, whose box is 11.48 µm square (131.8 µm²).
+The figures below are the bounding boxes that the proc returns for `cap_mim_m3_1_unit`, whose box is 11.48 µm square (131.8 µm²). `tests/test_capacitor_proc.py` holds each size, and `signoff run signoff/primitives.toml` prints the same areas for `cap_bank4`, `cap_bank7`, `cap_pair` and `cap_three`.
 
 | Form | Size (µm) | Area per unit (µm²) |
 |---|---|---|
@@ -288,7 +288,7 @@ The reference's Miller capacitor and three output filters take 4 x 527.2 + 1054.
 
 Each unit of the grid and its image through the grid's centre belong to one capacitor wherever the counts allow. One unit of each odd count has no image. The smallest odd capacitor takes the centre cell, which exists when both the rows and the columns are odd, and the others share the image pairs nearest the centre, the smallest count with the largest. The grid's places left over go to filling dummies, in image pairs from the corners. The remaining pairs are dealt along the grid in row order so that each capacitor's share grows evenly, as in the mirror (see Patterns above). So the centroid is exact when at most one count is odd and, with a given number of rows, the grid has a centre cell whenever one count is odd. Two or more odd counts always leave an offset.
 
-With `-rows auto` the proc tries every number of rows and takes the least worst offset, counted in unit pitches, then the fewest units with the dummy ring, then the fewest rows. For every count from 1 to 9 for one, two and three capacitors this gives an exact centroid when at most one count is odd, and otherwise a worst offset of at most one unit pitch. At {3 3} it is a sixth of a pitch, at {9 9 9} 0.079 of one, and at {1 1 3} a whole pitch, because capacitor 2 must sit beside capacitor 1's centre unit. The result's `offset` is the worst distance in µm from a capacitor's drawn centroid to the grid's centre, 2.41 µm for {3 3} in two rows.
+With `-rows auto` the proc tries every number of rows and takes the least worst offset, counted in unit pitches, then the fewest units with the dummy ring, then the fewest rows. For every count from 1 to 9 for one, two and three capacitors this gives an exact centroid when at most one count is odd, and otherwise a worst offset of at most one unit pitch. At {3 3} it is a sixth of a pitch, at {9 9 9} 0.079 of one, and at {1 1 3} a whole pitch, because capacitor 2 must sit beside capacitor 1's centre unit. The result's `offset` is the worst distance in µm from a capacitor's drawn centroid to the grid's centre, 2.41 µm for {3 3} in two rows (a sixth of the row pitch, as the tests check).
 
 ### Routing
 
