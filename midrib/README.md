@@ -371,7 +371,7 @@ The leaf's extracted value at tt is 216.31 fF (see the leaf cells' Sign-off sect
 
 ### Limits
 
-In a common-centroid array each metal5 track runs over the top plates of the units below its highest via4, and those may belong to other capacitors. The extracted `cap_pair` couples the two top plates by 12.7 fF and the two bottom plates by 7.8 fF, and each top plate sees 6.8 to 9.3 fF to VSS. In `cap_three` the top plate of the one-unit capacitor couples 8.7 fF to capacitor 1's, 4 % of its value (the `Cw` line between `TOP1` and `TOP3` that `signoff extract signoff/primitives.toml cap_three` writes at the same commit). A circuit whose capacitors must not couple, such as an amplifier's input and feedback capacitors, needs that figure in its own analysis, or a bank for one of them. A plain bank draws no metal5 and couples to nothing but its own plates.
+In a common-centroid array each metal5 track runs over the top plates of the units below its highest via4, and those may belong to other capacitors. The extracted `cap_pair` couples the two top plates by 12.7 fF and the two bottom plates by 7.8 fF, and each top plate sees 6.8 to 9.3 fF to VSS. The two-capacitor routing that this one replaced coupled them by 4.3 and 3.9 fF (`signoff extract` of `cap_pair` at commit a8eca87). In `cap_three` the top plate of the one-unit capacitor couples 8.7 fF to capacitor 1's, 4 % of its value (the `Cw` line between `TOP1` and `TOP3` that `signoff extract signoff/primitives.toml cap_three` writes at the same commit). A circuit whose capacitors must not couple, such as an amplifier's input and feedback capacitors, needs that figure in its own analysis, or a bank for one of them. A plain bank draws no metal5 and couples to nothing but its own plates.
 
 `-rows auto` counts offsets in unit pitches, while a row pitch holds a routing gap as well, so its choice is the best in pitches and not always in µm. A grid of one row has no filling dummies, and its units route into the gaps either side. The proc cannot draw more than three nets in one column, and for such counts `-rows auto` takes another number of rows.
 
