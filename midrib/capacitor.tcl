@@ -79,12 +79,9 @@ proc midrib::capacitor::join_units {first second via {layers {metal3 metal4}}} {
 # rows, {dx dy}.
 proc midrib::capacitor::deal {caller counts rows} {
     set total [tcl::mathop::+ {*}$counts]
-    set columns [expr {($total + $rows - 1) / $rows}]
+    set columns [columns $caller $total $rows]
     set size [expr {$rows * $columns}]
     set fill [expr {$size - $total}]
-    if {$fill >= $columns} {
-        error "$caller: $total units in $rows rows leave a row empty"
-    }
     # Nets and their counts, the filling dummies last
     set nets [lmap index [lsearch -all $counts *] {expr {$index + 1}}]
     set sizes $counts
@@ -159,6 +156,15 @@ proc midrib::capacitor::deal {caller counts rows} {
         lappend offsets [list [expr {$sx / $count - $centre_x}] [expr {$sy / $count - $centre_y}]]
     }
     return [list $grid $offsets]
+}
+
+# Columns for units in rows, refusing rows that would leave the last empty
+proc midrib::capacitor::columns {caller total rows} {
+    set columns [expr {($total + $rows - 1) / $rows}]
+    if {($rows - 1) * $columns >= $total} {
+        error "$caller: $total units in $rows rows leave a row empty"
+    }
+    return $columns
 }
 
 # The nets under each column of a grid
@@ -264,7 +270,7 @@ proc midrib::cap_array {leaf args} {
             error "$caller: a bank without dummies holds one capacitor of at least 2 units, got -counts {$counts}"
         }
         set view [midrib::leaf_of_kind $caller $leaf MiM]
-        return [capacitor::bank $leaf $view [lindex $counts 0] $rows $parameters]
+        return [capacitor::bank $caller $leaf $view [lindex $counts 0] $rows $parameters]
     }
     if {$rows eq "auto"} {
         set rows [capacitor::choose_rows $caller $counts]
@@ -272,18 +278,15 @@ proc midrib::cap_array {leaf args} {
     lassign [capacitor::deal $caller $counts $rows] grid offsets
     capacitor::check_grid $caller $grid $offsets
     set view [midrib::leaf_of_kind $caller $leaf MiM]
-    return [capacitor::draw $leaf $view $grid [llength $counts] $parameters]
+    return [capacitor::draw $leaf $view $grid $parameters]
 }
 
 # One capacitor's units abutted in rows, bottom row first and full
-proc midrib::capacitor::bank {leaf view count rows parameters} {
+proc midrib::capacitor::bank {caller leaf view count rows parameters} {
     if {$rows eq "auto"} {
         set rows [expr {max(1, int(floor(sqrt($count))))}]
     }
-    set columns [expr {($count + $rows - 1) / $rows}]
-    if {($rows - 1) * $columns >= $count} {
-        error "midrib::cap_array $leaf: $count units in $rows rows leave a row empty"
-    }
+    set columns [columns $caller $count $rows]
     lassign [dict get $view box] lx1 ly1 lx2 ly2
     set width [expr {$lx2 - $lx1}]
     set height [expr {$ly2 - $ly1}]
@@ -319,7 +322,7 @@ proc midrib::capacitor::bank {leaf view count rows parameters} {
 # The common-centroid array: the grid of nets inside a ring of dummies, with
 # every net's bottom plates joined through tracks in the gaps between rows and
 # its top plates through metal5 over the columns
-proc midrib::capacitor::draw {leaf view grid capacitors parameters} {
+proc midrib::capacitor::draw {leaf view grid parameters} {
     variable bottom_space
     variable top_space
     variable stub
