@@ -8,7 +8,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
 
-MOS_LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit
+MOS_LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit \
+  nfet_01v8_ztc_unit nfet_01v8_lvt_ztc_unit
 LEAVES := $(MOS_LEAVES) pnp_05v5_unit res_xhigh_po_unit cap_mim_m3_1_unit
 # Every script in layout/ builds one test instance; drivers and helpers live in layout/lib.
 INSTANCES := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))

@@ -8,6 +8,10 @@ Innvt vdd nnvt 1u
 Xnnvt nnvt nnvt 0 0 nfet_03v3_nvt_unit
 Ipsvt psvt 0 1u
 Xpsvt psvt psvt vdd vdd pfet_01v8_unit
+Inztc vdd nztc 1u
+Xnztc nztc nztc 0 0 nfet_01v8_ztc_unit
+Inlvtztc vdd nlvtztc 1u
+Xnlvtztc nlvtztc nlvtztc 0 0 nfet_01v8_lvt_ztc_unit
 Ipnp 0 epnp 1u
 Xpnp 0 0 epnp pnp_05v5_unit
 Ires 0 rres 1u
@@ -21,9 +25,11 @@ let vgs_nfet_mv = 1000*v(nsvt)
 let vgs_nfet_lvt_mv = 1000*v(nlvt)
 let vgs_nfet_nvt_mv = 1000*v(nnvt)
 let vsg_pfet_mv = 1000*(v(vdd)-v(psvt))
+let vgs_nfet_ztc_mv = 1000*v(nztc)
+let vgs_nfet_lvt_ztc_mv = 1000*v(nlvtztc)
 let veb_pnp_mv = 1000*v(epnp)
 let r_res_kohm = v(rres)/1e-6/1000
-print vgs_nfet_mv vgs_nfet_lvt_mv vgs_nfet_nvt_mv vsg_pfet_mv veb_pnp_mv r_res_kohm
+print vgs_nfet_mv vgs_nfet_lvt_mv vgs_nfet_nvt_mv vsg_pfet_mv vgs_nfet_ztc_mv vgs_nfet_lvt_ztc_mv veb_pnp_mv r_res_kohm
 * The MiM figure comes from its own plot, after the operating point is printed.
 ac lin 1 1e6 1e6
 let c_mim_ff = -imag(i(vcap))/(2*pi*1e6)*1e15

@@ -40,7 +40,7 @@ def nfet_case():
 
 def test_all_leaves_agree():
     mags = sorted(str(p) for p in (ROOT / "leaf").glob("*.mag"))
-    assert len(mags) == 7
+    assert len(mags) == 9
     assert leafpins.main(["leafpins.py", str(README)] + mags) == 0
 
 

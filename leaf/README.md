@@ -1,12 +1,12 @@
 # Leaf cells
 
-Each leaf is one device unit drawn by hand in Magic's `sky130A` layers, with a SPICE subcircuit beside it written apart from the layout. The primitives tile these units at a fixed pitch, so every leaf keeps its terminals at fixed places on metal. Every leaf but the MiM has its own body tap inside the cell. There are four MOS leaves, a PNP, a resistor and a MiM capacitor.
+Each leaf is one device unit drawn by hand in Magic's `sky130A` layers, with a SPICE subcircuit beside it written apart from the layout. The primitives tile these units at a fixed pitch, so every leaf keeps its terminals at fixed places on metal. Every leaf but the MiM has its own body tap inside the cell. There are six MOS leaves, a PNP, a resistor and a MiM capacitor.
 
 ## Design
 
 ### MOS leaves
 
-All four MOS leaves share one plan. The channel runs along x, with the source on the left, the gate in the middle and the drain on the right. Source and drain are columns of diffusion contacts under li and metal1. The gate poly leaves the channel at the top into a poly contact, with a metal1 pad over it. The body tap is a stripe along the bottom of the cell, under an li and metal1 rail that runs the full width of the box.
+All six MOS leaves share one plan. The channel runs along x, with the source on the left, the gate in the middle and the drain on the right. Source and drain are columns of diffusion contacts under li and metal1. The gate poly leaves the channel at the top into a poly contact, with a metal1 pad over it. The body tap is a stripe along the bottom of the cell, under an li and metal1 rail that runs the full width of the box.
 
 | Cell | Device | W (µm) | L (µm) | Body tap | Box (µm) |
 |---|---|---|---|---|---|
@@ -14,8 +14,12 @@ All four MOS leaves share one plan. The channel runs along x, with the source on
 | `nfet_01v8_lvt_unit` | sky130_fd_pr__nfet_01v8_lvt | 2 | 2 | p-tap | 2.86 x 3.25 |
 | `nfet_03v3_nvt_unit` | sky130_fd_pr__nfet_03v3_nvt | 0.7 | 0.9 | thick-oxide p-tap | 1.82 x 2.05 |
 | `pfet_01v8_unit` | sky130_fd_pr__pfet_01v8 | 2 | 2 | n-tap, n-well over the whole box | 2.94 x 3.30 |
+| `nfet_01v8_ztc_unit` | sky130_fd_pr__nfet_01v8 | 1.215 | 6 | p-tap | 6.86 x 2.465 |
+| `nfet_01v8_lvt_ztc_unit` | sky130_fd_pr__nfet_01v8_lvt | 0.855 | 4 | p-tap | 4.86 x 2.105 |
 
 The native unit is drawn in Magic's thick-oxide native types (`nnfet` over `mvndiff`, with an `mvpsubdiff` tap), so the GDS that Magic writes carries the thick-oxide, native and 3.3 V implant layers around it. Its W and L sit inside the kit's continuous models (`libs.tech/combined/sky130.lib.spice`), whose native bins end at L 0.908, and these are the models that sign-off simulates with. The older micro-binned library in `libs.tech/ngspice` has no native model at L 0.9.
+
+The two ZTC units are the output devices of the voltage reference, and their W and L are the sizes that the hand analysis writes to `analysis/sizing.json`. Each output device is one unit. Only the part of the drawing above the channel's lower edge depends on W. A change of W moves the top of the channel and of the diffusion, the contact columns, the source and drain pins, the gate head and the top of the box by the same step, and every other coordinate stays. At the lvt unit's narrow W each contact column still holds two cuts within the diffusion, and the poly contact keeps 0.19 µm from the diffusion (licon.14).
 
 ### PNP, resistor and MiM leaves
 
@@ -65,6 +69,8 @@ The MOS subcircuit port order is `D G S B`.
 | `nfet_01v8_lvt_unit` | 0 0 2.86 3.25 | 2.46 0.78 2.69 2.78 | 0.59 2.91 2.27 3.20 | 0.17 0.78 0.40 2.78 | 0 0.18 2.86 0.47 |
 | `nfet_03v3_nvt_unit` | 0 0 1.82 2.05 | 1.41 0.88 1.64 1.58 | 0.60 1.71 1.22 2.00 | 0.18 0.88 0.41 1.58 | 0 0.18 1.82 0.47 |
 | `pfet_01v8_unit` | 0 0 2.94 3.30 | 2.50 0.78 2.73 2.78 | 0.63 2.96 2.31 3.25 | 0.21 0.78 0.44 2.78 | 0 0.18 2.94 0.47 |
+| `nfet_01v8_ztc_unit` | 0 0 6.86 2.465 | 6.46 0.78 6.69 1.995 | 0.59 2.125 6.27 2.415 | 0.17 0.78 0.40 1.995 | 0 0.18 6.86 0.47 |
+| `nfet_01v8_lvt_ztc_unit` | 0 0 4.86 2.105 | 4.46 0.78 4.69 1.635 | 0.59 1.765 4.27 2.055 | 0.17 0.78 0.40 1.635 | 0 0.18 4.86 0.47 |
 
 The PNP's port order is `C B E`, the kit's `c b e`.
 
@@ -92,7 +98,7 @@ The pitch is the box. MOS leaves of one kind abut in x, plain or mirrored about 
 
 The PNP and MiM leaves are symmetric about both axes but for their labels, and they are drawn to abut in x and y, plain or mirrored. Two abutted PNP leaves share a collector rail made of both rings. The resistor leaf is drawn to abut like a MOS leaf. In y its upper head then meets the next leaf's body rail 0.48 µm away. Two resistor heads must never face each other, because their URPM areas would lie 0.2 µm apart. The arrays sign off these leaves abutted plain: nine PNP leaves in x and y in `pnp_array`, resistor leaves in x in `res_ptat` and `res_parallel`, and MiM leaves in x and y in `cap_bank7`, `cap_bank4` and the arrays' outer rows. No signed-off cell holds a mirrored PNP or MiM leaf, or resistor leaves abutted in y, so those rules rest on the spacings given under Design.
 
-Magic grows some layers past the box when it writes GDS. `make overhang` measures them with KLayout in the GDS that `make leaves` writes, for the cells and layers listed in `tests/cases/overhang.tsv`. The table below is its output at commit 6c76053. Each figure is how far the layer reaches past that side of the box in µm, and a negative figure means that it stays inside. The row `any` gives, for each side, the layer of the leaf that reaches furthest, named in brackets.
+Magic grows some layers past the box when it writes GDS. `make overhang` measures them with KLayout in the GDS that `make leaves` writes, for the cells and layers listed in `tests/cases/overhang.tsv`. The table below is its output at commit 6c76053. The rows of the two ZTC units come from the same command on the change that adds them, and their psdm figure at the top moves with W. Each figure is how far the layer reaches past that side of the box in µm, and a negative figure means that it stays inside. The row `any` gives, for each side, the layer of the leaf that reaches furthest, named in brackets.
 
 | Cell | Layer | Left | Bottom | Right | Top |
 |---|---|---|---|---|---|
@@ -105,6 +111,10 @@ Magic grows some layers past the box when it writes GDS. `make overhang` measure
 | `nfet_03v3_nvt_unit` | any | 0.530 (hvi) | 0.095 (hvi) | 0.530 (hvi) | -0.010 (npc) |
 | `pfet_01v8_unit` | nwell | 0.000 | 0.000 | 0.000 | 0.000 |
 | `pfet_01v8_unit` | any | 0.000 (li1) | 0.000 (nwell) | 0.000 (li1) | 0.000 (nwell) |
+| `nfet_01v8_ztc_unit` | psdm | 0.125 | -0.055 | 0.125 | -1.870 |
+| `nfet_01v8_ztc_unit` | any | 0.125 (psdm) | -0.055 (psdm) | 0.125 (psdm) | -0.010 (npc) |
+| `nfet_01v8_lvt_ztc_unit` | psdm | 0.125 | -0.055 | 0.125 | -1.510 |
+| `nfet_01v8_lvt_ztc_unit` | any | 0.125 (psdm) | -0.055 (psdm) | 0.125 (psdm) | -0.010 (npc) |
 | `pnp_05v5_unit` | psdm | 0.125 | 0.125 | 0.125 | 0.125 |
 | `pnp_05v5_unit` | pnp | 0.000 | 0.000 | 0.000 | 0.000 |
 | `pnp_05v5_unit` | any | 0.125 (psdm) | 0.125 (psdm) | 0.125 (psdm) | 0.125 (psdm) |
