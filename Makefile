@@ -20,7 +20,7 @@ PYTHON := $(VENV)/bin/python
 # The venv's python is a link to the machine's, so its time stamp is not ours.
 INSTALLED := $(VENV)/installed
 
-.PHONY: all leaves tiles instances rings centroid overhang test unit signoff signoff-primitives signoff-ztcref pending venv clean
+.PHONY: all leaves tiles instances rings centroid overhang analysis analysis-check test unit signoff signoff-primitives signoff-ztcref pending venv clean
 
 all: leaves tiles instances
 
@@ -56,6 +56,21 @@ centroid: instances $(INSTALLED)
 overhang: leaves $(INSTALLED)
 	$(PYTHON) checks/overhang.py tests/cases/overhang.tsv build/gds
 
+# Hand analysis: the PTAT law, the ZTC sweeps, the fit, the solution and the sizes, in that order.
+SIZING ?= analysis/sizing.json
+ANALYSIS = cd analysis && ../$(PYTHON)
+analysis: $(INSTALLED)
+	$(ANALYSIS) ptat.py
+	$(ANALYSIS) ztc.py
+	$(ANALYSIS) fit.py
+	$(ANALYSIS) solve.py
+	$(ANALYSIS) size.py --out $(CURDIR)/$(SIZING)
+
+# The committed sizes must be what the analysis gives on this machine.
+analysis-check: $(INSTALLED)
+	$(MAKE) --no-print-directory analysis SIZING=build/analysis/sizing.json
+	cmp analysis/sizing.json build/analysis/sizing.json || { echo "analysis/sizing.json differs from what make analysis gives"; exit 1; }
+
 venv: $(INSTALLED)
 
 $(INSTALLED): requirements.txt
@@ -79,7 +94,7 @@ pending:
 	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"
 	@cat signoff/pending
 
-test: unit all rings centroid overhang signoff
+test: unit all rings centroid overhang analysis-check signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

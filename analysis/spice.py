@@ -21,6 +21,9 @@ MODEL_FILES = ("continuous/models_global.spice", "continuous/models_fet.spice", 
                "continuous/models_diodes.spice", "continuous/models_resistors.spice",
                "continuous/models_capacitors.spice", "corners/tt.spice", "corners/tt/specialized_cells.spice",
                "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice")
+PROCESSES = ("tt", "ss", "ff")
+# The kit's resistor and capacitor files of each resistor corner, the capacitor at the same corner
+RESISTOR_CORNERS = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -251,7 +254,22 @@ def kit_parameters(library):
 
 def typical_cards(library):
     """The switches and includes that give the typical, mismatch-free models, as deck lines."""
-    files = [Path(library) / name for name in PARAMETER_FILES + MODEL_FILES]
+    return corner_cards(library, "tt", "nom")
+
+
+def corner_cards(library, process, res):
+    """The switches and includes of one pairing of process and resistor corner, as sign-off writes its header.
+
+    The capacitor corner follows the resistor's, as in sign-off's corners, and no DC figure depends on it.
+    """
+    if process not in PROCESSES or res not in RESISTOR_CORNERS:
+        raise ModelError(f"no corner {process} with res {res}: the process is one of {', '.join(PROCESSES)} "
+                         f"and res one of {', '.join(RESISTOR_CORNERS)}")
+    names = [name.replace("_tt", f"_{process}").replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
+             for name in PARAMETER_FILES]
+    names += [name.replace("tt", process).replace("res_typical__cap_typical", RESISTOR_CORNERS[res])
+              for name in MODEL_FILES]
+    files = [Path(library) / name for name in names]
     if missing := [str(path) for path in files if not path.is_file()]:
         raise ModelError(f"model files missing: {' '.join(missing)}")
     return [*(f".param {name}={value:g}" for name, value in SWITCHES.items()), *(f".include {path}" for path in files)]

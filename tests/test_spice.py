@@ -50,6 +50,26 @@ def test_typical_cards_of_a_partial_library_fail(tmp_path):
     assert "models_fet.spice" not in str(error.value)
 
 
+@pytest.mark.parametrize("process, res, files", [
+    ("ss", "high", ("parameters_fet_ss", "parameters_res_high", "parameters_cap_high", "corners/ss.spice",
+                    "res_high__cap_high.spice", "res_high__cap_high__lin.spice")),
+    ("ff", "low", ("parameters_fet_ff", "parameters_res_low", "parameters_cap_low", "corners/ff/specialized",
+                   "res_low__cap_low.spice")),
+    ("tt", "high", ("parameters_fet_tt", "parameters_res_high", "corners/tt.spice", "res_high__cap_high.spice"))])
+def test_corner_cards_follow_the_pairing(process, res, files):
+    includes = [card for card in spice.corner_cards(LIBRARY, process, res) if card.startswith(".include ")]
+    assert len(includes) == len(spice.PARAMETER_FILES) + len(spice.MODEL_FILES)
+    for name in files:
+        assert any(name in card for card in includes), name
+    assert not any("_tt" in card or "typical" in card for card in includes if process != "tt")
+
+
+@pytest.mark.parametrize("process, res", [("xx", "nom"), ("tt", "typical"), ("nokit", "high")])
+def test_corner_cards_of_an_unknown_corner_fail(process, res):
+    with pytest.raises(ModelError, match=f"no corner {process} with res {res}"):
+        spice.corner_cards(LIBRARY, process, res)
+
+
 def test_kit_parameters_hold_the_global_and_typical_values():
     values = spice.kit_parameters(LIBRARY)
     assert "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt" in values

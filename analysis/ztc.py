@@ -1,0 +1,180 @@
+"""ZTC points of the output devices as they are built, from ngspice sweeps of ID against VGS over temperature."""
+import concurrent.futures
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from ngspice import arguments, simulate
+from ptat import T0_C, TEMPS_C
+from spice import ModelError, combined_library, corner_cards, read
+
+ROOT = Path(__file__).resolve().parents[1]
+STEP_V = 0.005
+TOP_V = 1.8
+POINTS = round(TOP_V / STEP_V) + 1
+WORKERS = 2
+COLUMNS = "temp_c\tvg_v\tid_a"
+
+
+@dataclass(frozen=True)
+class Device:
+    """A diode-connected output device: units of W by L, `series` in each chain and `parallel` chains, bodies on VSS."""
+    name: str
+    kind: str
+    model: str
+    width: float
+    length: float
+    series: int = 1
+    parallel: int = 1
+
+    @property
+    def aspect(self):
+        return self.parallel * self.width / (self.series * self.length)
+
+    def about(self):
+        return (f"{self.model}, unit W {self.width:g} L {self.length:g}, {self.series} in series, "
+                f"{self.parallel} in parallel")
+
+    def lines(self, top, prefix="X"):
+        """The units, gates on top, each chain from top down to node 0."""
+        lines = []
+        for chain in range(self.parallel):
+            for unit in range(self.series):
+                drain = top if unit == 0 else f"{top}_{chain}_{unit}"
+                source = "0" if unit == self.series - 1 else f"{top}_{chain}_{unit + 1}"
+                lines.append(f"{prefix}{top}_{chain}_{unit} {drain} {top} {source} 0 {self.model} "
+                             f"w={self.width:g} l={self.length:g}")
+        return lines
+
+
+SVT = "sky130_fd_pr__nfet_01v8"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+NVT = "sky130_fd_pr__nfet_03v3_nvt"
+# The candidates that the sizing chooses from, each swept near the W/L at which it will be built.
+DEVICES = (
+    Device("svt_l4", "svt", SVT, 0.8, 4),
+    Device("svt_l6", "svt", SVT, 1.2, 6),
+    Device("svt_l8", "svt", SVT, 1.6, 8),
+    Device("svt_l10", "svt", SVT, 2.0, 10),
+    Device("lvt_l4", "lvt", LVT, 0.84, 4),
+    *(Device(f"nvt_n{count}", "nvt", NVT, 0.7, 0.9, series=count) for count in (8, 12, 16, 20, 24)),
+)
+
+
+@dataclass
+class Sweep:
+    """ID at every temperature (rows) and gate voltage (columns) of one device."""
+    device: Device
+    temps: numpy.ndarray
+    gate: numpy.ndarray
+    current: numpy.ndarray
+    process: str
+
+    def at_t0(self):
+        """ID at T0, interpolated in log between the temperatures either side."""
+        upper = int(numpy.searchsorted(self.temps, T0_C))
+        low, high = self.temps[upper - 1], self.temps[upper]
+        share = (T0_C - low) / (high - low)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            logs = numpy.log(numpy.clip(self.current[[upper - 1, upper]], 1e-30, None))
+        return numpy.exp(logs[0] + share * (logs[1] - logs[0]))
+
+    def slope_t0(self):
+        """dID/dT at T0 at every gate voltage, from a quadratic through the four temperatures around it."""
+        near = numpy.argsort(abs(self.temps - T0_C))[:4]
+        fit = numpy.polyfit(self.temps[near] - T0_C, self.current[near], 2)
+        return fit[1]
+
+
+def deck(cards, device):
+    lines = [f"* ZTC sweep of {device.name}: {device.about()}, diode-connected", *cards,
+             "Vgate top 0 0", *device.lines("top"),
+             ".control", "set num_threads=1",
+             f"dc vgate 0 {TOP_V:g} {STEP_V:g} temp {TEMPS_C[0]} {TEMPS_C[-1]} {TEMPS_C[1] - TEMPS_C[0]}",
+             "wrdata sweep.txt -i(vgate)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write(path, device, process, temps, gate, current):
+    rows = [f"# ZTC sweep of {device.name}: {device.about()}, diode-connected, {process}",
+            f"# rows {len(temps) * len(gate)}", COLUMNS]
+    for row, temp in enumerate(temps):
+        rows += [f"{temp:g}\t{vg:.4f}\t{value:.9e}" for vg, value in zip(gate, current[row])]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def read_sweep(path, device):
+    """A sweep file as write leaves it. A missing, truncated or garbled file, or one with a NaN, fails."""
+    lines = read(path).splitlines()
+    if len(lines) < 3 or not lines[0].startswith(f"# ZTC sweep of {device.name}:") or lines[2] != COLUMNS:
+        raise ModelError(f"{path}: not a ZTC sweep of {device.name}")
+    try:
+        declared = int(lines[1].removeprefix("# rows "))
+        table = numpy.array([[float(word) for word in line.split("\t")] for line in lines[3:]])
+    except ValueError:
+        raise ModelError(f"{path}: a line is not three numbers") from None
+    if table.ndim != 2 or table.shape != (declared, 3) or declared != len(TEMPS_C) * POINTS:
+        raise ModelError(f"{path}: expected {len(TEMPS_C) * POINTS} rows of three numbers, "
+                         f"found {len(lines) - 3}")
+    if not numpy.all(numpy.isfinite(table)):
+        raise ModelError(f"{path}: a value is not a finite number")
+    temps = table[::POINTS, 0]
+    gate = table[:POINTS, 1]
+    if not (numpy.allclose(temps, TEMPS_C) and numpy.allclose(table[:, 0], numpy.repeat(temps, POINTS))
+            and numpy.allclose(table[:, 1], numpy.tile(gate, len(temps)))
+            and numpy.allclose(gate, numpy.arange(POINTS) * STEP_V)):
+        raise ModelError(f"{path}: the rows do not follow the grid of temperatures and gate voltages")
+    process = lines[0].rsplit(", ", 1)[-1]
+    return Sweep(device, temps, gate, table[:, 2].reshape(len(temps), POINTS), process)
+
+
+def sweep(library, ngspice, folder, device, process="tt"):
+    run = Path(folder) / "runs" / device.name
+    _, log = simulate(ngspice, run, "sweep", deck(corner_cards(library, process, "nom"), device))
+    rows = [line.split() for line in read(run / "sweep.txt").splitlines() if line.strip()]
+    if len(rows) != len(TEMPS_C) * POINTS or any(len(row) != 2 for row in rows):
+        raise ModelError(f"{run}: expected {len(TEMPS_C) * POINTS} points of the sweep, see {log}")
+    values = numpy.array([[float(word) for word in row] for row in rows])
+    path = Path(folder) / f"{device.name}.tsv"
+    write(path, device, process, TEMPS_C, values[:POINTS, 0], values[:, 1].reshape(len(TEMPS_C), POINTS))
+    return read_sweep(path, device)
+
+
+def ztc_point(data):
+    """V_GZ where dID/dT at T0 changes sign from rising to falling, and J_DZ, ID there per square."""
+    slope = data.slope_t0()
+    current = data.at_t0()
+    lit = data.gate > 0.05
+    crossings = [k for k in range(len(slope) - 1) if lit[k] and slope[k] > 0 >= slope[k + 1]]
+    if len(crossings) != 1:
+        raise ModelError(f"{data.device.name}: expected one ZTC point in the sweep, found {len(crossings)}")
+    k = crossings[0]
+    share = slope[k] / (slope[k] - slope[k + 1])
+    gate = data.gate[k] + share * (data.gate[k + 1] - data.gate[k])
+    density = math.exp(math.log(current[k]) + share * math.log(current[k + 1] / current[k])) / data.device.aspect
+    return gate, density
+
+
+def main(argv):
+    args = arguments(__doc__, "analysis/sweeps").parse_args(argv[1:])
+    try:
+        library = combined_library(args.library)
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(sweep, library, args.ngspice, args.folder, device) for device in DEVICES]
+            sweeps = [job.result() for job in jobs]
+        points = [ztc_point(data) for data in sweeps]
+    except (ModelError, OSError) as error:
+        print(f"ztc: FAIL: {error}")
+        return 1
+    print("device    W/L      V_GZ V   J_DZ uA/sq   device")
+    for data, (gate, density) in zip(sweeps, points):
+        print(f"{data.device.name:<9} {data.device.aspect:.4f}  {gate:.4f}  {density * 1e6:10.3f}   "
+              f"{data.device.about()}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
