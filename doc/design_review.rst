@@ -50,9 +50,14 @@ Findings
      - Sweep and fit the chain as built, with a unit of W 0.7. The plan,
        sections First-order numbers and Hand analysis.
      - The prediction test on all three outputs, and the ``tc_nvt`` row.
-     - Step 5, hand analysis, and step 6. Pending under
-       ``midrib:analysis:ztc_sweep`` and ``midrib:analysis:vref_agreement``.
-       ``tc_nvt`` is a stretch row and has no pending row.
+     - Built for the hand analysis. ``analysis/ztc.py`` sweeps the native
+       output as the chains that are built, and ``analysis/size.py`` fits
+       the chosen chains once more. The prediction test in
+       ``tests/test_size.py`` holds all three outputs to 20 mV against
+       ngspice at 27 °C and tt, and the chains agree to 1.2 mV (Hand
+       analysis of the ZTC outputs, section Results). ``tc_nvt`` is a
+       stretch row and waits for the reference schematic, with no pending
+       row.
    * - R3
      - The sizing was centred on a simulator artefact.
      - ngspice drops the temperature coefficient of ``res_xhigh_po``. Under
@@ -64,8 +69,14 @@ Findings
        analysis.
      - The analysis test under both laws, and the datasheet table. See also
        the second review, case 2.
-     - Step 5 and step 8. Pending under ``midrib:analysis:solve``,
-       ``midrib:analysis:size`` and ``midrib:view:datasheet``.
+     - Built for the hand analysis. ``analysis/ptat.py`` gives the core's
+       current under the flat law and under a plain resistor with the
+       card's law, and every later step runs under both. ``size.py``
+       prints TC_eff under both laws at all nine pairings and the supply
+       current at 125 °C by the budget (6.70 µA flat, 8.42 µA card), and
+       ``tests/test_ptat.py`` and ``tests/test_size.py`` test both laws.
+       The datasheet table waits for step 8, under
+       ``midrib:view:datasheet``.
    * - R4
      - The planned loop compensation cannot fit the area.
      - With ``pbias`` as the dominant pole the capacitor must be 380 pF or
@@ -221,8 +232,12 @@ Findings
        plan, sections First-order numbers and Hand analysis.
      - The analysis, printing all nine pairings under both laws, the
        card-law rows and the crossing runs.
-     - Step 5, then step 6 for the card-law rows and step 8 for the
-       crossings. Pending under ``midrib:analysis:size``,
+     - The analysis prints all nine pairings under both laws. No size
+       holds both laws at all nine on an ideal copy of the core current,
+       and the chosen L 6, W/L 0.2025 gives 228 and 226 ppm/°C under the
+       fallback with 280 under the flat law at ff with res high (Hand
+       analysis of the ZTC outputs). The card-law rows come in step 6 and
+       the crossings in step 8. Pending under
        ``ztcref:spec:tc_svt*`` and ``ztcref:spec:mismatch_tc_svt*``, whose
        keys also cover ``tc_svt_card`` and ``mismatch_tc_svt_card``, and
        ``midrib:study:crossings``.
@@ -290,8 +305,12 @@ Findings
      - About 8 to 24 units in series, sized by the analysis. The plan,
        section First-order numbers.
      - The prediction test and the ``tc_nvt`` row, as for R2.
-     - Step 5 and step 6. Pending under ``midrib:analysis:ztc_sweep``,
-       ``midrib:analysis:size`` and ``midrib:analysis:vref_agreement``.
+     - Built for the hand analysis. The search takes chains of up to 48
+       units, and two chains of 14 in series give 0.22 V. They hold
+       373 ppm/°C under the flat law at the locked corners, against the
+       400 of the stretch row, but no chain compensates the card law
+       (Hand analysis of the ZTC outputs, section Findings). ``tc_nvt``
+       waits for the reference schematic.
    * - R19
      - ngspice finds false operating points.
      - Gmin stepping converged at -65 kV on a core node, because the
@@ -500,8 +519,11 @@ before any mismatch. So the case holds. The card law at ff and res low is
 the corner that sizes the standard-VT device, and the sign-off rows, which
 see only the flat law, cannot show it. The hand analysis makes the choice.
 
-Status: not built yet, on the pending list under ``ztcref:spec:tc_svt*``,
-``ztcref:spec:mismatch_tc_svt*`` and ``midrib:analysis:size``.
+Status: the hand analysis now chooses the standard-VT size from card-law
+runs at all nine pairings, with the card's tc1 at each sheet corner (Hand
+analysis of the ZTC outputs). The card-law rows of the reference are not
+built yet, and stay on the pending list under ``ztcref:spec:tc_svt*`` and
+``ztcref:spec:mismatch_tc_svt*``.
 
 Faults drawn on the built cells
 -------------------------------
