@@ -6,14 +6,15 @@ The only process is `$PDK_ROOT/sky130A`.
 
 ## Set-up
 
-The machine must have Magic, Netgen, KLayout, ngspice and `signoff` on the path, Python 3 with its venv module, GNU make, patch and tclsh, and `PDK_ROOT` set to the folder that holds `sky130A`. The first `make test` (or `make venv`) makes a Python environment in `build/venv` and installs the packages that `requirements.txt` pins into it: pytest, KLayout's Python module and numpy. `.ci/run` installs make, patch, Python 3 with venv and tclsh from Debian's packages when they are missing, and stops with a message when Magic, Netgen, KLayout, ngspice, `signoff` or `PDK_ROOT` is missing.
+The machine must have Magic, Netgen, KLayout, ngspice and `signoff` on the path, Python 3 with its venv module, GNU make, patch and tclsh, and `PDK_ROOT` set to the folder that holds `sky130A`. The first `make test` (or `make venv`) makes a Python environment in `build/venv` and installs the packages that `requirements.txt` pins into it: pytest, KLayout's Python module, numpy and sympy. `.ci/run` installs make, patch, Python 3 with venv and tclsh from Debian's packages when they are missing, and stops with a message when Magic, Netgen, KLayout, ngspice, `signoff` or `PDK_ROOT` is missing.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell, the test tile of each MOS leaf, and the test instances of every primitive |
-| `make test` | runs the unit tests, builds everything, runs the ring closure and centroid checks and the overhang measurement, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
+| `make analysis` | runs the hand analysis of the ZTC outputs and writes their sizes to `analysis/sizing.json` (about 80 s) |
+| `make test` | runs the unit tests, builds everything, runs the ring closure and centroid checks and the overhang measurement, runs the hand analysis again and compares its sizes with `analysis/sizing.json`, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
 
 Other targets are `leaves`, `tiles`, `instances`, `rings` (the ring closure check), `centroid` (the centroid check of matched groups), `overhang` (how far each leaf's layers reach past its box), `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
@@ -42,10 +43,10 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 | `leaf/` | hand-drawn unit leaf cells, one `.mag` each, with a SPICE subcircuit beside it, and `leaf/README.md` with pins and pitch |
 | `midrib/` | the Tcl package of primitives, and `midrib/README.md` with each primitive's geometry and ports |
 | `layout/` | one Magic Tcl script per test instance; `layout/lib/` holds the drivers that build them, the leaf tile writer and `layout_files.py`, the reader of `.mag` and GDS files. A new instance needs its script, its schematic in `cells/`, a `[[cell]]` in `signoff/primitives.toml` and its rows in `tests/cases/`, and the Makefile finds it |
-| `analysis/` | the hand analysis, such as the resistor unit's length and the mismatch of the pair and mirror, and studies, with `spice.py`, which reads SPICE and the kit's library, and `ngspice.py`, which runs the decks with one thread, a run folder and a fixed seed |
+| `analysis/` | the hand analysis: the resistor unit's length, the mismatch of the pair and mirror, and the sizes of the ZTC outputs (`doc/hand_analysis.rst`), and studies, with `spice.py`, which reads SPICE and the kit's library, and `ngspice.py`, which runs the decks with one thread, a run folder and a fixed seed |
 | `benches/` | the ngspice decks of the sign-off benches, and `benches/README.md` with their conditions and the hand figures |
 | `cells/` | schematics of the test instances |
 | `checks/` | our own layout checks: the leaf pin check, the ring closure check and the centroid check |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the hand analysis of the ZTC outputs and the design review |
 | `tests/` | unit tests, the locked `spec.tsv` and our own cases, such as the ring declarations in `rings.tsv` and the matched groups in `matched.tsv` |
