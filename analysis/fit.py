@@ -133,9 +133,14 @@ def load(path):
     """The fits that main wrote, one per device."""
     try:
         data = json.loads(read(path))
-        return {name: Fit(**data[name]) for name in data}
+        fits = {name: Fit(**data[name]) for name in data}
     except (json.JSONDecodeError, TypeError) as error:
         raise ModelError(f"{path}: not a table of fits ({error})") from None
+    for name, result in fits.items():
+        values = asdict(result).values()
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ModelError(f"{path}: the fit of {name} holds a value that is not a finite number")
+    return fits
 
 
 def main(argv):

@@ -70,7 +70,8 @@ def columns(path, count):
         table = numpy.array([[float(word) for word in row] for row in rows])
     except ValueError:
         raise ModelError(f"{path}: a value is not a number") from None
-    if not numpy.all(numpy.isfinite(table)) or not numpy.allclose(table[:, 0], TEMPS_C):
+    if not numpy.all(numpy.isfinite(table)) or not all(numpy.allclose(table[:, k], TEMPS_C)
+                                                        for k in range(0, 2 * count, 2)):
         raise ModelError(f"{path}: not a finite sweep over {TEMPS_C[0]} to {TEMPS_C[-1]} C")
     return table[:, 1::2].T
 

@@ -71,10 +71,18 @@ def solve_device(condition, result, coefficient_value, output_a):
 
 
 def load(path):
+    """The solutions that main wrote: for each law its TC_PTAT, output current and every device's solution."""
     try:
-        return json.loads(read(path))
-    except json.JSONDecodeError as error:
-        raise ModelError(f"{path}: not a solution table ({error})") from None
+        data = json.loads(read(path))
+        for law in ptat.LAWS:
+            numbers = [data[law]["tc_ptat_per_k"], data[law]["output_a"]]
+            numbers += [data[law]["devices"][device.name][key] for device in DEVICES
+                        for key in ("level", "vref_v", "aspect")]
+            if not all(isinstance(value, float) and math.isfinite(value) for value in numbers):
+                raise ModelError(f"{path}: a value under the {law} law is not a finite number")
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: not a solution table of every law and device ({error})") from None
+    return data
 
 
 def main(argv):

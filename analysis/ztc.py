@@ -108,9 +108,14 @@ def write(path, device, process, temps, gate, current):
 
 def read_sweep(path, device):
     """A sweep file as write leaves it. A missing, truncated or garbled file, or one with a NaN, fails."""
-    lines = read(path).splitlines()
-    if len(lines) < 3 or not lines[0].startswith(f"# ZTC sweep of {device.name}:") or lines[2] != COLUMNS:
-        raise ModelError(f"{path}: not a ZTC sweep of {device.name}")
+    text = read(path)
+    lines = text.splitlines()
+    if len(lines) < 3 or not lines[0].startswith(f"# ZTC sweep of {device.name}: {device.about()}, diode-connected, ") \
+            or lines[2] != COLUMNS:
+        raise ModelError(f"{path}: not a ZTC sweep of {device.name}, {device.about()}")
+    # A file cut inside its last number would still parse, so the last line must be whole.
+    if not text.endswith("\n"):
+        raise ModelError(f"{path}: the last line is cut off")
     try:
         declared = int(lines[1].removeprefix("# rows "))
         table = numpy.array([[float(word) for word in line.split("\t")] for line in lines[3:]])

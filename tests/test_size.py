@@ -1,0 +1,171 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "analysis"))
+import ptat  # noqa: E402
+import size  # noqa: E402
+import ztc  # noqa: E402
+from spice import ZERO_C, ModelError  # noqa: E402
+
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+SIZING = json.loads((ROOT / "analysis" / "sizing.json").read_text())
+LOCKED = ("tt", "nom")
+OPEN = ("tt", "high")
+
+
+def built(kind):
+    entry = SIZING["outputs"][kind]
+    return ztc.Device(f"{kind}_built", kind, entry["model"], entry["unit_width_um"], entry["unit_length_um"],
+                      entry["series"], entry["parallel"])
+
+
+@pytest.mark.parametrize("kind", ["svt", "lvt", "nvt"])
+def test_predicted_vref_agrees_with_ngspice(tmp_path, kind):
+    # We saw 0.68935, 0.58302 and 0.22164 V from ngspice, with the prediction 1.59, 1.25 and -1.21 mV off.
+    entry = SIZING["outputs"][kind]
+    simulated = size.simulate_vref(LIBRARY, "ngspice", tmp_path, built(kind), entry["current_ua"] * 1e-6)
+    holds, difference = size.agreement(entry["vref_predicted_v"], simulated)
+    assert holds, f"{kind}: {difference:.2f} mV"
+
+
+@pytest.mark.parametrize("offset_mv, holds", [(20.001, False), (-20.001, False), (19.999, True), (-19.999, True)])
+def test_agreement_just_inside_and_past_the_limit(offset_mv, holds):
+    agrees, difference = size.agreement(0.6 + offset_mv * 1e-3, 0.6)
+    assert agrees is holds
+    assert difference == pytest.approx(offset_mv, abs=1e-9)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 1, "0.6", None], ids=["nan", "inf", "int", "text", "none"])
+@pytest.mark.parametrize("side", ["predicted", "simulated"])
+def test_agreement_on_a_bad_value_fails(value, side):
+    pair = (value, 0.6) if side == "predicted" else (0.6, value)
+    with pytest.raises(ModelError, match="is not a finite number"):
+        size.agreement(*pair)
+
+
+def test_effective_tc_of_a_straight_line():
+    # 60 uV/K over 0.6 V is 100 ppm/K whichever way it slopes
+    for slope in (60e-6, -60e-6):
+        values = [0.6 + slope * (temp - 27) for temp in ptat.TEMPS_C]
+        assert size.effective_tc(values) == pytest.approx(100.0, rel=1e-9)
+
+
+def test_effective_tc_against_the_bench_form():
+    # A bowl at 42.5 C. Its top is at -40 C, its bottom at 40 and 45 C, and V(27) lies 2/5 of the way from 25 to 30 C.
+    values = [0.69 + 3e-7 * (temp - 42.5) ** 2 for temp in ptat.TEMPS_C]
+    top, bottom = 0.69 + 3e-7 * 82.5 ** 2, 0.69 + 3e-7 * 2.5 ** 2
+    at_25, at_30 = 0.69 + 3e-7 * 17.5 ** 2, 0.69 + 3e-7 * 12.5 ** 2
+    at_27 = at_25 + 2 / 5 * (at_30 - at_25)
+    hand = (top - bottom) / (at_27 * 165) * 1e6
+    assert hand == pytest.approx(17.9164, abs=1e-4)
+    assert size.effective_tc(values) == pytest.approx(hand, rel=1e-12)
+
+
+def table_of(figures, default=100.0):
+    """A table of TC_eff: figures maps a name to {law: value} or {(law, pairing): value}, all else is default."""
+    table = {pairing: {} for pairing in ptat.PAIRINGS}
+    for name, given in figures.items():
+        for pairing in ptat.PAIRINGS:
+            for law in ptat.LAWS:
+                table[pairing][(name, law)] = (given.get((law, pairing), given.get(law, default)), 0.6)
+    return table
+
+
+def device(name, width):
+    return ztc.Device(name, "svt", ztc.SVT, width, 6)
+
+
+@pytest.mark.parametrize("first, second", [(210.0, 190.0), (190.0, 210.0)])
+def test_worst_takes_the_largest_in_both_orders(first, second):
+    table = table_of({"a": {("flat", LOCKED): first, ("flat", OPEN): second}})
+    where = "tt, res nom" if first > second else "tt, res high"
+    assert size.worst(table, "a", "flat", [LOCKED, OPEN]) == (210.0, where)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_least_takes_the_least_worst_in_both_orders(order):
+    # b has the least single figure and the smaller gate, but a has the least worst of the two laws.
+    table = table_of({"a": {"flat": 180.0, "card": 170.0}, "b": {"flat": 150.0, "card": 200.0}})
+    devices = [device("a", 1.2), device("b", 1.0)][::order]
+    chosen, _, rule = size.choose_least(table, devices, ("flat_nine", "card_nine"), "rule")
+    assert chosen.name == "a" and rule == "rule"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_least_takes_the_smaller_gate_on_a_tie(order):
+    table = table_of({"a": {"flat": 180.0}, "b": {"flat": 180.0}})
+    devices = [device("a", 1.2), device("b", 1.0)][::order]
+    assert size.choose_least(table, devices, ("flat_nine",), "rule")[0].name == "b"
+
+
+BOTH = "both laws at all nine pairings"
+FALLBACK = "flat law at the locked corners and card law at all nine pairings"
+STANDARD_CASES = {
+    # a holds at the limit, b misses one open pairing under the flat law though its fallback figure is less
+    "one holds at 250": ({"a": {"flat": 250.0, "card": 250.0}, "b": {("flat", ("ff", "high")): 260.0}}, "a", BOTH),
+    # both hold, and the least worst case wins over the smaller gate
+    "both hold": ({"a": {"flat": 200.0, "card": 150.0}, "b": {"flat": 240.0, "card": 100.0}}, "a", BOTH),
+    # a passes 250 by 0.01 at an open pairing, so neither holds and b's fallback figure of 100 wins
+    "one at 250.01": ({"a": {"flat": 250.0, "card": 250.0, ("flat", OPEN): 250.01},
+                       "b": {("flat", ("ff", "high")): 260.0}}, "b", FALLBACK),
+    # neither holds, and a's fallback leaves out the flat law's open pairings
+    "neither holds": ({"a": {"flat": 120.0, ("flat", OPEN): 400.0}, "b": {"flat": 150.0, ("flat", OPEN): 300.0}},
+                      "a", FALLBACK),
+}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("figures, name, rule", STANDARD_CASES.values(), ids=STANDARD_CASES.keys())
+def test_choose_standard_rule_and_device(figures, name, rule, order):
+    devices = [device("a", 1.2), device("b", 1.0)][::order]
+    chosen, _, reason = size.choose_standard(table_of(figures), devices)
+    assert (chosen.name, reason) == (name, rule)
+
+
+def laws_of(scales):
+    """A PTAT table whose currents are 1 uA at 27 C, proportional to absolute temperature, times each scale."""
+    base = [1e-6 * (temp + ZERO_C) / (27 + ZERO_C) for temp in ptat.TEMPS_C]
+    return {f"{process}_{res}": {law: {"current_a": [scales.get((law, (process, res)), 1.0) * value
+                                                     for value in base]} for law in ptat.LAWS}
+            for process, res in ptat.PAIRINGS}
+
+
+@pytest.mark.parametrize("flat_at, card_at", [(("ss", "low"), ("tt", "nom")), (("tt", "nom"), ("ss", "low"))])
+def test_supply_is_the_budget_at_125_c_at_the_largest_pairing(flat_at, card_at):
+    laws = laws_of({("flat", flat_at): 1.2, ("card", card_at): 1.5})
+    supplies = size.supply(laws)
+    # 4.25 times 398.15 / 300.15 uA at 125 C, times the pairing's scale
+    assert supplies["flat"][0] == pytest.approx(4.25 * 1.2 * 398.15 / 300.15, rel=1e-9)
+    assert supplies["card"][0] == pytest.approx(4.25 * 1.5 * 398.15 / 300.15, rel=1e-9)
+    assert supplies["flat"][1] == f"{flat_at[0]}, res {flat_at[1]}"
+    assert supplies["card"][1] == f"{card_at[0]}, res {card_at[1]}"
+
+
+def on_grid(width):
+    steps = width / size.GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
+SWEPT = [device for device in ztc.DEVICES if device.kind != "nvt"]
+BUILT = [built("svt"), built("lvt")]
+
+
+@pytest.mark.parametrize("coarse", SWEPT + BUILT, ids=lambda device: f"{device.name} w {device.width:g}")
+def test_finer_keeps_to_the_grid_and_leaves_out_the_device(coarse):
+    fine = size.finer(coarse)
+    widths = [device.width for device in fine]
+    assert len(fine) == 2 * math.floor(size.STEP_ASPECT * coarse.length / 2 / size.GRID_UM + 1e-9)
+    assert coarse.width not in widths and coarse.name not in [device.name for device in fine]
+    assert all(on_grid(width) for width in widths)
+    assert all(abs(width - coarse.width) <= size.STEP_ASPECT * coarse.length / 2 + 1e-9 for width in widths)
+
+
+def test_finer_leaves_native_chains_alone():
+    assert size.finer(built("nvt")) == []
+

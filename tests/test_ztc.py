@@ -1,0 +1,138 @@
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "analysis"))
+import ztc  # noqa: E402
+from ptat import TEMPS_C  # noqa: E402
+from spice import ModelError  # noqa: E402
+
+DEVICE = next(device for device in ztc.DEVICES if device.name == "lvt_l4")
+OTHER = next(device for device in ztc.DEVICES if device.name == "svt_l4")
+TEMPS = numpy.array(TEMPS_C, dtype=float)
+GATE = numpy.arange(ztc.POINTS) * ztc.STEP_V
+
+
+def smooth():
+    """An exponential that bends over above 0.5 V and grows by 0.1 % per K."""
+    rise = numpy.exp(GATE / 0.1)
+    return 1e-7 * rise / (1 + rise * math.exp(-5)) * (1 + 1e-3 * (TEMPS[:, None] - 27))
+
+
+def test_device_lines_and_aspect():
+    chain = dataclasses.replace(DEVICE, series=2, parallel=3)
+    assert chain.aspect == pytest.approx(3 * 0.84 / (2 * 4))
+    lines = chain.lines("top")
+    assert len(lines) == 6
+    assert lines[0] == "Xtop_0_0 top top top_0_1 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4"
+    assert lines[1] == "Xtop_0_1 top_0_1 top 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4"
+
+
+def test_sweep_reads_back_what_write_left(tmp_path):
+    current = smooth()
+    ztc.write(tmp_path / "sweep.tsv", DEVICE, "tt", TEMPS, GATE, current)
+    data = ztc.read_sweep(tmp_path / "sweep.tsv", DEVICE)
+    assert data.device == DEVICE and data.process == "tt"
+    assert numpy.array_equal(data.temps, TEMPS)
+    assert numpy.allclose(data.gate, GATE, rtol=0, atol=1e-12)
+    assert numpy.allclose(data.current, current, rtol=1e-9, atol=0)
+
+
+def last_row_cut(lines):
+    return lines[:-1]
+
+
+def one_value_nan(lines):
+    words = lines[1000].split("\t")
+    lines[1000] = "\t".join(words[:2] + ["nan"])
+    return lines
+
+
+def garbled_line(lines):
+    lines[2000] = "25\t0.5000\t1.2e-6 A"
+    return lines
+
+
+def another_device(lines):
+    lines[0] = lines[0].replace("lvt_l4:", "svt_l4:")
+    return lines
+
+
+def empty(lines):
+    return []
+
+
+@pytest.mark.parametrize("edit", [last_row_cut, one_value_nan, garbled_line, another_device, empty])
+def test_bad_sweep_fails(tmp_path, edit):
+    path = tmp_path / "sweep.tsv"
+    ztc.write(path, DEVICE, "tt", TEMPS, GATE, smooth())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(ModelError, match="sweep.tsv"):
+        ztc.read_sweep(path, DEVICE)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read .*sweep.tsv: No such file"):
+        ztc.read_sweep(tmp_path / "sweep.tsv", DEVICE)
+
+
+def test_sweep_of_another_device_fails(tmp_path):
+    ztc.write(tmp_path / "sweep.tsv", OTHER, "tt", TEMPS, GATE, smooth())
+    with pytest.raises(ModelError, match="not a ZTC sweep of lvt_l4"):
+        ztc.read_sweep(tmp_path / "sweep.tsv", DEVICE)
+
+
+def test_sweep_of_the_device_at_another_width_fails(tmp_path):
+    ztc.write(tmp_path / "sweep.tsv", dataclasses.replace(DEVICE, width=0.9), "tt", TEMPS, GATE, smooth())
+    with pytest.raises(ModelError, match="not a ZTC sweep of lvt_l4, .*W 0.84 L 4"):
+        ztc.read_sweep(tmp_path / "sweep.tsv", DEVICE)
+
+
+def test_sweep_cut_inside_its_last_number_fails(tmp_path):
+    path = tmp_path / "sweep.tsv"
+    ztc.write(path, DEVICE, "tt", TEMPS, GATE, smooth())
+    text = path.read_text()
+    path.write_text(text[:-8])
+    with pytest.raises(ModelError, match="the last line is cut off"):
+        ztc.read_sweep(path, DEVICE)
+
+
+I0_A = 1e-6
+V0_V = 0.5
+SLOPE_V = 0.1
+RISE = 2e-3
+
+
+def crossing(factor):
+    """ID = I0 exp((VG - V0) / 0.1) (1 + a (T - 27) f(VG)), so dID/dT at 27 C takes the sign of f."""
+    base = I0_A * numpy.exp((GATE - V0_V) / SLOPE_V)
+    current = base * (1 + RISE * (TEMPS[:, None] - 27) * factor(GATE))
+    assert numpy.all(current > 0)
+    return ztc.Sweep(DEVICE, TEMPS, GATE, current, "tt")
+
+
+@pytest.mark.parametrize("zero_v", [0.4023, 0.7023, 1.2977])
+def test_ztc_point_of_a_known_crossing(zero_v):
+    gate, density = ztc.ztc_point(crossing(lambda vg: zero_v - vg))
+    assert abs(gate - zero_v) <= ztc.STEP_V
+    hand = I0_A * math.exp((zero_v - V0_V) / SLOPE_V) / DEVICE.aspect
+    assert density == pytest.approx(hand, rel=0.01)
+
+
+FACTORS = {
+    "always rising": lambda vg: numpy.ones_like(vg),
+    "falling to rising": lambda vg: vg - 0.7023,
+    "two crossings": lambda vg: (0.4023 - vg) * (0.8023 - vg) * (1.2023 - vg),
+}
+
+
+@pytest.mark.parametrize("factor", FACTORS.values(), ids=FACTORS.keys())
+def test_ztc_point_without_one_crossing_fails(factor):
+    with pytest.raises(ModelError, match="expected one ZTC point"):
+        ztc.ztc_point(crossing(factor))
