@@ -104,6 +104,15 @@ def test_choose_least_takes_the_smaller_gate_on_a_tie(order):
     assert size.choose_least(table, devices, ("flat_nine",), "rule")[0].name == "b"
 
 
+@pytest.mark.parametrize("value, limit, rule", [(250.0, 250.0, "rule"),
+                                                  (250.01, 250.0, "rule, not held (250 ppm/K against 250)"),
+                                                  (400.0, 400.0, "rule"),
+                                                  (400.01, 400.0, "rule, not held (400 ppm/K against 400)")])
+def test_choose_least_names_a_size_past_its_limit(value, limit, rule):
+    table = table_of({"a": {"flat": value}})
+    assert size.choose_least(table, [device("a", 1.2)], ("flat_nine",), "rule", limit)[2] == rule
+
+
 BOTH = "both laws at all nine pairings"
 FALLBACK = "flat law at the locked corners and card law at all nine pairings"
 STANDARD_CASES = {
