@@ -63,8 +63,7 @@ def solve_device(condition, result, coefficient_value, output_a):
     if len(brackets) != 1:
         raise ModelError(f"expected one inversion level from 0.001 to 1e5 that meets equation (5), "
                          f"found {len(brackets)}")
-    solutions = [float(sympy.nsolve(equation, level, brackets[0], solver="bisect"))]
-    found = solutions[0]
+    found = float(sympy.nsolve(equation, level, brackets[0], solver="bisect"))
     vref = float(VREF.subs(values).subs(level, found))
     aspect = float(ASPECT.subs({current: output_a, isq: result.isq_a, level: found}))
     return {"level": found, "vref_v": vref, "aspect": aspect}
