@@ -18,7 +18,6 @@ WINDOW_A = (0.1e-6, 2e-6)
 OPERATING_A = (0.25e-6, 1e-6)
 ITERATIONS = 100
 NEWTON_STEPS = 60
-NAMES = ("vt0_v", "alpha_vt_v_per_k", "n", "isq_a", "alpha_mu")
 
 
 def thermal(temp_c):

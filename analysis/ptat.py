@@ -8,10 +8,13 @@ from pathlib import Path
 import numpy
 
 from ngspice import arguments, simulate
-from spice import BOLTZMANN, CHARGE, PROCESSES, RESISTOR_CORNERS, ZERO_C, ModelError, combined_library, corner_cards, read
+from spice import (BOLTZMANN, CHARGE, PROCESSES, RESISTOR_CORNERS, ZERO_C, ModelError, combined_library, corner_cards,
+                   read)
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS_C = tuple(range(-40, 126, 5))
+# ngspice's sweep over TEMPS_C, after the source of a dc card or alone
+TEMPERATURE_SWEEP = f"temp {TEMPS_C[0]} {TEMPS_C[-1]} {TEMPS_C[1] - TEMPS_C[0]}"
 T0_C = 27.0
 LOCKED = (("tt", "nom"), ("ss", "high"), ("ff", "low"))
 PAIRINGS = tuple((process, res) for process in PROCESSES for res in RESISTOR_CORNERS)
@@ -55,7 +58,7 @@ def deck(cards, process, res, currents, card_ohm):
                   f"X{law}_array 0 0 {law}_e1 {law}_e8 pnp_array"]
     lines += ["Xflat_resistor flat_top flat_e8 0 res_ptat", f"Rcard card_top card_e8 card_law r={card_ohm:.9e}",
               ".control", "set num_threads=1", "option reltol=1e-5",
-              f"dc temp {TEMPS_C[0]} {TEMPS_C[-1]} {TEMPS_C[1] - TEMPS_C[0]}",
+              f"dc {TEMPERATURE_SWEEP}",
               "wrdata ptat.txt " + " ".join(f"v({law}_e1) v({law}_e8) v({law}_top)" for law in LAWS),
               ".endc", ".end", ""]
     return "\n".join(lines)

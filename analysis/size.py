@@ -1,4 +1,4 @@
-"""Sizes of the three ZTC devices from the solution, rounded to whole units and held over both laws and nine pairings."""
+"""Sizes of the three ZTC devices from the solution, in whole units, held over both laws and nine pairings."""
 import concurrent.futures
 import dataclasses
 import json
@@ -67,7 +67,7 @@ def deck(cards, devices, currents, pairing):
             lines.append(f"B{node} 0 {node} I = {ptat.pwl(currents[law])}")
             lines += device.lines(node)
     lines += [".control", "set num_threads=1", "option reltol=1e-5",
-              f"dc temp {ptat.TEMPS_C[0]} {ptat.TEMPS_C[-1]} {ptat.TEMPS_C[1] - ptat.TEMPS_C[0]}",
+              f"dc {ptat.TEMPERATURE_SWEEP}",
               "wrdata outputs.txt " + " ".join(f"v(d{index}_{law})" for index in range(len(devices))
                                                 for law in ptat.LAWS), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -97,14 +97,23 @@ def evaluate(library, ngspice, folder, devices, laws, pairing):
     return result
 
 
+def evaluate_all(library, ngspice, folder, devices, laws):
+    """The figures of evaluate at every pairing, two runs at a time."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {pairing: pool.submit(evaluate, library, ngspice, folder, devices, laws, pairing)
+                for pairing in ptat.PAIRINGS}
+        return {pairing: job.result() for pairing, job in jobs.items()}
+
+
 def worst(table, name, law, pairings):
     """The largest TC_eff of a device over some pairings, with the pairing that gave it."""
     return max((table[pairing][(name, law)][0], f"{pairing[0]}, res {pairing[1]}") for pairing in pairings)
 
 
 def figures(table, name):
-    return {"flat_locked": worst(table, name, "flat", ptat.LOCKED), "card_locked": worst(table, name, "card", ptat.LOCKED),
-            "flat_nine": worst(table, name, "flat", ptat.PAIRINGS), "card_nine": worst(table, name, "card", ptat.PAIRINGS)}
+    """The worst TC_eff of a device under each law, at the locked corners and at all nine pairings."""
+    return {f"{law}_{where}": worst(table, name, law, pairings) for where, pairings in
+            (("locked", ptat.LOCKED), ("nine", ptat.PAIRINGS)) for law in ptat.LAWS}
 
 
 def choose_least(table, devices, keys, rule, limit=LIMIT_PPM):
@@ -202,32 +211,23 @@ def main(argv):
         solution = solve.load(args.solve)
         laws = ptat.load(args.ptat)
         devices = candidates(solution)
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            first = {pairing: pool.submit(evaluate, library, args.ngspice, args.folder, devices, laws, pairing)
-                     for pairing in ptat.PAIRINGS}
-            table = {pairing: job.result() for pairing, job in first.items()}
+        table = evaluate_all(library, args.ngspice, args.folder, devices, laws)
         # A finer search around the best of each length, on the 5 nm grid
         best = [RULES[device.kind](table, [other for other in devices if other.kind == device.kind
                                             and other.length == device.length])[0]
                 for device in ztc.DEVICES if device.kind != "nvt"]
-        fine = [device for device in (candidate for entry in best for candidate in finer(entry))
-                if device.name not in {other.name for other in devices}]
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            second = {pairing: pool.submit(evaluate, library, args.ngspice, Path(args.folder) / "fine", fine, laws,
-                                           pairing) for pairing in ptat.PAIRINGS}
-            for pairing, job in second.items():
-                table[pairing].update(job.result())
+        searched = {device.name for device in devices}
+        fine = [device for entry in best for device in finer(entry) if device.name not in searched]
+        for pairing, result in evaluate_all(library, args.ngspice, Path(args.folder) / "fine", fine, laws).items():
+            table[pairing].update(result)
         devices += fine
         chosen = {kind: RULES[kind](table, [device for device in devices if device.kind == kind])
                   for kind in ("svt", "lvt", "nvt")}
         standard = chosen["svt"][0]
         # The fault's device: twice the chosen width, which the flat law at the locked corners cannot hold.
         fault = dataclasses.replace(standard, name="svt_fault", width=round(2 * standard.width, 3))
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            more = {pairing: pool.submit(evaluate, library, args.ngspice, Path(args.folder) / "fault", [fault], laws,
-                                         pairing) for pairing in ptat.PAIRINGS}
-            for pairing, job in more.items():
-                table[pairing].update(job.result())
+        for pairing, result in evaluate_all(library, args.ngspice, Path(args.folder) / "fault", [fault], laws).items():
+            table[pairing].update(result)
         output_a = laws["tt_nom"]["flat"]["current_a"]
         current_t0 = solve.OUTPUT_SHARE * ptat.at(output_a, ptat.T0_C)
         outputs = {}
@@ -237,7 +237,7 @@ def main(argv):
             gate, density = ztc.ztc_point(data)
             result = fitting.fit(data)
             level = current_t0 / (result.isq_a * built.aspect)
-            predicted = float(fitting.Fit.gate(result, current_t0, ptat.T0_C, built.aspect))
+            predicted = float(result.gate(current_t0, ptat.T0_C, built.aspect))
             simulated = simulate_vref(library, args.ngspice, args.folder, built, current_t0)
             holds, difference = agreement(predicted, simulated)
             outputs[kind] = {

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from ngspice import arguments, simulate
-from ptat import T0_C, TEMPS_C
+from ptat import T0_C, TEMPERATURE_SWEEP, TEMPS_C
 from spice import ModelError, combined_library, corner_cards, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,14 +38,14 @@ class Device:
         return (f"{self.model}, unit W {self.width:g} L {self.length:g}, {self.series} in series, "
                 f"{self.parallel} in parallel")
 
-    def lines(self, top, prefix="X"):
+    def lines(self, top):
         """The units, gates on top, each chain from top down to node 0."""
         lines = []
         for chain in range(self.parallel):
             for unit in range(self.series):
                 drain = top if unit == 0 else f"{top}_{chain}_{unit}"
                 source = "0" if unit == self.series - 1 else f"{top}_{chain}_{unit + 1}"
-                lines.append(f"{prefix}{top}_{chain}_{unit} {drain} {top} {source} 0 {self.model} "
+                lines.append(f"X{top}_{chain}_{unit} {drain} {top} {source} 0 {self.model} "
                              f"w={self.width:g} l={self.length:g}")
         return lines
 
@@ -93,7 +93,7 @@ def deck(cards, device):
     lines = [f"* ZTC sweep of {device.name}: {device.about()}, diode-connected", *cards,
              "Vgate top 0 0", *device.lines("top"),
              ".control", "set num_threads=1",
-             f"dc vgate 0 {TOP_V:g} {STEP_V:g} temp {TEMPS_C[0]} {TEMPS_C[-1]} {TEMPS_C[1] - TEMPS_C[0]}",
+             f"dc vgate 0 {TOP_V:g} {STEP_V:g} {TEMPERATURE_SWEEP}",
              "wrdata sweep.txt -i(vgate)", ".endc", ".end", ""]
     return "\n".join(lines)
 
