@@ -136,13 +136,21 @@ def read_sweep(path, device):
     return Sweep(device, temps, gate, table[:, 2].reshape(len(temps), POINTS), process)
 
 
+def points(path, log):
+    """The gate voltages and currents that ngspice's wrdata wrote, every row two numbers."""
+    rows = [line.split() for line in read(path).splitlines() if line.strip()]
+    if len(rows) != len(TEMPS_C) * POINTS or any(len(row) != 2 for row in rows):
+        raise ModelError(f"{path}: expected {len(TEMPS_C) * POINTS} points of the sweep, see {log}")
+    try:
+        return numpy.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise ModelError(f"{path}: a value is not a number, see {log}") from None
+
+
 def sweep(library, ngspice, folder, device, process="tt"):
     run = Path(folder) / "runs" / device.name
     _, log = simulate(ngspice, run, "sweep", deck(corner_cards(library, process, "nom"), device))
-    rows = [line.split() for line in read(run / "sweep.txt").splitlines() if line.strip()]
-    if len(rows) != len(TEMPS_C) * POINTS or any(len(row) != 2 for row in rows):
-        raise ModelError(f"{run}: expected {len(TEMPS_C) * POINTS} points of the sweep, see {log}")
-    values = numpy.array([[float(word) for word in row] for row in rows])
+    values = points(run / "sweep.txt", log)
     path = Path(folder) / f"{device.name}.tsv"
     write(path, device, process, TEMPS_C, values[:POINTS, 0], values[:, 1].reshape(len(TEMPS_C), POINTS))
     return read_sweep(path, device)

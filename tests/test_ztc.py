@@ -136,3 +136,17 @@ FACTORS = {
 def test_ztc_point_without_one_crossing_fails(factor):
     with pytest.raises(ModelError, match="expected one ZTC point"):
         ztc.ztc_point(crossing(factor))
+
+
+def test_wrdata_points_read_and_their_faults_fail(tmp_path):
+    path = tmp_path / "sweep.txt"
+    rows = [f"{vg:.4f} {1e-9 * (row + 1):.6e}" for row in range(len(TEMPS)) for vg in GATE]
+    path.write_text("\n".join(rows) + "\n")
+    assert ztc.points(path, "log").shape == (len(TEMPS) * ztc.POINTS, 2)
+    for text, message in (("\n".join(rows[:-1]), "expected 12274 points"),
+                          ("\n".join(rows[:-1] + ["1.8000 1.2e-6A"]), "a value is not a number")):
+        path.write_text(text + "\n")
+        with pytest.raises(ModelError, match=message):
+            ztc.points(path, "log")
+    with pytest.raises(ModelError, match="cannot read"):
+        ztc.points(tmp_path / "none.txt", "log")
