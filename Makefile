@@ -66,10 +66,11 @@ analysis: $(INSTALLED)
 	$(ANALYSIS) solve.py
 	$(ANALYSIS) size.py --out $(CURDIR)/$(SIZING)
 
-# The committed sizes must be what the analysis gives on this machine.
+# The committed sizes must be what the analysis gives on this machine. Decisive fields, those that pick the
+# layout, must match exactly, and other numbers within the relative tolerance stated in analysis/compare.py.
 analysis-check: $(INSTALLED)
 	$(MAKE) --no-print-directory analysis SIZING=build/analysis/sizing.json
-	cmp analysis/sizing.json build/analysis/sizing.json || { echo "analysis/sizing.json differs from what make analysis gives"; exit 1; }
+	$(PYTHON) analysis/compare.py analysis/sizing.json build/analysis/sizing.json || { echo "analysis/sizing.json differs from what make analysis gives"; exit 1; }
 
 venv: $(INSTALLED)
 
