@@ -8,6 +8,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
 
+# Our Python scripts import the .mag and GDS reader from layout/lib.
+export PYTHONPATH := $(CURDIR)/layout/lib
+
 MOS_LEAVES := nfet_01v8_unit nfet_01v8_lvt_unit nfet_03v3_nvt_unit pfet_01v8_unit \
   nfet_01v8_ztc_unit nfet_01v8_lvt_ztc_unit
 LEAVES := $(MOS_LEAVES) pnp_05v5_unit res_xhigh_po_unit cap_mim_m3_1_unit

@@ -4,13 +4,12 @@ import re
 import sys
 from pathlib import Path
 
+from layout_files import GRID_UM, read_mag
 from ngspice import arguments, deck, printed_word, simulate
 from spice import (BOLTZMANN, CHARGE, SWITCHES, ZERO_C, Expression, ModelError, Scope, assignments, combined_library,
                    kit_file, kit_parameters, read, subcircuit, typical_cards)
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout" / "lib"))
-from layout_files import GRID_UM, read_mag  # noqa: E402
 
 CELL = "res_xhigh_po_unit"
 DEVICE = "sky130_fd_pr__res_xhigh_po"

@@ -3,8 +3,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout" / "lib"))
-from layout_files import GDS_LAYERS, GRID_UM, grid_steps, open_cell, parse_mag  # noqa: E402,F401
+from layout_files import GDS_LAYERS, GRID_UM, grid_steps, open_cell, parse_mag  # noqa: F401
 
 
 @dataclasses.dataclass

@@ -246,7 +246,8 @@ proc midrib::capacitor::defaults {} {
 #   offset of a capacitor's centroid from the grid's centre. Without, draws
 #   one capacitor as a plain bank of units abutted in R rows. Ports TOPn on
 #   metal4 and BOTTOMn on metal3, and VSS with dummies.
-proc midrib::cap_array {leaf args} {
+proc midrib::cap_array {{leaf ""} args} {
+    midrib::check_first_argument midrib::cap_array leaf $leaf [capacitor::defaults]
     set caller "midrib::cap_array $leaf"
     set parameters [midrib::options $caller [capacitor::defaults] $args]
     midrib::check_placement $caller $parameters

@@ -1,5 +1,9 @@
 # Shared drawing helpers. All values are in microns on the 5 nm grid.
 
+proc midrib::option_names {defaults} {
+    return [join [lmap key [dict keys $defaults] {string cat - $key}] {, }]
+}
+
 # Parse -name value pairs against a dict of defaults
 proc midrib::options {caller defaults arguments} {
     if {[llength $arguments] % 2} {
@@ -9,21 +13,30 @@ proc midrib::options {caller defaults arguments} {
     foreach {name value} $arguments {
         set key [string range $name 1 end]
         if {[string index $name 0] ne "-" || ![dict exists $defaults $key]} {
-            error "$caller: unknown option '$name' (known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }])"
+            error "$caller: unknown option '$name' (known: [option_names $defaults])"
         }
         dict set result $key $value
     }
     return $result
 }
 
-proc midrib::steps {caller x} {
+# Stop with a usage line when a primitive is called without its leaf, or
+# kind for a ring. A first argument that starts with a dash is an option.
+proc midrib::check_first_argument {command first value defaults} {
+    if {$value eq "" || [string index $value 0] eq "-"} {
+        error "usage: $command $first ?-option value ...?, with options [option_names $defaults]"
+    }
+}
+
+# The whole grid steps in x microns, the value of -option
+proc midrib::steps {caller option x} {
     variable grid
     if {![string is double -strict $x]} {
-        error "$caller: '$x' is not a number"
+        error "$caller: -$option: '$x' is not a number"
     }
     set steps [expr {$x / $grid}]
     if {abs($steps - round($steps)) > 1e-6} {
-        error "$caller: $x um is off the $grid um grid"
+        error "$caller: -$option: $x um is off the $grid um grid"
     }
     return [expr {round($steps)}]
 }
@@ -32,11 +45,11 @@ proc midrib::um {x} {
     return [format %.3fum $x]
 }
 
-proc midrib::check_box {caller box} {
+proc midrib::check_box {caller option box} {
     if {[llength $box] != 4} {
         error "$caller: a box is {x1 y1 x2 y2}, got '$box'"
     }
-    foreach value $box { midrib::steps $caller $value }
+    foreach value $box { midrib::steps $caller $option $value }
     lassign $box x1 y1 x2 y2
     if {$x1 >= $x2 || $y1 >= $y2} {
         error "$caller: box '$box' has no area"
@@ -53,7 +66,7 @@ proc midrib::check_placement {caller parameters} {
     if {[llength $at] != 2} {
         error "$caller: -at is {x y}, got '$at'"
     }
-    foreach value $at { midrib::steps $caller $value }
+    foreach value $at { midrib::steps $caller at $value }
 }
 
 proc midrib::grow {box by} {

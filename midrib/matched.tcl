@@ -268,9 +268,11 @@ proc midrib::matched::enclosed {kind leaf parameters rows {bands {}}} {
 #   Draws devices A and B of N units each as D ABBA ... ABBA D in one row, each
 #   unit a chain of -series leaves, with dummies tied to the body. Ports DA GA
 #   DB GB S on metal3, the body B, and the ring's.
-proc midrib::pair {leaf args} {
+proc midrib::pair {{leaf ""} args} {
+    set defaults [dict merge [matched::defaults] {units 4 series 1}]
+    midrib::check_first_argument midrib::pair leaf $leaf $defaults
     set caller "midrib::pair $leaf"
-    set parameters [midrib::options $caller [dict merge [matched::defaults] {units 4 series 1}] $args]
+    set parameters [midrib::options $caller $defaults $args]
     set parameters [matched::check $caller $leaf $parameters]
     set units [dict get $parameters units]
     set series [dict get $parameters series]
@@ -299,9 +301,11 @@ proc midrib::pair {leaf args} {
 #   of -rows rows, with a ring of dummies. Ports D1 ... DN, G and S on metal3,
 #   the body B, and the ring's. -cascode 1 adds the same array of cascodes
 #   C1 ... CN above, from D1 ... DN to O1 ... ON with their gates on CG.
-proc midrib::mirror {leaf args} {
+proc midrib::mirror {{leaf ""} args} {
+    set defaults [dict merge [matched::defaults] {ratios {} units 1 rows 2 cascode 0}]
+    midrib::check_first_argument midrib::mirror leaf $leaf $defaults
     set caller "midrib::mirror $leaf"
-    set parameters [midrib::options $caller [dict merge [matched::defaults] {ratios {} units 1 rows 2 cascode 0}] $args]
+    set parameters [midrib::options $caller $defaults $args]
     set parameters [matched::check $caller $leaf $parameters]
     set ratios [dict get $parameters ratios]
     set units [dict get $parameters units]

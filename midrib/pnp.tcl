@@ -202,7 +202,8 @@ proc midrib::pnp::draw {leaf parameters} {
 #   the eight around it on E8, all bases on B. The nwell ring is the n-well
 #   base ring, its n-tap on B, inside the p-tap collector ring on C. Without a
 #   ring the base tracks join on a metal2 spine at the left, which is B.
-proc midrib::pnp_array {leaf args} {
+proc midrib::pnp_array {{leaf ""} args} {
+    midrib::check_first_argument midrib::pnp_array leaf $leaf [pnp::defaults]
     set caller "midrib::pnp_array $leaf"
     set parameters [midrib::options $caller [pnp::defaults] $args]
     pnp::check $caller $leaf $parameters

@@ -63,7 +63,8 @@ proc midrib::res_array::port_pad {rect} {
 #   dummy at each end. In series, neighbours are joined head to head, bottom
 #   then top, so the chain snakes along the row. In parallel, all tops and all
 #   bottoms are joined. Ports R1 and R2 on metal2, and VSS.
-proc midrib::res_array {leaf args} {
+proc midrib::res_array {{leaf ""} args} {
+    midrib::check_first_argument midrib::res_array leaf $leaf [res_array::defaults]
     set caller "midrib::res_array $leaf"
     set parameters [midrib::options $caller [res_array::defaults] $args]
     set parameters [res_array::check $caller $leaf $parameters]

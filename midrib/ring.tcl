@@ -18,7 +18,7 @@ proc midrib::ring::check {kind parameters} {
     if {$kind ni {ptap nwell dnwell}} {
         error "midrib::ring: kind must be ptap, nwell or dnwell, got '$kind'"
     }
-    midrib::check_box $caller [dict get $parameters enclose]
+    midrib::check_box $caller enclose [dict get $parameters enclose]
     check_space $caller $kind [dict get $parameters space]
     set fill [dict get $parameters fill]
     if {$fill ni {0 1}} {
@@ -34,7 +34,7 @@ proc midrib::ring::check {kind parameters} {
 proc midrib::ring::check_space {caller kind space {thick 0}} {
     variable least
     variable least_thick
-    midrib::steps $caller $space
+    midrib::steps $caller space $space
     set floor [dict get [expr {$thick ? $least_thick : $least}] $kind]
     if {$space < $floor - 1e-9} {
         set contents [expr {$thick ? "a thick-oxide leaf" : "thin-oxide contents"}]
@@ -53,7 +53,7 @@ proc midrib::ring::resolve_space {caller kind parameters {thick 0}} {
         dict set parameters space $space
     }
     if {$kind eq "none"} {
-        midrib::steps $caller $space
+        midrib::steps $caller space $space
     } else {
         check_space $caller $kind $space $thick
     }
@@ -146,7 +146,8 @@ proc midrib::ring::draw {kind parameters} {
 #   {kind bbox enclose ports devices}, each port {metal1 rect}. Every kind ends
 #   in a p-tap rail (VSS) at its bounding box, so rings abut in x and y on a
 #   shared rail.
-proc midrib::ring {kind args} {
+proc midrib::ring {{kind ""} args} {
+    midrib::check_first_argument midrib::ring kind $kind [ring::defaults]
     set parameters [midrib::options "midrib::ring $kind" [ring::defaults] $args]
     ring::check $kind $parameters
     return [ring::draw $kind $parameters]

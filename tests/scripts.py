@@ -1,4 +1,5 @@
 """Running an analysis script or a primitive under the Magic stand-ins, and the figures that they print."""
+import os
 import re
 import shutil
 import subprocess
@@ -6,11 +7,14 @@ import sys
 from pathlib import Path
 
 STUB = Path(__file__).resolve().parent / "tcl" / "stub_magic.tcl"
+LAYOUT_LIBRARY = Path(__file__).resolve().parents[1] / "layout" / "lib"
 
 
 def run(script, folder, *args):
+    # pytest.ini puts layout/lib on the path of pytest alone, so a script that we start needs it in PYTHONPATH.
+    path = os.pathsep.join(filter(None, [str(LAYOUT_LIBRARY), os.environ.get("PYTHONPATH")]))
     return subprocess.run([sys.executable, str(script), "--folder", str(folder), *args],
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True, timeout=600, env={**os.environ, "PYTHONPATH": path})
 
 
 def fake_ngspice(folder, body):

@@ -1,12 +1,9 @@
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "checks"))
-import centroid  # noqa: E402
+import centroid
 
 CELL = "pair_under_test"
 HEADER = "cell\tgroup\tkind\tdevices\n"

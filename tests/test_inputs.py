@@ -1,11 +1,6 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "checks"))
-from inputs import Verdict, command, gds_folder, judge_cells, table_rows  # noqa: E402
+from inputs import Verdict, command, gds_folder, judge_cells, table_rows
 
 HEADER = ("cell", "value")
 

@@ -5,11 +5,10 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout" / "lib"))
-import layout_files  # noqa: E402
-from layout_files import LayoutError, grid_steps, parse_mag, read_mag  # noqa: E402
+import layout_files
+from layout_files import LayoutError, grid_steps, parse_mag, read_mag
 
+ROOT = Path(__file__).resolve().parents[1]
 RESISTOR = ROOT / "leaf" / "res_xhigh_po_unit.mag"
 NFET = ROOT / "leaf" / "nfet_01v8_unit.mag"
 

@@ -1,12 +1,10 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "checks"))
-import leafpins  # noqa: E402
+import leafpins
 
+ROOT = Path(__file__).resolve().parents[1]
 README = ROOT / "leaf" / "README.md"
 NFET = ROOT / "leaf" / "nfet_01v8_unit.mag"
 MIM = ROOT / "leaf" / "cap_mim_m3_1_unit.mag"

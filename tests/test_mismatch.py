@@ -2,19 +2,17 @@ import math
 import os
 import re
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+import mismatch
 import scripts
 from scripts import fake_ngspice, figures
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "analysis" / "mismatch.py"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
-sys.path.insert(0, str(ROOT / "analysis"))
-import mismatch  # noqa: E402
 
 # Two-sided 99 % quantile of the normal distribution.
 QUANTILE = 2.5758

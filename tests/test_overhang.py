@@ -1,16 +1,14 @@
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "checks"))
-import overhang  # noqa: E402
-from inputs import GDS_LAYERS  # noqa: E402
+import overhang
+from inputs import GDS_LAYERS
 
+ROOT = Path(__file__).resolve().parents[1]
 CELL = "unit_under_test"
 HEADER = "cell\tlayer\n"
 BOX = (0, 0, 1860, 2250)

@@ -82,17 +82,23 @@ def test_native_leaf_takes_one_micron_by_default():
 
 def test_space_of_no_ring_is_not_held_to_a_least():
     drawn("midrib::pair nfet_01v8_unit -ring none -space 0")
-    refused("midrib::pair nfet_01v8_unit -ring none -space wide", "'wide' is not a number")
+    refused("midrib::pair nfet_01v8_unit -ring none -space wide", "-space: 'wide' is not a number")
 
 
 # Options of the wrong type
 
 TYPES = {
-    "pair space": ("midrib::pair nfet_01v8_unit -space wide", "midrib::pair nfet_01v8_unit: 'wide' is not a number"),
-    "mirror space": ("midrib::mirror pfet_01v8_unit -ratios {2 2} -ring nwell -space wide", "'wide' is not a number"),
-    "resistor space": ("midrib::res_array res_xhigh_po_unit -space wide", "'wide' is not a number"),
-    "ring space": ("midrib::ring ptap -enclose {0 0 1 1} -space wide", "'wide' is not a number"),
-    "pair space off the grid": ("midrib::pair nfet_01v8_unit -space 0.501", "0.501 um is off the 0.005 um grid"),
+    "pair space": ("midrib::pair nfet_01v8_unit -space wide",
+                   "midrib::pair nfet_01v8_unit: -space: 'wide' is not a number"),
+    "mirror space": ("midrib::mirror pfet_01v8_unit -ratios {2 2} -ring nwell -space wide",
+                     "-space: 'wide' is not a number"),
+    "resistor space": ("midrib::res_array res_xhigh_po_unit -space wide", "-space: 'wide' is not a number"),
+    "ring space": ("midrib::ring ptap -enclose {0 0 1 1} -space wide", "-space: 'wide' is not a number"),
+    "ring box": ("midrib::ring ptap -enclose {0 0 one 1}", "midrib::ring ptap: -enclose: 'one' is not a number"),
+    "pair space off the grid": ("midrib::pair nfet_01v8_unit -space 0.501",
+                                "-space: 0.501 um is off the 0.005 um grid"),
+    "capacitor place off the grid": ("midrib::cap_array cap_mim_m3_1_unit -counts {2 2} -at {0 0.001}",
+                                     "-at: 0.001 um is off the 0.005 um grid"),
     "pair units": ("midrib::pair nfet_01v8_unit -units four", "-units is a whole number of at least 2"),
     "mirror rows": ("midrib::mirror pfet_01v8_unit -ratios {2 2} -rows two", "-rows is a whole number of at least 1"),
     "mirror ratio": ("midrib::mirror pfet_01v8_unit -ratios {2 x}", "-ratios is a whole number of at least 1"),
@@ -100,13 +106,51 @@ TYPES = {
     "resistor units": ("midrib::res_array res_xhigh_po_unit -units 1.5", "-units is a whole number of at least 1"),
     "capacitor rows": ("midrib::cap_array cap_mim_m3_1_unit -counts {2 2} -rows x",
                        "-rows is a whole number of at least 1"),
-    "pnp place": ("midrib::pnp_array pnp_05v5_unit -at {x 0}", "'x' is not a number"),
+    "pnp place": ("midrib::pnp_array pnp_05v5_unit -at {x 0}", "-at: 'x' is not a number"),
 }
 
 
 @pytest.mark.parametrize("call, says", TYPES.values(), ids=TYPES.keys())
 def test_option_of_the_wrong_type_is_refused(call, says):
     refused(call, says)
+
+
+def test_place_that_is_not_a_number_names_at():
+    refused("midrib::res_array res_xhigh_po_unit -at {a b}",
+            "midrib::res_array res_xhigh_po_unit: -at: 'a' is not a number")
+
+
+# Calls without a leaf, or without a kind for the ring
+
+USAGES = {
+    "midrib::pair": "usage: midrib::pair leaf ?-option value ...?, with options -name, -at, -ring, -space, -units,"
+                    " -series",
+    "midrib::mirror": "usage: midrib::mirror leaf ?-option value ...?, with options -name, -at, -ring, -space, -ratios,"
+                      " -units, -rows, -cascode",
+    "midrib::pnp_array": "usage: midrib::pnp_array leaf ?-option value ...?, with options -name, -at, -ring",
+    "midrib::res_array": "usage: midrib::res_array leaf ?-option value ...?, with options -name, -at, -ring, -space,"
+                         " -units, -connect",
+    "midrib::cap_array": "usage: midrib::cap_array leaf ?-option value ...?, with options -counts, -rows, -dummies,"
+                         " -name, -at",
+    "midrib::ring": "usage: midrib::ring kind ?-option value ...?, with options -enclose, -space, -fill",
+}
+
+
+@pytest.mark.parametrize("command, usage", USAGES.items(), ids=USAGES.keys())
+def test_call_without_arguments_gives_the_usage(command, usage):
+    message, painted, placed = attempt(command)
+    assert message == usage
+    assert (painted, placed) == (0, 0)
+
+
+@pytest.mark.parametrize("call, command", [
+    ("midrib::pnp_array -at {0 0}", "midrib::pnp_array"),
+    ("midrib::cap_array -counts {2 2}", "midrib::cap_array"),
+    ("midrib::ring -enclose {0 0 1 1}", "midrib::ring"),
+])
+def test_options_without_the_leaf_give_the_usage(call, command):
+    message, _, _ = attempt(call)
+    assert message == USAGES[command]
 
 
 # Leaves of the wrong kind

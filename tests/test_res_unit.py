@@ -1,17 +1,15 @@
 import os
 import re
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
+import res_unit
 import scripts
 from scripts import fake_ngspice, figures, library_copy
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "analysis"))
-import res_unit  # noqa: E402
 SCRIPT = ROOT / "analysis" / "res_unit.py"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
 HAND_FILES = ("continuous/models_resistors.spice", "continuous/models_global.spice",

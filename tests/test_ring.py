@@ -1,13 +1,10 @@
 import random
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "checks"))
-import ring  # noqa: E402
+import ring
 
 BOX = (0.5, 0.5, 2.36, 2.75)
 CELL = "ring_under_test"

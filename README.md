@@ -18,6 +18,8 @@ The machine must have Magic, Netgen, KLayout, ngspice and `signoff` on the path,
 
 Other targets are `leaves`, `tiles`, `instances`, `rings` (the ring closure check), `centroid` (the centroid check of matched groups), `overhang` (how far each leaf's layers reach past its box), `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
+Our Python scripts import the `.mag` and GDS reader `layout_files.py` by name. The Makefile puts `layout/lib` on `PYTHONPATH` for every recipe, and `pytest.ini` puts `analysis`, `checks` and `layout/lib` on pytest's path. A script run by hand needs the same, as in `PYTHONPATH=layout/lib build/venv/bin/python analysis/res_unit.py`.
+
 ## Tools
 
 | Tool | Use |

@@ -9,7 +9,7 @@ Sign-off runs DRC, LVS and extraction. The checks here prove what those cannot s
 | `ring.py` | `make rings` | every ring that `tests/cases/rings.tsv` declares is closed in the built GDS |
 | `centroid.py` | `make centroid` | every matched group that `tests/cases/matched.tsv` declares has its devices' unit centroids within one grid step of each other in the built GDS |
 
-`inputs.py` reads the tables of the ring, centroid and overhang scripts and gives every check its command line: the usage, a FAIL for any input that it cannot read, and the PASS or FAIL line. `layout/lib/layout_files.py` reads the `.mag` and GDS files and holds the 5 nm grid and the GDS layer map, named as in the kit's KLayout layer table.
+`inputs.py` reads the tables of the ring, centroid and overhang scripts and gives every check its command line: the usage, a FAIL for any input that it cannot read, and the PASS or FAIL line. `layout/lib/layout_files.py` reads the `.mag` and GDS files and holds the 5 nm grid and the GDS layer map, named as in the kit's KLayout layer table. The checks import it from the `PYTHONPATH` that the Makefile sets.
 
 ## Leaf pins
 
@@ -23,7 +23,7 @@ Rectangles that touch only at a corner count as one shape, so a rectangle that m
 
 ## Ring closure
 
-Extraction still finds a well tied somewhere else when its ring is open or gone, so this check is the only one that sees a missing ring. `python checks/ring.py tests/cases/rings.tsv build/gds` reads the table, opens `build/gds/CELL.gds` for each cell, flattens it with KLayout and judges each ring on its own.
+Extraction still finds a well tied somewhere else when its ring is open or gone, so this check is the only one that sees a missing ring. `make rings` runs `checks/ring.py tests/cases/rings.tsv build/gds`, which reads the table, opens `build/gds/CELL.gds` for each cell, flattens it with KLayout and judges each ring on its own.
 
 The table has a header line `cell kind x1 y1 x2 y2`, tab-separated, and one row per ring with the box in µm that the ring must enclose. It is written apart from the layout scripts, so that deleting a ring from a script leaves its row behind.
 
@@ -47,7 +47,7 @@ The check does not look at contacts, so a closed li with a single contact to the
 
 ## Matched centroids
 
-A matched group is common-centroid when the units of each of its devices balance about one point. A unit is a MOS gate, a PNP emitter, a resistor body or a MiM top plate. `python checks/centroid.py tests/cases/matched.tsv build/gds` reads the table, opens `build/gds/CELL.gds` for each cell, flattens it with KLayout and extracts it flat, with KLayout's MOS device extractor for the gates and an extractor of our own for the other units. It finds each declared device by the labels on its nets and compares the centroid of its units with that of the group's first device. Every device must lie within one grid step (0.005 µm) of the first in x and in y. The offsets are exact fractions of the database unit, so an offset of exactly one grid step passes and one of two fails.
+A matched group is common-centroid when the units of each of its devices balance about one point. A unit is a MOS gate, a PNP emitter, a resistor body or a MiM top plate. `make centroid` runs `checks/centroid.py tests/cases/matched.tsv build/gds`, which reads the table, opens `build/gds/CELL.gds` for each cell, flattens it with KLayout and extracts it flat, with KLayout's MOS device extractor for the gates and an extractor of our own for the other units. It finds each declared device by the labels on its nets and compares the centroid of its units with that of the group's first device. Every device must lie within one grid step (0.005 µm) of the first in x and in y. The offsets are exact fractions of the database unit, so an offset of exactly one grid step passes and one of two fails.
 
 We take the geometry from the layout and not from Magic's `.ext`, because `.ext` gives each gate a reference box that does not turn with the device (design review, finding R10).
 

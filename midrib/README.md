@@ -17,7 +17,7 @@ set ring [midrib::ring ptap -enclose [dict get $nfet box]]
 |---|---|
 | `midrib.tcl` | the package, which sources the files below |
 | `rules.tcl` | the one table of layout rules and sizes that every primitive reads, each with the rule behind it |
-| `draw.tcl` | option parsing against a defaults dict, grid checks, painting boxes, loops of four sides and contact strips, port labels, the common-centroid pattern and counts, the placement of a primitive's contents and ring at `-at`, and the returned dict on the grid |
+| `draw.tcl` | option parsing against a defaults dict, the usage line of a call without its leaf, grid checks, painting boxes, loops of four sides and contact strips, port labels, the common-centroid pattern and counts, the placement of a primitive's contents and ring at `-at`, and the returned dict on the grid |
 | `leaf.tcl` | `leaf_view` reads a leaf's box, pins and layer types from its `.mag`, `leaf_of_kind` checks that it has the pins of its kind, `place_leaf` places it, `label_leaf` labels its pins in the parent |
 | `ring.tcl` | `midrib::ring`, `midrib::ring::margin` and the check of a ring's space against its least |
 | `matched.tcl` | `midrib::pair`, `midrib::mirror`, and the grid and routing that they share |
@@ -44,9 +44,9 @@ quit -noprompt
 
 It prints one line per rule with the number of errors, and nothing when the cell is clean. Sign-off also runs the kit's KLayout deck (`libs.tech/klayout/drc/sky130A_mr.drc`) on the same GDS, and only `signoff run` judges.
 
-## Leaves of the wrong kind
+## Refused calls
 
-Each primitive checks its leaf before it draws anything. A MOS leaf needs `D G S B` on metal1, a PNP leaf `C B E` on metal1, a resistor leaf `R1 R2 B` on metal1 and a MiM leaf `C1` on metal4 and `C2` on metal3. A call with the wrong leaf stops with a message that names the leaf, the kind and the missing pin, such as `midrib::pair res_xhigh_po_unit: leaf res_xhigh_po_unit has no pin D on metal1, which a MOS leaf needs (D G S B)`. Every option is checked for its type and range before anything is drawn too, so a refused call leaves the edit cell as it was.
+Each primitive checks its leaf before it draws anything. A MOS leaf needs `D G S B` on metal1, a PNP leaf `C B E` on metal1, a resistor leaf `R1 R2 B` on metal1 and a MiM leaf `C1` on metal4 and `C2` on metal3. A call with the wrong leaf stops with a message that names the leaf, the kind and the missing pin, such as `midrib::pair res_xhigh_po_unit: leaf res_xhigh_po_unit has no pin D on metal1, which a MOS leaf needs (D G S B)`. Every option is checked for its type and range before anything is drawn too, so a refused call leaves the edit cell as it was. A length that is not a number or lies off the grid is reported with its option, such as `midrib::res_array res_xhigh_po_unit: -at: 'a' is not a number`. A primitive called without its leaf, or the ring without its kind, stops with its usage line and the names of its options, such as `usage: midrib::pnp_array leaf ?-option value ...?, with options -name, -at, -ring`.
 
 ## Guard ring
 
@@ -414,4 +414,4 @@ Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touc
 | `pnp_bare` | the PNP array with `-ring none`, its bases joined on the metal2 spine | `C B E1 E8` |
 | `least_spaces` | in a row abutted in x, each at its least space: a `ptap` ring (0.27) and an `nwell` ring (0.20) each around one `nfet_01v8_unit`, a `dnwell` ring (0.20) around one `nfet_01v8_lvt_unit`, a native pair of one unit a side in a `ptap` ring (0.53) and in a `dnwell` ring (0.825), and a resistor array of two units in series (0.27) | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3`, the pairs' ports with `_4` and `_5`, `R1_6 R2_6` |
 
-The schematics are `cells/CELL.spice`, written apart from the layout. Those of the abutted pairs and mirrors instantiate the test instances' subcircuits. `cells/abut_dnwell_pnp.py` writes the schematic of `abut_dnwell_pnp`. `signoff/primitives.toml` runs DRC, LVS and extraction on every cell. `tests/cases/rings.tsv` declares each ring with the leaf box it must enclose, and `make rings` runs `checks/ring.py` on the built GDS. An `nwell` or `dnwell` ring is declared twice, once for its own kind and once as the `ptap` ring of its outer rail. `tests/test_ring_proc.py` runs the ring in `tclsh` with stand-ins for Magic's commands and checks the margins, the outer rail, the deep n-well's free zone, the fill and the errors of each bad call. `tests/test_matched_proc.py` does the same for the pair and mirror. It checks that each pattern keeps its unit counts and puts every device's centroid at the centre, the ABBA order and the series chains, the cascode's pattern, the even row pitch, the ports, and the errors of each bad call. `tests/test_pnp_proc.py` checks that the PNP array places the centre unit on `E1` and the eight on `E8`, that every emitter lands on its own net's track and the two nets stay apart, that every base band reaches the ring's n-tap or, with `-ring none`, the base spine, the via sizes, `-at`, and the errors of each bad call. `tests/test_refusals.py` checks, for every primitive, that a space one grid step below its least, an option of the wrong type and a leaf of the wrong kind each stop the call with its own message before anything is painted or placed, that a space at the least draws, that the native leaf takes 1.0 µm by default, and that a ring's ports carry their layer.
+The schematics are `cells/CELL.spice`, written apart from the layout. Those of the abutted pairs and mirrors instantiate the test instances' subcircuits. `cells/abut_dnwell_pnp.py` writes the schematic of `abut_dnwell_pnp`. `signoff/primitives.toml` runs DRC, LVS and extraction on every cell. `tests/cases/rings.tsv` declares each ring with the leaf box it must enclose, and `make rings` runs `checks/ring.py` on the built GDS. An `nwell` or `dnwell` ring is declared twice, once for its own kind and once as the `ptap` ring of its outer rail. `tests/test_ring_proc.py` runs the ring in `tclsh` with stand-ins for Magic's commands and checks the margins, the outer rail, the deep n-well's free zone, the fill and the errors of each bad call. `tests/test_matched_proc.py` does the same for the pair and mirror. It checks that each pattern keeps its unit counts and puts every device's centroid at the centre, the ABBA order and the series chains, the cascode's pattern, the even row pitch, the ports, and the errors of each bad call. `tests/test_pnp_proc.py` checks that the PNP array places the centre unit on `E1` and the eight on `E8`, that every emitter lands on its own net's track and the two nets stay apart, that every base band reaches the ring's n-tap or, with `-ring none`, the base spine, the via sizes, `-at`, and the errors of each bad call. `tests/test_refusals.py` checks, for every primitive, that a space one grid step below its least, an option of the wrong type and a leaf of the wrong kind each stop the call with its own message before anything is painted or placed, that a call without its leaf or kind gives the usage line, that a space at the least draws, that the native leaf takes 1.0 µm by default, and that a ring's ports carry their layer.
