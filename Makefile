@@ -59,7 +59,7 @@ centroid: instances $(INSTALLED)
 overhang: leaves $(INSTALLED)
 	$(PYTHON) checks/overhang.py tests/cases/overhang.tsv build/gds
 
-# Hand analysis: the PTAT law, the ZTC sweeps, the fit, the solution and the sizes, in that order.
+# Hand analysis: the PTAT law, the ZTC sweeps, the fit, the solution, its check against ngspice and the sizes.
 SIZING ?= analysis/sizing.json
 ANALYSIS = cd analysis && ../$(PYTHON)
 analysis: $(INSTALLED)
@@ -67,6 +67,7 @@ analysis: $(INSTALLED)
 	$(ANALYSIS) ztc.py
 	$(ANALYSIS) fit.py
 	$(ANALYSIS) solve.py
+	$(ANALYSIS) crossing.py
 	$(ANALYSIS) size.py --out $(CURDIR)/$(SIZING)
 
 # The committed sizes must be what the analysis gives on this machine. Decisive fields, those that pick the
@@ -83,7 +84,7 @@ $(INSTALLED): requirements.txt
 	touch $@
 
 unit: $(INSTALLED)
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -rx -p no:cacheprovider tests
 
 signoff: signoff-primitives signoff-ztcref
 

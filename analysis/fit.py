@@ -1,4 +1,5 @@
-"""VT0, its temperature coefficient, n and the mobility exponent of each output device, fitted to its ZTC sweep."""
+"""n of each output device from its weak-inversion gm/ID, then VT0, its temperature coefficient, ISQ and the mobility
+exponent fitted to its ZTC sweep."""
 import json
 import math
 import sys
@@ -10,14 +11,18 @@ import numpy
 from ngspice import arguments
 from ptat import T0_C
 from spice import BOLTZMANN, CHARGE, ZERO_C, ModelError, read
-from ztc import DEVICES, read_sweep
+from ztc import DEVICES, WEAK, ZTC, read_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 # The currents that the outputs carry over temperature, resistor corner and both laws (0.34 to 1.0 uA), with margin.
-WINDOW_A = (0.1e-6, 2e-6)
 OPERATING_A = (0.25e-6, 1e-6)
 ITERATIONS = 100
 NEWTON_STEPS = 60
+# Below this the junctions' leakage bends gm/ID down, so the weak-inversion peak is read above it.
+LEAKAGE_A = 1e-11
+# The worst VG residual of equation (4) over the operating currents that a fit may leave. The native chains of eight
+# and twelve units reach 27.5 and 20.7 mV at 125 C, where their VG bends away from the straight VT0 law of (4).
+RESIDUAL_LIMIT_MV = 30.0
 
 
 def thermal(temp_c):
@@ -39,6 +44,27 @@ def inversion_level(voltage):
     return u * u + 2 * u
 
 
+def slope_factor(data):
+    """n = 1 / (phi_t max gm/ID), from the weak-inversion sweep at T0, above the leakage floor.
+
+    A peak at either end of the sweep, or an n of 1 or less, is not a weak-inversion peak and fails."""
+    current = data.current[0]
+    usable = numpy.flatnonzero(current >= LEAKAGE_A)
+    if len(usable) < 3 or not numpy.all(numpy.diff(usable) == 1):
+        raise ModelError(f"{data.device.name}: the weak-inversion sweep has no unbroken run of currents above "
+                         f"{LEAKAGE_A:g} A")
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        ratio = numpy.gradient(numpy.log(current[usable]), data.gate[usable])
+    peak = int(numpy.argmax(ratio))
+    if peak in (0, len(usable) - 1) or usable[peak] in (0, len(current) - 1):
+        raise ModelError(f"{data.device.name}: gm/ID peaks at the end of the weak-inversion sweep, "
+                         f"{data.gate[usable[peak]]:.3f} V")
+    factor = float(1 / (thermal(data.temps[0]) * ratio[peak]))
+    if not factor > 1:
+        raise ModelError(f"{data.device.name}: n = {factor:.4f} from the gm/ID peak, which must lie above 1")
+    return factor
+
+
 @dataclass
 class Fit:
     """The fitted parameters, with isq the specific current per square at T0, and the residual of VG."""
@@ -50,6 +76,7 @@ class Fit:
     rms_mv: float
     worst_mv: float
     points: int
+    iterations: int = 0
 
     def gate(self, current, temp_c, aspect):
         """VG of the diode-connected device, by equation (4) with the parameters moved to temp_c."""
@@ -59,16 +86,16 @@ class Fit:
                 + self.n * thermal(temp_c) * inversion_voltage(numpy.asarray(current) / specific))
 
 
-def model(parameters, gate, temp_c, aspect):
+def model(parameters, gate, temp_c, aspect, n):
     """ID of the diode-connected device in the ACM model, forward level less reverse level, drain on the gate."""
-    vt0, alpha_vt, n, log_isq, alpha_mu = parameters
+    vt0, alpha_vt, log_isq, alpha_mu = parameters
     kelvin, t0 = numpy.asarray(temp_c) + ZERO_C, T0_C + ZERO_C
     pinch = (gate - vt0 - alpha_vt * (kelvin - t0)) / n
     specific = math.exp(log_isq) * aspect * (kelvin / t0) ** (alpha_mu + 2)
     return specific * (inversion_level(pinch / thermal(temp_c)) - inversion_level((pinch - gate) / thermal(temp_c)))
 
 
-def window(data, limits=WINDOW_A):
+def window(data, limits=OPERATING_A):
     """The points of the sweep whose current lies in the window, as flat arrays of current, temperature and VG."""
     temps = numpy.repeat(data.temps, len(data.gate)).reshape(data.current.shape)
     gates = numpy.tile(data.gate, (len(data.temps), 1))
@@ -80,52 +107,72 @@ def window(data, limits=WINDOW_A):
     return data.current[inside], temps[inside], gates[inside]
 
 
-def fit(data):
-    """Least squares of ln ID over the window by Levenberg-Marquardt, from a start that every device shares.
+def residual_mv(miss):
+    """The rms and the largest magnitude of VG misses in V, both in mV."""
+    miss = numpy.asarray(miss, dtype=float)
+    return float(numpy.sqrt(numpy.mean(miss ** 2)) * 1e3), float(numpy.max(abs(miss)) * 1e3)
 
-    The residual printed is that of VG by equation (4) over the operating currents, since VG is the output.
-    """
+
+def fit(data, n, iterations=ITERATIONS, limit_mv=RESIDUAL_LIMIT_MV):
+    """VT0, aVT0, ISQ and a_mu by Levenberg-Marquardt least squares of ln ID over the window, with n given.
+
+    The residual is that of VG by equation (4) over the same points, since VG is the output. A fit that does not
+    settle within the iterations, or leaves a residual past limit_mv, fails."""
     current, temps, gates = window(data)
     aspect = data.device.aspect
-    parameters = numpy.array([0.5, -1e-3, 1.3, math.log(1e-7), -1.5])
+    parameters = numpy.array([0.5, -1e-3, math.log(1e-7), -1.5])
+    steps = numpy.array([1e-4, 1e-7, 1e-4, 1e-4])
     damping = 1e-3
 
     def residual(values):
         with numpy.errstate(invalid="ignore", over="ignore", divide="ignore"):
-            return numpy.log(model(values, gates, temps, aspect)) - numpy.log(current)
+            return numpy.log(model(values, gates, temps, aspect, n)) - numpy.log(current)
 
     error = residual(parameters)
     cost = float(error @ error)
-    for _ in range(ITERATIONS):
-        steps = numpy.array([1e-4, 1e-7, 1e-4, 1e-4, 1e-4])
-        jacobian = numpy.column_stack([(residual(parameters + numpy.eye(5)[k] * steps[k]) - error) / steps[k]
-                                       for k in range(5)])
+    settled = False
+    for count in range(1, iterations + 1):
+        jacobian = numpy.column_stack([(residual(parameters + numpy.eye(4)[k] * steps[k]) - error) / steps[k]
+                                       for k in range(4)])
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ error
-        while True:
+        # No downhill step at any damping means a stationary point, as far as the floating point can tell.
+        while damping <= 1e12:
             change = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)), -gradient)
             trial = parameters + change
             trial_error = residual(trial)
             trial_cost = float(trial_error @ trial_error) if numpy.all(numpy.isfinite(trial_error)) else math.inf
             if trial_cost < cost:
-                parameters, error, cost, damping = trial, trial_error, trial_cost, max(damping / 10, 1e-12)
                 break
             damping *= 10
-            if damping > 1e12:
-                break
-        if damping > 1e12 or numpy.all(abs(change) < 1e-12 * (1 + abs(parameters))):
+        else:
+            settled = True
+            break
+        settled = cost - trial_cost <= 1e-12 * cost or numpy.all(abs(change) <= 1e-10 * (1 + abs(parameters)))
+        parameters, error, cost, damping = trial, trial_error, trial_cost, max(damping / 10, 1e-12)
+        if settled:
             break
     if not numpy.all(numpy.isfinite(error)):
         raise ModelError(f"{data.device.name}: the fit did not reach finite values")
-    vt0, alpha_vt, n, log_isq, alpha_mu = parameters
-    result = Fit(float(vt0), float(alpha_vt), float(n), math.exp(log_isq), float(alpha_mu), 0.0, 0.0, len(error))
-    current, temps, gates = window(data, OPERATING_A)
+    if not settled:
+        raise ModelError(f"{data.device.name}: the fit did not settle within {iterations} iterations")
+    vt0, alpha_vt, log_isq, alpha_mu = parameters
+    result = Fit(float(vt0), float(alpha_vt), float(n), math.exp(log_isq), float(alpha_mu), 0.0, 0.0, len(error),
+                 count)
     miss = result.gate(current, temps, aspect) - gates
     if not numpy.all(numpy.isfinite(miss)):
         raise ModelError(f"{data.device.name}: equation (4) gives no finite VG over the operating currents")
-    result.rms_mv = float(numpy.sqrt(numpy.mean(miss ** 2)) * 1e3)
-    result.worst_mv = float(numpy.max(abs(miss)) * 1e3)
+    result.rms_mv, result.worst_mv = residual_mv(miss)
+    if result.worst_mv > limit_mv:
+        raise ModelError(f"{data.device.name}: equation (4) misses VG by {result.worst_mv:.1f} mV, past the "
+                         f"{limit_mv:g} mV that a fit may leave")
     return result
+
+
+def fit_device(folder, device):
+    """The fit of a device from its two sweep files in folder."""
+    weak = read_sweep(Path(folder) / f"{device.name}_weak.tsv", device, WEAK)
+    return fit(read_sweep(Path(folder) / f"{device.name}.tsv", device, ZTC), slope_factor(weak))
 
 
 def load(path):
@@ -149,21 +196,20 @@ def main(argv):
     try:
         fits = {}
         for device in DEVICES:
-            data = read_sweep(Path(args.folder) / f"{device.name}.tsv", device)
-            fits[device.name] = fit(data)
+            fits[device.name] = fit_device(args.folder, device)
     except (ModelError, OSError) as error:
         print(f"fit: FAIL: {error}")
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps({name: asdict(result) for name, result in fits.items()}, indent=1) + "\n")
-    print(f"Fit of the ACM model to ln ID for ID from {WINDOW_A[0] * 1e6:g} to {WINDOW_A[1] * 1e6:g} uA, "
-          f"-40 to 125 C, tt. The residual is that of VG by equation (4) from {OPERATING_A[0] * 1e6:g} to "
-          f"{OPERATING_A[1] * 1e6:g} uA.")
-    print("device    VT0 V    aVT0 mV/K    n      ISQ nA   a_mu    rms mV  worst mV  points")
+    print(f"n from the peak of gm/ID at {T0_C:g} C above {LEAKAGE_A:g} A, then the ACM model fitted to ln ID for ID "
+          f"from {OPERATING_A[0] * 1e6:g} to {OPERATING_A[1] * 1e6:g} uA, -40 to 125 C, tt. The residual is that of VG by "
+          f"equation (4) over the same points, limit {RESIDUAL_LIMIT_MV:g} mV.")
+    print("device    VT0 V    aVT0 mV/K    n      ISQ nA   a_mu    rms mV  worst mV  points  iterations")
     for name, result in fits.items():
         print(f"{name:<9} {result.vt0_v:.4f}  {result.alpha_vt_v_per_k * 1e3:9.4f}  {result.n:6.4f}  "
               f"{result.isq_a * 1e9:7.2f}  {result.alpha_mu:6.3f}  {result.rms_mv:6.2f}  {result.worst_mv:8.2f}  "
-              f"{result.points:6d}")
+              f"{result.points:6d}  {result.iterations:10d}")
     return 0
 
 

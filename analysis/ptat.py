@@ -115,6 +115,14 @@ def coefficient(current):
     return float(slope / numpy.interp(T0_C, TEMPS_C, current))
 
 
+def slope_at(current, temp_c=T0_C):
+    """dI/dT over I at temp_c, from a quadratic through the four temperatures of the sweep nearest to it."""
+    temps = numpy.array(TEMPS_C, dtype=float)
+    near = numpy.sort(numpy.argsort(abs(temps - temp_c), kind="stable")[:4])
+    curve = numpy.polyfit(temps[near] - temp_c, numpy.asarray(current, dtype=float)[near], 2)
+    return float(curve[1] / curve[2])
+
+
 def at(values, temp_c):
     return float(numpy.interp(temp_c, TEMPS_C, values))
 
@@ -147,13 +155,14 @@ def main(argv):
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
-    print("pairing      law   I(27 C) uA  I(125)/I(27)  TC_PTAT 1/K  R(27 C) kohm")
+    print("pairing      law   I(27 C) uA  I(125)/I(27)  TC_PTAT 1/K  slope at 27 C 1/K  R(27 C) kohm")
     for process, res in PAIRINGS:
         for law in LAWS:
             entry = data[f"{process}_{res}"][law]
             current = numpy.array(entry["current_a"])
             print(f"{process} res {res:<5} {law:<5} {at(current, T0_C) * 1e6:10.4f}  "
                   f"{at(current, 125) / at(current, T0_C):12.4f}  {coefficient(current):11.4e}  "
+                  f"{slope_at(current):17.4e}  "
                   f"{at(entry['resistance_ohm'], T0_C) / 1e3:12.3f}")
     return 0
 

@@ -29,10 +29,15 @@ AGREEMENT_MV = 20.0
 # start-up and cascode bias 0.25.
 BUDGET_SHARE = 4.25
 SUPPLY_LIMIT_UA = 10.0
-# Native chains: up to three in parallel and 48 units in all, W/L from 0.05 to 0.2
+# Native chains: up to three in parallel and 48 units in all, W/L from 0.05 to 0.4, which holds the optimum of
+# either law
 CHAINS_PARALLEL = (1, 2, 3)
 CHAIN_UNITS = 48
-CHAIN_ASPECT = (0.05, 0.2)
+CHAIN_ASPECT = (0.05, 0.4)
+# The ztc_width fault: whole units of the standard-VT leaf in parallel, the least count that misses the limit under
+# both laws at every locked corner by this much
+FAULT_MARGIN_PPM = 100.0
+FAULT_UNITS = (2, 3, 4, 5, 6)
 WORKERS = 2
 LEAVES = {"svt": "nfet_01v8_ztc_unit", "lvt": "nfet_01v8_lvt_ztc_unit", "nvt": "nfet_03v3_nvt_unit"}
 
@@ -194,10 +199,47 @@ def solved_for(solution, device):
     return {law: solution[law]["devices"][swept.name]["aspect"] for law in ptat.LAWS}
 
 
+def check_agreement(outputs):
+    """Fails, naming each output, when a predicted VREF is not within the agreement limit of simulation."""
+    misses = [f"{kind} {entry['vref_predicted_v']:.4f} V against {entry['vref_simulated_v']:.4f} V"
+              for kind, entry in outputs.items() if not entry["vref_agrees"]]
+    if misses:
+        raise ModelError(f"equation (4) misses the simulated VREF by more than {AGREEMENT_MV:g} mV: "
+                         + ", ".join(misses))
+
+
+def inside(table, devices, law, key):
+    """Fails when the size with the least worst TC_eff under a law lies at an end of the W/L searched."""
+    best = min(devices, key=lambda device: figures(table, device.name)[key][0])
+    aspects = sorted(device.aspect for device in devices)
+    if best.aspect in (aspects[0], aspects[-1]):
+        raise ModelError(f"{best.name}, W/L {best.aspect:.4f}, is the best under the {law} law at the end of the "
+                         f"search from W/L {aspects[0]:.4f} to {aspects[-1]:.4f}")
+    return best
+
+
+def fault_margin(table, name):
+    """The least TC_eff of a device less the limit, over the locked corners under both laws, and where."""
+    return min((table[pairing][(name, law)][0] - LIMIT_PPM, f"{law} law, {pairing[0]}, res {pairing[1]}")
+               for pairing in ptat.LOCKED for law in ptat.LAWS)
+
+
+def choose_fault(table, faults, margin=FAULT_MARGIN_PPM):
+    """The fault device of the fewest units that misses the limit everywhere on the locked corners by the margin."""
+    for fault in sorted(faults, key=lambda device: device.parallel):
+        if fault_margin(table, fault.name)[0] > margin:
+            return fault
+    raise ModelError(f"no standard-VT fault up to {max(fault.parallel for fault in faults)} units misses "
+                     f"{LIMIT_PPM:g} ppm/K under both laws at the locked corners by {margin:g} ppm/K")
+
+
 def fault_width(table, fault):
-    return {"width_um": fault.width, "length_um": fault.length, "aspect": fault.aspect,
-            "tc_flat_locked_ppm": figures(table, fault.name)["flat_locked"][0],
-            "tc_flat_tt_ppm": table[("tt", "nom")][(fault.name, "flat")][0]}
+    least, where = fault_margin(table, fault.name)
+    return {"unit_width_um": fault.width, "unit_length_um": fault.length, "units": fault.parallel,
+            "width_um": round(fault.width * fault.parallel, 3), "aspect": fault.aspect,
+            "least_tc_ppm": {"value": least + LIMIT_PPM, "at": where},
+            "tc_ppm": {f"{law}_{pairing[0]}_{pairing[1]}": table[pairing][(fault.name, law)][0]
+                       for pairing in ptat.LOCKED for law in ptat.LAWS}}
 
 
 def main(argv):
@@ -223,19 +265,21 @@ def main(argv):
         devices += fine
         chosen = {kind: RULES[kind](table, [device for device in devices if device.kind == kind])
                   for kind in ("svt", "lvt", "nvt")}
+        natives = [device for device in devices if device.kind == "nvt"]
+        native_best = {law: inside(table, natives, law, f"{law}_locked") for law in ptat.LAWS}
         standard = chosen["svt"][0]
-        # The fault's device: twice the chosen width, which the flat law at the locked corners cannot hold.
-        fault = dataclasses.replace(standard, name="svt_fault", width=round(2 * standard.width, 3))
-        for pairing, result in evaluate_all(library, args.ngspice, Path(args.folder) / "fault", [fault], laws).items():
+        faults = [dataclasses.replace(standard, name=f"svt_fault_{units}", parallel=units) for units in FAULT_UNITS]
+        for pairing, result in evaluate_all(library, args.ngspice, Path(args.folder) / "fault", faults, laws).items():
             table[pairing].update(result)
+        fault = choose_fault(table, faults)
         output_a = laws["tt_nom"]["flat"]["current_a"]
         current_t0 = solve.OUTPUT_SHARE * ptat.at(output_a, ptat.T0_C)
         outputs = {}
         for kind, (device, numbers, rule) in chosen.items():
             built = dataclasses.replace(device, name=f"{kind}_built")
-            data = ztc.sweep(library, args.ngspice, args.folder, built)
+            data, weak = ztc.sweeps(library, args.ngspice, args.folder, built)
             gate, density = ztc.ztc_point(data)
-            result = fitting.fit(data)
+            result = fitting.fit(data, fitting.slope_factor(weak))
             level = current_t0 / (result.isq_a * built.aspect)
             predicted = float(result.gate(current_t0, ptat.T0_C, built.aspect))
             simulated = simulate_vref(library, args.ngspice, args.folder, built, current_t0)
@@ -250,10 +294,18 @@ def main(argv):
                 "vref_difference_mv": difference, "vref_agrees": holds,
                 "tc_ppm": {key: {"value": value, "at": where} for key, (value, where) in numbers.items()},
                 "vref_tt_v": {law: table[("tt", "nom")][(device.name, law)][1] for law in ptat.LAWS}}
+        check_agreement(outputs)
         supplies = supply(laws)
         sizing = {"about": "Generated by analysis/size.py (make analysis); do not edit by hand.",
                   "temperatures_c": [ptat.TEMPS_C[0], ptat.TEMPS_C[-1]], "output_current_ua": current_t0 * 1e6,
                   "outputs": outputs,
+                  "native_search": {
+                      "aspect_range": [min(device.aspect for device in natives),
+                                       max(device.aspect for device in natives)],
+                      "best_locked": {law: {"series": device.series, "parallel": device.parallel,
+                                            "aspect": device.aspect,
+                                            "tc_ppm": figures(table, device.name)[f"{law}_locked"][0]}
+                                      for law, device in native_best.items()}},
                   "fault_ztc_width": fault_width(table, fault),
                   "supply_125c_ua": {law: {"value": value, "at": where} for law, (value, where) in supplies.items()}}
     except (ModelError, OSError) as error:
@@ -288,10 +340,17 @@ def report(sizing, table, chosen):
         print(f"{kind:<6}  {entry['inversion_level']:7.3f}  {entry['vref_predicted_v']:.4f}       "
               f"{entry['vref_simulated_v']:.4f}       {entry['vref_difference_mv']:7.2f}        "
               f"{'yes' if entry['vref_agrees'] else 'no'}")
+    search = sizing["native_search"]
+    print(f"\nNative chains searched from W/L {search['aspect_range'][0]:.4f} to {search['aspect_range'][1]:.4f}; "
+          "the least worst TC_eff at the locked corners under each law:")
+    for law, entry in search["best_locked"].items():
+        print(f"  {law} law: {entry['series']} in series, {entry['parallel']} in parallel, W/L {entry['aspect']:.4f}, "
+              f"{entry['tc_ppm']:.0f} ppm/K")
     fault = sizing["fault_ztc_width"]
-    print(f"\nFault ztc_width: standard-VT W {fault['width_um']:g} L {fault['length_um']:g} gives "
-          f"{fault['tc_flat_locked_ppm']:.0f} ppm/K under the flat law at the locked corners "
-          f"({fault['tc_flat_tt_ppm']:.0f} at tt)")
+    print(f"\nFault ztc_width: {fault['units']} standard-VT units of W {fault['unit_width_um']:g} L "
+          f"{fault['unit_length_um']:g} in parallel give at least {fault['least_tc_ppm']['value']:.0f} ppm/K "
+          f"({fault['least_tc_ppm']['at']}), against the limit {LIMIT_PPM:g} and the margin {FAULT_MARGIN_PPM:g}")
+    print("  " + ", ".join(f"{key} {value:.0f}" for key, value in fault["tc_ppm"].items()))
     print("Supply current at 125 C by the budget (4.25 times the core current):")
     for law, entry in sizing["supply_125c_ua"].items():
         print(f"  {law} law: {entry['value']:.2f} uA at {entry['at']} (limit {SUPPLY_LIMIT_UA:g} uA)")

@@ -74,7 +74,7 @@ def load(path):
     try:
         data = json.loads(read(path))
         for law in ptat.LAWS:
-            numbers = [data[law]["tc_ptat_per_k"], data[law]["output_a"]]
+            numbers = [data[law]["tc_ptat_per_k"], data[law]["slope_t0_per_k"], data[law]["output_a"]]
             numbers += [data[law]["devices"][device.name][key] for device in DEVICES
                         for key in ("level", "vref_v", "aspect")]
             if not all(isinstance(value, float) and math.isfinite(value) for value in numbers):
@@ -100,11 +100,12 @@ def main(argv):
         table = {}
         for law in ptat.LAWS:
             core = laws["tt_nom"][law]["current_a"]
-            coefficient_value = ptat.coefficient(core)
+            # dVREF/dT is zero at T0 for the current's slope there, not for the slope over the range of (6).
+            slope = ptat.slope_at(core)
             output_a = OUTPUT_SHARE * ptat.at(core, ptat.T0_C)
-            table[law] = {"tc_ptat_per_k": coefficient_value, "output_a": output_a,
-                          "devices": {device.name: solve_device(condition, fits[device.name], coefficient_value,
-                                                                output_a) for device in DEVICES}}
+            table[law] = {"tc_ptat_per_k": ptat.coefficient(core), "slope_t0_per_k": slope, "output_a": output_a,
+                          "devices": {device.name: solve_device(condition, fits[device.name], slope, output_a)
+                                      for device in DEVICES}}
     except (ModelError, OSError) as error:
         print(f"solve: FAIL: {error}")
         return 1
@@ -116,8 +117,8 @@ def main(argv):
           f"gives {printed_value:.4f}.")
     for law in ptat.LAWS:
         entry = table[law]
-        print(f"\n{law} law: TC_PTAT {entry['tc_ptat_per_k']:.4e} 1/K, {entry['output_a'] * 1e6:.4f} uA per output "
-              f"at {ptat.T0_C:g} C, tt")
+        print(f"\n{law} law: TC_PTAT {entry['tc_ptat_per_k']:.4e} 1/K by (6), slope {entry['slope_t0_per_k']:.4e} 1/K "
+              f"at {ptat.T0_C:g} C, {entry['output_a'] * 1e6:.4f} uA per output at {ptat.T0_C:g} C, tt")
         print("device    i_f0      VREF V   W/L")
         for name, solution in entry["devices"].items():
             print(f"{name:<9} {solution['level']:8.3f}  {solution['vref_v']:.4f}  {solution['aspect']:.4f}")

@@ -1,16 +1,14 @@
 import json
 import math
 import os
-import sys
+import re
 from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "analysis"))
-import ptat  # noqa: E402
-from spice import BOLTZMANN, CHARGE, ZERO_C, ModelError  # noqa: E402
+import ptat
+from spice import BOLTZMANN, CHARGE, ZERO_C, ModelError
 
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
 
@@ -42,6 +40,22 @@ def test_coefficient_of_a_proportional_current_is_one_over_t0():
 def test_coefficient_of_a_falling_current_is_negative():
     current = [2e-9 * (500 - temp) for temp in ptat.TEMPS_C]
     assert ptat.coefficient(current) == pytest.approx(-1 / 473, rel=1e-9)
+
+
+def curved(slope, square):
+    return [1e-6 * (1 + slope * (temp - 27) + square * (temp - 27) ** 2) for temp in ptat.TEMPS_C]
+
+
+@pytest.mark.parametrize("slope, square", [(3.3e-3, 0.0), (5.8e-3, 4e-6), (-2e-3, -1e-5)])
+def test_slope_at_t0_of_a_quadratic_current(slope, square):
+    assert ptat.slope_at(curved(slope, square)) == pytest.approx(slope, rel=1e-9)
+
+
+def test_slope_at_t0_differs_from_the_slope_over_the_range_of_a_curved_current():
+    # Equation (6) takes the least-squares slope over -40 to 125 C, whose middle lies at 42.5 C, so a current
+    # that bends upward has a larger TC_PTAT than its slope at 27 C: 2 x 4e-6 x 15.5 K = 1.24e-4 more.
+    current = curved(5.8e-3, 4e-6)
+    assert ptat.coefficient(current) - ptat.slope_at(current) == pytest.approx(1.24e-4, rel=0.02)
 
 
 def wrdata_rows(count=2):
@@ -165,3 +179,64 @@ def test_card_ratio_is_the_flat_ratio_over_the_card_factor(core):
 def test_card_core_holds_the_flat_resistance_at_tnom(core):
     flat, card = (core[law]["resistance_ohm"] for law in ptat.LAWS)
     assert ptat.at(card, 25) == pytest.approx(ptat.at(flat, 25), rel=1e-5)
+
+
+RESISTANCE = 54e3
+STEP = BOLTZMANN * (numpy.array(ptat.TEMPS_C) + ZERO_C) / CHARGE * math.log(8)
+
+
+def fake_core(monkeypatch, factors):
+    """ngspice stood in for by a core whose emitter-base step on run k is phi_t ln 8 times factors[k - 1]."""
+    runs = []
+    monkeypatch.setattr(ptat, "corner_cards", lambda library, process, res: [])
+
+    def simulate(ngspice, folder, name, text):
+        runs.append(text)
+        step = STEP * factors[min(len(runs), len(factors)) - 1]
+        words = []
+        for law in ptat.LAWS:
+            source = re.search(rf"^B{law}_one 0 \S+ I = pwl\(temper, ([^)]*)\)", text, re.M).group(1).split(", ")
+            current = numpy.array([float(value) for value in source[1::2]])
+            words.append((step, numpy.zeros_like(step), RESISTANCE * current))
+        rows = []
+        for index, temp in enumerate(ptat.TEMPS_C):
+            rows.append(" ".join(f"{temp:g} {column[index]:.15e}" for group in words for column in group))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "ptat.txt").write_text("\n".join(rows) + "\n")
+        return "", Path(folder) / f"{name}.log"
+
+    monkeypatch.setattr(ptat, "simulate", simulate)
+    return runs
+
+
+def steps(ratios):
+    """Factors of the step on successive runs, each the last one times the next ratio, from 1.01."""
+    factors = [1.01]
+    for ratio in ratios:
+        factors.append(factors[-1] * ratio)
+    return factors
+
+
+@pytest.mark.parametrize("change, settles", [(0.9e-6, True), (1.1e-6, False)])
+def test_core_settles_only_within_its_tolerance(tmp_path, monkeypatch, change, settles):
+    runs = fake_core(monkeypatch, steps([1 + change] * 10))
+    if settles:
+        result = ptat.core("library", "ngspice", tmp_path, "tt", "nom")
+        assert len(runs) == 2
+        assert result["flat"]["current_a"] == pytest.approx(list(STEP * 1.01 * (1 + change) / RESISTANCE), rel=1e-9)
+    else:
+        with pytest.raises(ModelError, match="did not settle within 8 runs"):
+            ptat.core("library", "ngspice", tmp_path, "tt", "nom")
+        assert len(runs) == ptat.ITERATIONS
+
+
+@pytest.mark.parametrize("last_run, settles", [(8, True), (9, False)])
+def test_core_settles_only_within_its_run_limit(tmp_path, monkeypatch, last_run, settles):
+    # Runs 2 to last_run - 1 each change the current by 3e-6, and the run after holds it.
+    runs = fake_core(monkeypatch, steps([1 + 3e-6] * (last_run - 2) + [1.0]))
+    if settles:
+        ptat.core("library", "ngspice", tmp_path, "tt", "nom")
+        assert len(runs) == last_run
+    else:
+        with pytest.raises(ModelError, match="did not settle within 8 runs"):
+            ptat.core("library", "ngspice", tmp_path, "tt", "nom")

@@ -1,17 +1,17 @@
+import dataclasses
 import json
 import math
 import os
-import sys
 from pathlib import Path
 
 import pytest
 
+import ptat
+import size
+import ztc
+from spice import ZERO_C, ModelError
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "analysis"))
-import ptat  # noqa: E402
-import size  # noqa: E402
-import ztc  # noqa: E402
-from spice import ZERO_C, ModelError  # noqa: E402
 
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
 SIZING = json.loads((ROOT / "analysis" / "sizing.json").read_text())
@@ -27,7 +27,7 @@ def built(kind):
 
 @pytest.mark.parametrize("kind", ["svt", "lvt", "nvt"])
 def test_predicted_vref_agrees_with_ngspice(tmp_path, kind):
-    # We saw 0.68935, 0.58302 and 0.22164 V from ngspice, with the prediction 1.59, 1.25 and -1.21 mV off.
+    # We saw 0.68935, 0.58302 and 0.22164 V from ngspice, with the prediction 1.92, 1.51 and -0.53 mV off.
     entry = SIZING["outputs"][kind]
     simulated = size.simulate_vref(LIBRARY, "ngspice", tmp_path, built(kind), entry["current_ua"] * 1e-6)
     holds, difference = size.agreement(entry["vref_predicted_v"], simulated)
@@ -178,3 +178,106 @@ def test_finer_keeps_to_the_grid_and_leaves_out_the_device(coarse):
 def test_finer_leaves_native_chains_alone():
     assert size.finer(built("nvt")) == []
 
+
+
+def fake_outputs(monkeypatch, value, text=None):
+    """ngspice stood in for by outputs that sit at value at every temperature, or by the given text."""
+    monkeypatch.setattr(size, "corner_cards", lambda library, process, res: [])
+
+    def simulate(ngspice, folder, name, deck):
+        count = deck.count("wrdata outputs.txt") and len(deck.split("wrdata outputs.txt ")[1].split("\n")[0].split())
+        rows = [" ".join(f"{temp:g} {value + 1e-5 * temp:.9e}" for _ in range(count)) for temp in ptat.TEMPS_C]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "outputs.txt").write_text(text if text is not None else "\n".join(rows) + "\n")
+        return "", Path(folder) / f"{name}.log"
+
+    monkeypatch.setattr(size, "simulate", simulate)
+
+
+@pytest.mark.parametrize("level, inside", [(0.00041, True), (0.00039, False), (1.79874, True), (1.79876, False)])
+def test_evaluate_keeps_every_output_inside_0_to_1_8_v(tmp_path, monkeypatch, level, inside):
+    # The outputs run from level - 0.4 mV at -40 C to level + 1.25 mV at 125 C, so each case lies 10 uV inside or
+    # past an end.
+    fake_outputs(monkeypatch, level)
+    devices = [device("a", 1.2)]
+    if inside:
+        result = size.evaluate("library", "ngspice", tmp_path, devices, laws_of({}), LOCKED)
+        assert set(result) == {("a", "flat"), ("a", "card")}
+    else:
+        with pytest.raises(ModelError, match="a under the flat law leaves 0 to 1.8 V"):
+            size.evaluate("library", "ngspice", tmp_path, devices, laws_of({}), LOCKED)
+
+
+@pytest.mark.parametrize("text", ["", "25 0.6 25 0.6\n", "not numbers at all\n"], ids=["empty", "one row", "words"])
+def test_evaluate_of_garbled_outputs_fails(tmp_path, monkeypatch, text):
+    fake_outputs(monkeypatch, 0.6, text)
+    with pytest.raises(ModelError, match="outputs.txt"):
+        size.evaluate("library", "ngspice", tmp_path, [device("a", 1.2)], laws_of({}), LOCKED)
+
+
+def output_entry(difference_mv):
+    holds, difference = size.agreement(0.6 + difference_mv * 1e-3, 0.6)
+    return {"vref_predicted_v": 0.6 + difference * 1e-3, "vref_simulated_v": 0.6, "vref_agrees": holds}
+
+
+@pytest.mark.parametrize("misses", [("svt",), ("nvt",), ("lvt", "nvt")])
+def test_check_agreement_fails_on_each_miss_and_names_it(misses):
+    outputs = {kind: output_entry(20.001 if kind in misses else 19.999) for kind in ("svt", "lvt", "nvt")}
+    with pytest.raises(ModelError, match="by more than 20 mV") as error:
+        size.check_agreement(outputs)
+    assert all(f"{kind} 0.6200 V" in str(error.value) for kind in misses)
+    size.check_agreement({kind: output_entry(19.999) for kind in ("svt", "lvt", "nvt")})
+
+
+def locked_table(values):
+    """Fault devices with TC_eff given per (units, law, pairing) over the locked corners, 400 elsewhere."""
+    table = {pairing: {} for pairing in ptat.PAIRINGS}
+    for units, figures in values.items():
+        for pairing in ptat.PAIRINGS:
+            for law in ptat.LAWS:
+                table[pairing][(f"f{units}", law)] = (figures.get((law, pairing), 400.0), 0.6)
+    return table
+
+
+def faults(units):
+    return [dataclasses.replace(device(f"f{count}", 1.215), parallel=count) for count in units]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pairing", [("tt", "nom"), ("ff", "low")])
+def test_choose_fault_needs_the_margin_at_every_locked_corner_under_both_laws(order, pairing):
+    # Two units miss the margin by 0.01 at one corner under the card law; three pass it by 0.01.
+    values = {2: {("card", pairing): 349.99}, 3: {("card", pairing): 350.01}}
+    fault = size.choose_fault(locked_table(values), faults([2, 3])[::order])
+    assert fault.parallel == 3
+    least, where = size.fault_margin(locked_table(values), "f3")
+    assert least == pytest.approx(100.01) and where == f"card law, {pairing[0]}, res {pairing[1]}"
+
+
+@pytest.mark.parametrize("first, second", [(360.0, 355.0), (355.0, 360.0)])
+def test_fault_margin_takes_the_least_of_either_law(first, second):
+    values = {2: {("flat", ("ss", "high")): first, ("card", ("ss", "high")): second}}
+    least, where = size.fault_margin(locked_table(values), "f2")
+    assert least == pytest.approx(105.0)
+    assert where == ("card" if second < first else "flat") + " law, ss, res high"
+
+
+def test_choose_fault_without_a_failing_width_fails():
+    with pytest.raises(ModelError, match="no standard-VT fault up to 3 units misses"):
+        size.choose_fault(locked_table({2: {("flat", ("tt", "nom")): 300.0}, 3: {("card", ("ff", "low")): 349.0}}),
+                          faults([2, 3]))
+
+
+def native(series, parallel):
+    return ztc.Device(f"n{series}_{parallel}", "nvt", ztc.NVT, 0.7, 0.9, series, parallel)
+
+
+@pytest.mark.parametrize("best, inside", [(0, False), (1, True), (2, False)])
+def test_inside_fails_when_the_best_lies_at_an_end_of_the_search(best, inside):
+    chains = [native(20, 1), native(10, 1), native(4, 1)]
+    table = table_of({chain.name: {"card": 300.0 if index == best else 500.0} for index, chain in enumerate(chains)})
+    if inside:
+        assert size.inside(table, chains, "card", "card_locked").name == chains[best].name
+    else:
+        with pytest.raises(ModelError, match="is the best under the card law at the end of the search"):
+            size.inside(table, chains[::-1], "card", "card_locked")

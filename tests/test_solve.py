@@ -1,16 +1,16 @@
 import json
 import math
-import sys
 from pathlib import Path
 
 import pytest
+import sympy
+
+import fit
+import solve
+import ztc
+from spice import BOLTZMANN, CHARGE, ZERO_C, ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "analysis"))
-import fit  # noqa: E402
-import solve  # noqa: E402
-import ztc  # noqa: E402
-from spice import BOLTZMANN, CHARGE, ZERO_C, ModelError  # noqa: E402
 
 T0_K = 27 + ZERO_C
 SIZING = json.loads((ROOT / "analysis" / "sizing.json").read_text())
@@ -78,7 +78,6 @@ def slope_at_t0(result, output_a, coefficient, aspect, step=0.01):
 
 
 def test_solved_level_sets_the_slope_to_zero(condition):
-    # We saw i_f0 29.46 and W/L 0.1315 at 0.5036 uA, with a slope of 6e-15 V/K, against 0.26 mV/K at twice the level.
     coefficient = 1 / T0_K
     solution = solve.solve_device(condition, STANDARD, coefficient, OUTPUT_A)
     assert solution["aspect"] == pytest.approx(OUTPUT_A / (STANDARD.isq_a * solution["level"]), rel=1e-9)
@@ -90,6 +89,23 @@ def test_solved_level_sets_the_slope_to_zero(condition):
 def test_current_falling_with_temperature_has_no_level(condition):
     with pytest.raises(ModelError, match="expected one inversion level .* found 0"):
         solve.solve_device(condition, STANDARD, -1 / T0_K, OUTPUT_A)
+
+
+@pytest.mark.parametrize("roots, count", [((), 0), ((5.0,), 1), ((5.0, 50.0), 2), ((0.002, 9e4), 2),
+                                          ((0.0009,), 0), ((1.1e5,), 0)])
+def test_solve_device_needs_exactly_one_level_in_its_range(roots, count):
+    # A stand-in condition whose roots in i_f0 are given; the search runs from 0.001 to 1e5.
+    right = sympy.Integer(1)
+    for root in roots:
+        right *= solve.level - root
+    if not roots:
+        right = solve.level + 1
+    stand_in = sympy.Eq(sympy.Integer(0), right, evaluate=False)
+    if count == 1:
+        assert solve.solve_device(stand_in, STANDARD, 1 / T0_K, OUTPUT_A)["level"] == pytest.approx(roots[0])
+    else:
+        with pytest.raises(ModelError, match=f"expected one inversion level from 0.001 to 1e5 .* found {count}"):
+            solve.solve_device(stand_in, STANDARD, 1 / T0_K, OUTPUT_A)
 
 
 def test_load_of_garbled_json_fails(tmp_path):
@@ -105,7 +121,8 @@ def test_load_of_a_missing_file_fails(tmp_path):
 
 def test_load_of_a_table_without_a_device_fails(tmp_path):
     devices = {device.name: {"level": 20.0, "vref_v": 0.7, "aspect": 0.2} for device in ztc.DEVICES}
-    table = {law: {"tc_ptat_per_k": 3.3e-3, "output_a": 5e-7, "devices": dict(devices)} for law in ("flat", "card")}
+    table = {law: {"tc_ptat_per_k": 3.3e-3, "slope_t0_per_k": 3.2e-3, "output_a": 5e-7, "devices": dict(devices)}
+             for law in ("flat", "card")}
     (tmp_path / "solve.json").write_text(json.dumps(table))
     assert solve.load(tmp_path / "solve.json") == table
     del table["card"]["devices"]["nvt_n8"]

@@ -1,16 +1,12 @@
 import dataclasses
 import math
-import sys
-from pathlib import Path
 
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "analysis"))
-import ztc  # noqa: E402
-from ptat import TEMPS_C  # noqa: E402
-from spice import ModelError  # noqa: E402
+import ztc
+from ptat import T0_C, TEMPS_C
+from spice import ModelError
 
 DEVICE = next(device for device in ztc.DEVICES if device.name == "lvt_l4")
 OTHER = next(device for device in ztc.DEVICES if device.name == "svt_l4")
@@ -31,6 +27,24 @@ def test_device_lines_and_aspect():
     assert len(lines) == 6
     assert lines[0] == "Xtop_0_0 top top top_0_1 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4"
     assert lines[1] == "Xtop_0_1 top_0_1 top 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4"
+    apart = chain.lines("top", "gate")
+    assert apart[0] == "Xtop_0_0 top gate top_0_1 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4"
+    assert all(line.split()[2] == "gate" for line in apart)
+
+
+def test_weak_inversion_sweep_reads_back_and_is_not_taken_for_a_ztc_sweep(tmp_path):
+    gate = ztc.WEAK.gate
+    assert gate[0] == pytest.approx(-0.6) and gate[-1] == pytest.approx(1.0) and len(gate) == 321
+    current = 1e-12 * numpy.exp(gate / 0.04)[None, :]
+    path = tmp_path / "weak.tsv"
+    ztc.write(path, DEVICE, "tt", numpy.array([T0_C]), gate, current, ztc.WEAK)
+    data = ztc.read_sweep(path, DEVICE, ztc.WEAK)
+    assert numpy.allclose(data.current, current, rtol=1e-9, atol=0) and list(data.temps) == [T0_C]
+    with pytest.raises(ModelError, match="not a ZTC sweep of lvt_l4"):
+        ztc.read_sweep(path, DEVICE)
+    ztc.write(path, DEVICE, "tt", TEMPS, GATE, smooth())
+    with pytest.raises(ModelError, match="not a weak-inversion sweep of lvt_l4"):
+        ztc.read_sweep(path, DEVICE, ztc.WEAK)
 
 
 def test_sweep_reads_back_what_write_left(tmp_path):
@@ -123,6 +137,17 @@ def test_ztc_point_of_a_known_crossing(zero_v):
     assert abs(gate - zero_v) <= ztc.STEP_V
     hand = I0_A * math.exp((zero_v - V0_V) / SLOPE_V) / DEVICE.aspect
     assert density == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("zero_v, found", [(0.0523, False), (0.0573, True)])
+def test_ztc_point_just_inside_and_past_the_lowest_gate_voltage(zero_v, found):
+    # Crossings are taken from the first step above 0.05 V, so one between 0.050 and 0.055 V is left out.
+    data = crossing(lambda vg: zero_v - vg)
+    if found:
+        assert abs(ztc.ztc_point(data)[0] - zero_v) <= ztc.STEP_V
+    else:
+        with pytest.raises(ModelError, match="expected one ZTC point in the sweep, found 0"):
+            ztc.ztc_point(data)
 
 
 FACTORS = {
