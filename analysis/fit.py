@@ -113,11 +113,13 @@ def residual_mv(miss):
     return float(numpy.sqrt(numpy.mean(miss ** 2)) * 1e3), float(numpy.max(abs(miss)) * 1e3)
 
 
-def fit(data, n, iterations=ITERATIONS, limit_mv=RESIDUAL_LIMIT_MV):
+def fit(data, n, iterations=None, limit_mv=None):
     """VT0, aVT0, ISQ and a_mu by Levenberg-Marquardt least squares of ln ID over the window, with n given.
 
     The residual is that of VG by equation (4) over the same points, since VG is the output. A fit that does not
-    settle within the iterations, or leaves a residual past limit_mv, fails."""
+    settle within the iterations, or leaves a residual past limit_mv, fails. Both default to the module's."""
+    iterations = iterations or ITERATIONS
+    limit_mv = limit_mv or RESIDUAL_LIMIT_MV
     current, temps, gates = window(data)
     aspect = data.device.aspect
     parameters = numpy.array([0.5, -1e-3, math.log(1e-7), -1.5])

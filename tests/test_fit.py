@@ -207,3 +207,41 @@ def test_fit_of_the_simulated_sweep_meets_equation_four(simulated):
     data, result = simulated
     assert result.points > 500
     assert result.rms_mv < 3 and result.worst_mv < 6
+
+
+def made_up_folder(folder):
+    """Sweeps of every device by the made-up parameters, as ztc.py leaves them."""
+    for device in ztc.DEVICES:
+        current = numpy.array([fit.model(made_up_values(), GATE, temp, device.aspect, MADE_UP["n"]) for temp in TEMPS])
+        ztc.write(folder / f"{device.name}.tsv", device, "tt", TEMPS, GATE, current)
+        weak = weak_sweep(MADE_UP["n"])
+        ztc.write(folder / f"{device.name}_weak.tsv", device, "tt", weak.temps, weak.gate, weak.current, ztc.WEAK)
+
+
+def run_main(folder, capsys):
+    code = fit.main(["fit.py", "--folder", str(folder), "--out", str(folder / "fit.json")])
+    return code, capsys.readouterr().out
+
+
+def test_main_passes_on_sweeps_that_the_model_meets(tmp_path, capsys):
+    made_up_folder(tmp_path)
+    code, out = run_main(tmp_path, capsys)
+    assert code == 0 and set(fit.load(tmp_path / "fit.json")) == {device.name for device in ztc.DEVICES}
+
+
+def test_main_fails_on_a_fit_that_does_not_settle(tmp_path, capsys, monkeypatch):
+    made_up_folder(tmp_path)
+    monkeypatch.setattr(fit, "ITERATIONS", 2)
+    code, out = run_main(tmp_path, capsys)
+    assert code == 1 and "fit: FAIL: svt_l4: the fit did not settle within 2 iterations" in out
+
+
+def test_main_fails_on_a_residual_past_its_limit(tmp_path, capsys):
+    # The native chain of 16 at 125 C carries 20 % less current than the model, which (4) cannot follow.
+    made_up_folder(tmp_path)
+    device = next(device for device in ztc.DEVICES if device.name == "nvt_n16")
+    data = ztc.read_sweep(tmp_path / "nvt_n16.tsv", device)
+    data.current[-1] *= 0.8
+    ztc.write(tmp_path / "nvt_n16.tsv", device, "tt", data.temps, data.gate, data.current)
+    code, out = run_main(tmp_path, capsys)
+    assert code == 1 and "fit: FAIL: nvt_n16: equation (4) misses VG by" in out
