@@ -6,8 +6,9 @@ the architecture) and, for each, the test or run in this project that covers
 it. The plan is Midrib architecture, cited below as "the plan" with its
 section. The table follows the review's numbering. R1 to R12 come from
 its review of the plan, R13 to R21 from its review of the changed plan
-and the schematic probe that went with it, and R22 to R24 from its review
-of the layout step.
+and the schematic probe that went with it, R22 to R24 from its review
+of the layout step, R25 to R29 from its review of the hand analysis as
+built, and R30 to R34 from its review of step 8.
 
 R8, R9 and R24 are covered for the guard rings and the PNP array, and R10
 for MOS devices, PNP emitters, resistor bodies and MiM plates, by tests that
@@ -54,7 +55,7 @@ Findings
        output as the chains that are built, and ``analysis/size.py`` fits
        the chosen chains once more. The prediction test in
        ``tests/test_size.py`` holds all three outputs to 20 mV against
-       ngspice at 27 °C and tt, and the chains agree to 1.2 mV (Hand
+       ngspice at 27 °C and tt, and the chains agree to 0.5 mV (Hand
        analysis of the ZTC outputs, section Results). ``tc_nvt`` is a
        stretch row and waits for the reference schematic, with no pending
        row.
@@ -408,6 +409,144 @@ Findings
        declared outer p-tap or deep n-well ring. Each case fails, and the
        same rings left whole pass. No row of ``signoff/pending`` named
        this finding.
+   * - R25
+     - The fit does not identify its parameters.
+     - The standard-VT fit gave n 1.16, while the weak-inversion gm/ID peak
+       of the same device gives 1.47. Moving the fit window's lower edge
+       moved n from 1.15 to 0.415, with VT0 and ISQ trading against it.
+     - medium
+     - n from the weak-inversion gm/ID of each device, held above 1, and
+       VT0, αVT0, ISQ and αµ fitted with n fixed.
+     - A test of one n and one αVT0 against figures read from the raw
+       sweep.
+     - Built. ``analysis/fit.py`` takes n from a weak-inversion sweep of
+       each device at 27 °C and fits the rest over the operating currents.
+       ``tests/test_fit.py`` holds the standard-VT n within 5 % of the peak
+       of gm/ID of its raw diode-connected sweep, and its αVT0 within 20 %
+       of the slope of the gate voltage where gm/ID falls to two thirds of
+       that peak. n is now 1.483 and αVT0 -0.354 mV/K against 1.477 and
+       -0.345 from the raw sweep (Hand analysis of the ZTC outputs, section
+       Results).
+   * - R26
+     - Equation (5) is given the wrong PTAT slope.
+     - The solve took the least-squares slope over the range, 6.246e-3 /K
+       under the card law, where dVREF/dT = 0 at 27 °C needs the slope at
+       27 °C, 5.814e-3 /K. The solved standard-VT W/L was 0.283 against an
+       ngspice crossing near 0.231. The native optimum under the card law
+       lay beyond the searched W/L of 0.2.
+     - high
+     - The slope at 27 °C in the solve, with TC_PTAT of equation (6) kept
+       as the reported figure, and the native search widened until its
+       optimum lies inside.
+     - A test of the solved W/L against the ngspice zero crossing under
+       both laws.
+     - Built. ``analysis/crossing.py`` finds the crossing in ngspice for
+       three devices and fails ``make analysis`` when the standard-VT
+       solve lies more than 10 % from it. The standard-VT solve now lies
+       1.0 % (flat) and 9.0 % (card) from the crossing.
+       ``tests/test_crossing.py`` repeats the comparison for all three
+       devices, and the native chain under the card law, 11.9 % off, is a
+       listed miss. The native search runs to W/L 0.4, and ``size.py``
+       fails if the best chain under either law lies at an end of it.
+   * - R27
+     - CI is red on another CPU.
+     - ``analysis-check`` compared the regenerated sizing file byte for
+       byte, and its numbers differ from about the eleventh digit between
+       hosts.
+     - high
+     - The decisive fields compared exactly and every other number within
+       a stated relative tolerance.
+     - Comparison tests just inside and past the tolerance, and ``.ci/run``
+       on a clean clone.
+     - Built. ``analysis/compare.py`` compares the leaf, model, unit sizes,
+       counts, rule, pairings and fault width exactly and other numbers
+       within 1e-6, and ``tests/test_compare.py`` holds it.
+       ``make analysis-check`` passes with and without the environment of
+       the review that reproduces the other host.
+   * - R28
+     - Misses are recorded and passed over.
+     - ``size.py`` wrote ``vref_agrees: false`` and exited 0, the fit's
+       convergence was not checked, and nothing limited the fit residual.
+     - medium
+     - ``make analysis`` fails on a VREF miss past 20 mV, an unsettled fit
+       and a residual past a stated limit.
+     - Tests of each failure.
+     - Built. ``tests/test_fit.py`` shows ``fit.py`` exiting 1 on a fit
+       that does not settle and on a residual past its 30 mV limit, and
+       ``tests/test_size.py`` shows the sizing failing on a VREF 20.001 mV
+       off. The test of the last stops at the function that ``size.py``
+       calls before it writes the sizes, not at the whole script.
+   * - R29
+     - Limits without a case past them, and errors in the document.
+     - No case just past the PTAT core's tolerance or run limit,
+       ``ztc_point``'s 0.05 V window, ``evaluate``'s 0 to 1.8 V range,
+       ``solve_device`` with no bracket or two, ``worst_mv`` with misses of
+       both signs in both orders, or a garbled ``outputs.txt``. The
+       document said that √(1+i_f0)+1 tends to 1 in weak inversion.
+     - low
+     - The cases written, failing ones kept as listed misses, and the
+       document corrected with a table of solved W/L against the crossing.
+     - The new tests and the document's table.
+     - Built. The cases are in ``tests/test_ptat.py``, ``test_ztc.py``,
+       ``test_size.py``, ``test_solve.py`` and ``test_fit.py``, and all
+       pass. Hand analysis of the ZTC outputs now describes the searches
+       that ``size.py`` runs and gives the table (sections Steps and
+       Results).
+   * - R30
+     - The planned worst-case distance is wrong for three kinds of row.
+     - A row with no per-sample bound, a magnitude row and a row sampled
+       away from its worst corner each give a misleading β.
+     - high
+     - β only for rows with a per-sample bound, on the signed figure, with
+       the corner of its samples and its 95 % interval. The plan, section
+       Design centring.
+     - The centring tests.
+     - Step 8. Pending under ``midrib:analysis:beta_wc``.
+   * - R31
+     - The centring script has no per-sample figures to read.
+     - Sign-off keeps 40 values only for a row that every sample must
+       hold.
+     - high
+     - Our own stretch rows with 40 samples for each figure that the table
+       needs.
+     - The centring tests and the CI print.
+     - Step 8. Pending under ``midrib:analysis:beta_wc``.
+   * - R32
+     - The width fault fails only under the flat resistor law.
+     - Twice the chosen width as one device gives 230, 250 and 201 ppm/°C
+       under the card law at the locked corners, so the card-law row would
+       pass it.
+     - medium
+     - The analysis searches for a width that fails both laws by a stated
+       margin, and a second fault entry aims at the card-law row.
+     - The analysis repair's test and the ``ztc_width`` fault entries.
+     - The analysis is built. ``size.py`` takes the fewest whole units of
+       the standard-VT leaf in parallel that miss 250 ppm/°C by more than
+       100 under both laws at every locked corner, four units at 426 ppm/°C
+       or more (Hand analysis of the ZTC outputs, section Fault width), and
+       ``tests/test_size.py`` holds the choice just inside and past the
+       margin. The fault entries wait for the reference and are pending
+       under ``midrib:fault:ztc_width``.
+   * - R33
+     - A Verilog-A model checked at one point can have the wrong
+       temperature or supply law.
+     - A model with the sign of its temperature term swapped passes at
+       27 °C and is 13.5 mV off at 125 °C.
+     - medium
+     - The model run through the temp and line decks at three corners,
+       with a sign-swapped patch that must fail.
+     - The views tests.
+     - Step 8. Pending under ``midrib:view:veriloga``.
+   * - R34
+     - LEF and symbol can carry the wrong pin use, direction and order.
+     - A bare ``port make`` gives no direction or use in the LEF, and a
+       symbol with pins in another order netlists VDD onto an output.
+     - medium
+     - Class and use on every port from one port table, the symbol's pin
+       order from the ``.subckt`` line, and ``ports`` in the block's cell.
+     - The views tests and LVS with ``ports``.
+     - Step 8. Pending under ``midrib:view:lef`` and
+       ``midrib:view:symbol``.
 
 Second review
 -------------

@@ -13,8 +13,8 @@ The machine must have Magic, Netgen, KLayout, ngspice and `signoff` on the path,
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell, the test tile of each MOS leaf, and the test instances of every primitive |
-| `make analysis` | runs the hand analysis of the ZTC outputs and writes their sizes to `analysis/sizing.json` (about 80 s) |
-| `make test` | runs the unit tests, builds everything, runs the ring closure and centroid checks and the overhang measurement, runs the hand analysis again and compares its sizes with `analysis/sizing.json`, runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
+| `make analysis` | runs the hand analysis of the ZTC outputs, checks its solution against an ngspice zero crossing, and writes their sizes to `analysis/sizing.json` (about 90 s) |
+| `make test` | runs the unit tests, builds everything, runs the ring closure and centroid checks and the overhang measurement, runs the hand analysis again and compares its sizes with `analysis/sizing.json` (decisive fields exactly, other numbers within a relative tolerance), runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
 
 Other targets are `leaves`, `tiles`, `instances`, `rings` (the ring closure check), `centroid` (the centroid check of matched groups), `overhang` (how far each leaf's layers reach past its box), `signoff-primitives`, `signoff-ztcref`, `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
