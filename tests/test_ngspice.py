@@ -1,13 +1,8 @@
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "analysis"))
-import ngspice  # noqa: E402
-from scripts import fake_ngspice  # noqa: E402
-from spice import ModelError  # noqa: E402
+import ngspice
+from scripts import fake_ngspice
+from spice import ModelError
 
 BODY = ["Xdut a b pair_lvt", "Ibias a 0 1u", ".control", "op", "print v(a)", ".endc"]
 
