@@ -473,9 +473,10 @@ Findings
      - Tests of each failure.
      - Built. ``tests/test_fit.py`` shows ``fit.py`` exiting 1 on a fit
        that does not settle and on a residual past its 30 mV limit, and
-       ``tests/test_size.py`` shows the sizing failing on a VREF 20.001 mV
-       off. The test of the last stops at the function that ``size.py``
-       calls before it writes the sizes, not at the whole script.
+       ``tests/test_size.py`` shows ``size.py`` exiting 1 without writing
+       the sizes when ngspice's VREF misses the prediction, with its other
+       inputs stood in for, and the agreement failing on a VREF 20.001 mV
+       off.
    * - R29
      - Limits without a case past them, and errors in the document.
      - No case just past the PTAT core's tolerance or run limit,

@@ -4,8 +4,10 @@ import math
 import os
 from pathlib import Path
 
+import numpy
 import pytest
 
+import fit
 import ptat
 import size
 import ztc
@@ -281,3 +283,39 @@ def test_inside_fails_when_the_best_lies_at_an_end_of_the_search(best, inside):
     else:
         with pytest.raises(ModelError, match="is the best under the card law at the end of the search"):
             size.inside(table, chains[::-1], "card", "card_locked")
+
+
+def made_up_sweeps(device):
+    """A ZTC sweep and a weak-inversion sweep of the ACM model with fixed parameters, as ztc.sweeps returns them."""
+    temps = numpy.array(ptat.TEMPS_C, dtype=float)
+    values = (0.45, -6e-4, math.log(1.1e-7), -1.2)
+    current = numpy.array([fit.model(values, ztc.ZTC.gate, temp, device.aspect, 1.2) for temp in temps])
+    weak_gate = ztc.WEAK.gate
+    weak = numpy.array([fit.model(values, weak_gate, ptat.T0_C, device.aspect, 1.2)]) + 1e-13
+    return (ztc.Sweep(device, temps, ztc.ZTC.gate, current, "tt"),
+            ztc.Sweep(device, numpy.array([ptat.T0_C]), weak_gate, weak, "tt"))
+
+
+def test_main_fails_on_a_predicted_vref_that_misses_simulation(tmp_path, monkeypatch, capsys):
+    # Everything but the agreement is stood in for: the tables, the sweeps, and an ngspice VREF of 0 V.
+    (tmp_path / "ptat.json").write_text(json.dumps(laws_of({})))
+    devices = {device.name: {"level": 10.0, "vref_v": 0.6, "aspect": 0.2} for device in ztc.DEVICES}
+    (tmp_path / "solve.json").write_text(json.dumps(
+        {law: {"tc_ptat_per_k": 3.3e-3, "slope_t0_per_k": 3.3e-3, "output_a": 5e-7, "devices": devices}
+         for law in ptat.LAWS}))
+
+    def evaluate_all(library, ngspice, folder, candidates, laws):
+        figure = {device.name: 400.0 if device.name.startswith("svt_fault") else 100 + 1e3 * abs(device.aspect - 0.2)
+                  for device in candidates}
+        return {pairing: {(name, law): (value, 0.6) for name, value in figure.items() for law in ptat.LAWS}
+                for pairing in ptat.PAIRINGS}
+
+    monkeypatch.setattr(size, "combined_library", lambda given: "library")
+    monkeypatch.setattr(size, "evaluate_all", evaluate_all)
+    monkeypatch.setattr(size.ztc, "sweeps", lambda library, ngspice, folder, device: made_up_sweeps(device))
+    monkeypatch.setattr(size, "simulate_vref", lambda *arguments: 0.0)
+    code = size.main(["size.py", "--folder", str(tmp_path), "--ptat", str(tmp_path / "ptat.json"),
+                      "--solve", str(tmp_path / "solve.json"), "--out", str(tmp_path / "sizing.json")])
+    out = capsys.readouterr().out
+    assert code == 1 and "size: FAIL: equation (4) misses the simulated VREF by more than 20 mV: svt " in out
+    assert not (tmp_path / "sizing.json").exists()
