@@ -25,11 +25,8 @@ STANDARD = "svt_l6"
 
 
 def current_law(core):
-    """The output current near T0 as a quadratic in temper, through the same four temperatures as the solve's slope."""
-    temps = numpy.array(ptat.TEMPS_C, dtype=float)
-    near = numpy.sort(numpy.argsort(abs(temps - ptat.T0_C), kind="stable")[:4])
-    square, linear, constant = numpy.polyfit(temps[near] - ptat.T0_C,
-                                             solve.OUTPUT_SHARE * numpy.asarray(core)[near], 2)
+    """The output current near T0 as a quadratic in temper, the one whose slope the solve takes."""
+    square, linear, constant = ptat.near_quadratic(solve.OUTPUT_SHARE * numpy.asarray(core))
     shift = f"(temper - {ptat.T0_C:g})"
     return f"{constant:.9e} + {linear:.9e} * {shift} + {square:.9e} * {shift} * {shift}"
 

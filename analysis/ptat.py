@@ -115,11 +115,17 @@ def coefficient(current):
     return float(slope / numpy.interp(T0_C, TEMPS_C, current))
 
 
-def slope_at(current, temp_c=T0_C):
-    """dI/dT over I at temp_c, from a quadratic through the four temperatures of the sweep nearest to it."""
-    temps = numpy.array(TEMPS_C, dtype=float)
+def near_quadratic(values, temp_c=T0_C, temps=TEMPS_C):
+    """The quadratic in T - temp_c through the four temperatures of the sweep nearest to temp_c, as numpy.polyfit
+    gives it (square, linear, constant), for each column of values when it has more than one."""
+    temps = numpy.asarray(temps, dtype=float)
     near = numpy.sort(numpy.argsort(abs(temps - temp_c), kind="stable")[:4])
-    curve = numpy.polyfit(temps[near] - temp_c, numpy.asarray(current, dtype=float)[near], 2)
+    return numpy.polyfit(temps[near] - temp_c, numpy.asarray(values, dtype=float)[near], 2)
+
+
+def slope_at(current, temp_c=T0_C):
+    """dI/dT over I at temp_c, from the quadratic through the four temperatures of the sweep nearest to it."""
+    curve = near_quadratic(current, temp_c)
     return float(curve[1] / curve[2])
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 from ngspice import arguments, simulate
-from ptat import T0_C, TEMPERATURE_SWEEP, TEMPS_C
+from ptat import T0_C, TEMPERATURE_SWEEP, TEMPS_C, near_quadratic
 from spice import ModelError, combined_library, corner_cards, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,9 +111,7 @@ class Sweep:
 
     def slope_t0(self):
         """dID/dT at T0 at every gate voltage, from a quadratic through the four temperatures around it."""
-        near = numpy.argsort(abs(self.temps - T0_C))[:4]
-        fit = numpy.polyfit(self.temps[near] - T0_C, self.current[near], 2)
-        return fit[1]
+        return near_quadratic(self.current, T0_C, self.temps)[1]
 
 
 def deck(cards, device):
