@@ -56,7 +56,7 @@ def slope_factor(data):
     with numpy.errstate(divide="ignore", invalid="ignore"):
         ratio = numpy.gradient(numpy.log(current[usable]), data.gate[usable])
     peak = int(numpy.argmax(ratio))
-    if peak in (0, len(usable) - 1) or usable[peak] in (0, len(current) - 1):
+    if peak in (0, len(usable) - 1):
         raise ModelError(f"{data.device.name}: gm/ID peaks at the end of the weak-inversion sweep, "
                          f"{data.gate[usable[peak]]:.3f} V")
     factor = float(1 / (thermal(data.temps[0]) * ratio[peak]))
@@ -118,8 +118,8 @@ def fit(data, n, iterations=None, limit_mv=None):
 
     The residual is that of VG by equation (4) over the same points, since VG is the output. A fit that does not
     settle within the iterations, or leaves a residual past limit_mv, fails. Both default to the module's."""
-    iterations = iterations or ITERATIONS
-    limit_mv = limit_mv or RESIDUAL_LIMIT_MV
+    iterations = ITERATIONS if iterations is None else iterations
+    limit_mv = RESIDUAL_LIMIT_MV if limit_mv is None else limit_mv
     current, temps, gates = window(data)
     aspect = data.device.aspect
     parameters = numpy.array([0.5, -1e-3, math.log(1e-7), -1.5])
@@ -205,8 +205,8 @@ def main(argv):
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps({name: asdict(result) for name, result in fits.items()}, indent=1) + "\n")
     print(f"n from the peak of gm/ID at {T0_C:g} C above {LEAKAGE_A:g} A, then the ACM model fitted to ln ID for ID "
-          f"from {OPERATING_A[0] * 1e6:g} to {OPERATING_A[1] * 1e6:g} uA, -40 to 125 C, tt. The residual is that of VG by "
-          f"equation (4) over the same points, limit {RESIDUAL_LIMIT_MV:g} mV.")
+          f"from {OPERATING_A[0] * 1e6:g} to {OPERATING_A[1] * 1e6:g} uA, -40 to 125 C, tt. The residual is that of "
+          f"VG by equation (4) over the same points, limit {RESIDUAL_LIMIT_MV:g} mV.")
     print("device    VT0 V    aVT0 mV/K    n      ISQ nA   a_mu    rms mV  worst mV  points  iterations")
     for name, result in fits.items():
         print(f"{name:<9} {result.vt0_v:.4f}  {result.alpha_vt_v_per_k * 1e3:9.4f}  {result.n:6.4f}  "
