@@ -54,17 +54,23 @@ def figures(log):
     return values
 
 
+def run(ngspice, path):
+    try:
+        return subprocess.run([ngspice, "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                              timeout=600)
+    except FileNotFoundError:
+        raise SweepError(f"{ngspice} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SweepError(f"{path} ran past 600 s") from None
+
+
 def solve(folder, header, netlist, celsius, supply, ngspice="ngspice"):
     """The outputs at one point, by each method in turn until one passes the check."""
     folder.mkdir(parents=True, exist_ok=True)
     for index, method in enumerate(METHODS):
         path = folder / f"point_{index}.sp"
         path.write_text(deck(header, netlist, celsius, supply, method))
-        try:
-            done = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=600)
-        except FileNotFoundError:
-            raise SweepError(f"{ngspice} is not on PATH") from None
+        done = run(ngspice, path)
         log = done.stdout + done.stderr
         (folder / f"point_{index}.log").write_text(log)
         values = figures(log) if done.returncode == 0 else None
@@ -79,7 +85,10 @@ def nodes(path):
     for line in Path(path).read_text().splitlines():
         match = re.fullmatch(r"\s*([\w.#]+)\s*=\s*(\S+)\s*", line)
         if match and "#" not in match[1] and match[1] not in ("temp_c", "vdd"):
-            found[match[1]] = float(match[2])
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise SweepError(f"{path}: {match[1]} is {match[2]}, not a number") from None
     if "xdut.top" not in found:
         raise SweepError(f"{path}: no node voltages")
     return found
@@ -111,12 +120,12 @@ def psr(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     solve(point, header, netlist, temp_c, vdd, ngspice)
     path = point / "ac.sp"
     path.write_text(ac_deck(header, netlist, vdd, nodes(point / "nodes.txt")))
-    done = subprocess.run([ngspice, "-b", path.name], cwd=point, capture_output=True, text=True, timeout=600)
+    done = run(ngspice, path)
     log = done.stdout + done.stderr
     (point / "ac.log").write_text(log)
     if done.returncode or ERROR.search(log):
         raise SweepError(f"the AC run failed; see {point / 'ac.log'}")
-    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)", log, re.M)}
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", log, re.M)}
     if "core" not in found or "offset" not in found:
         raise SweepError(f"the AC run printed no core figures; see {point / 'ac.log'}")
     if abs(found["core"] - 1) >= 0.05 or found["offset"] >= 1e-3:
@@ -188,9 +197,12 @@ def main(argv):
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise SweepError(f"{' '.join(missing)} not set")
+        try:
+            temp_c, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise SweepError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
         printed = sweep(argv[1], Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-                        os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
-                        float(os.environ["SIGNOFF_VDD"]))
+                        os.environ["SIGNOFF_NETLIST"], temp_c, vdd)
     except SweepError as error:
         print(f"sweep: FAIL: {error}")
         return 1
