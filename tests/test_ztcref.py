@@ -1,4 +1,5 @@
 """The reference schematic's op bench: a dead core prints nothing, and the supply current equals its branches."""
+import json
 import os
 import re
 import shutil
@@ -82,3 +83,30 @@ def test_supply_current_equals_the_sum_of_branches(tmp_path):
     # The mirror carries two core branches and three outputs at half their current: 3.5 core currents.
     core = found["vss_core"]
     assert found["vdd_mirror"] == pytest.approx(3.5 * core / 2, rel=0.02)
+
+
+def chains(lines, node):
+    """The series chains of diode-connected units from node to VSS, as (leaf, length) pairs."""
+    found = []
+    for first in [line for line in lines if line[1] == node and line[2] == node]:
+        leaf, length, source = first[-1], 1, first[3]
+        while source != "VSS":
+            step = [line for line in lines if line[1] == source and line[2] == node and line[-1] == leaf]
+            assert len(step) == 1, f"the chain of {node} splits at {source}"
+            length, source = length + 1, step[0][3]
+        found.append((leaf, length))
+    return found
+
+
+def test_outputs_take_the_sizes_of_the_hand_analysis():
+    text = (ROOT / "cells" / "ztcref.spice").read_text()
+    body = text[text.index(".subckt outputs"):]
+    lines = [line.split() for line in body[:body.index(".ends")].splitlines()[1:] if line.startswith("X")]
+    devices = [line for line in lines if "unit" in line[-1] and not line[-1].startswith("cap")]
+    sizing = json.loads((ROOT / "analysis" / "sizing.json").read_text())["outputs"]
+    for output, node in (("svt", "SVT"), ("lvt", "LVT"), ("nvt", "NVT")):
+        want = sizing[output]
+        assert chains(devices, node) == [(want["leaf"], want["series"])] * want["parallel"]
+    capacitors = [line for line in lines if line[-1] == "cap_mim_m3_1_unit"]
+    for node in ("SVT", "LVT", "NVT"):
+        assert [line[1:3] for line in capacitors].count([node, "VSS"]) == 4
