@@ -40,8 +40,10 @@ Findings
        gives about 100 mV of margin. The plan, section Headroom.
      - ``sat`` bench in the ``sat_margin`` row at every corner and
        temperature, naming the tail.
-     - Step 6, benches on the schematic, then step 7 after extraction.
-       Pending under ``ztcref:spec:sat_margin*``.
+     - The reference schematic has four lvt units a side and a tail of four
+       ``nfet_01v8`` units, W/L 4 (The ZTC voltage reference, schematic).
+       The ``sat`` bench comes with its own issue. Pending under
+       ``ztcref:spec:sat_margin*``.
    * - R2
      - The native output was characterised as one unit but is built as a
        chain.
@@ -98,8 +100,11 @@ Findings
      - The resistor-side node drives the non-inverting input. The plan,
        section The reference block.
      - ``phase_margin`` and ``startup_final`` rows.
-     - Step 6. Pending under ``ztcref:spec:phase_margin*`` and
-       ``ztcref:spec:startup_final*``.
+     - The schematic drives the non-inverting input from ``top``, and every
+       bench fails an operating point whose offset between ``top`` and
+       ``e1`` reaches 1 mV, which a positive loop cannot hold. The loop and
+       start-up benches come with their own issue. Pending under
+       ``ztcref:spec:phase_margin*`` and ``ztcref:spec:startup_final*``.
    * - R6
      - No gating check after extraction can see an unstable loop or a core
        that never starts.
@@ -216,8 +221,12 @@ Findings
        section Headroom.
      - ``sat_margin`` rows, ``ls_*`` rows at -40 °C, and the crossing
        study.
-     - Steps 6 to 8. Pending under ``ztcref:spec:sat_margin*``,
-       ``ztcref:spec:ls_*`` and ``midrib:study:crossings``.
+     - The ``line`` bench runs down to 1.6 V at -40 °C at every corner on
+       the schematic and every output holds its row (The ZTC voltage
+       reference, schematic). ``pcasc`` sits at 15 mV at tt and 27 °C. The
+       ``sat`` bench and the crossings are pending under
+       ``ztcref:spec:sat_margin*`` and ``midrib:study:crossings``, and the
+       layout items of ``ls_*`` under ``ztcref:spec:ls_*``.
    * - R13
      - The standard-VT window closes at the corner crossings.
      - The ±15% resistor spread is worth about ±60 ppm/°C. At L 4 and W/L
@@ -237,10 +246,12 @@ Findings
        holds both laws at all nine on an ideal copy of the core current,
        and the chosen L 6, W/L 0.2025 gives 228 and 226 ppm/°C under the
        fallback with 280 under the flat law at ff with res high (Hand
-       analysis of the ZTC outputs). The card-law rows come in step 6 and
-       the crossings in step 8. Pending under
-       ``ztcref:spec:tc_svt*`` and ``ztcref:spec:mismatch_tc_svt*``, whose
-       keys also cover ``tc_svt_card`` and ``mismatch_tc_svt_card``, and
+       analysis of the ZTC outputs). On the reference schematic the flat
+       law gives 197.4, 226.7 and 154.1 ppm/°C at tt, ss and ff, 0.9 below
+       the ideal copy at ss (The ZTC voltage reference, schematic). The
+       card-law rows and the crossings have their own issues. Pending under
+       ``ztcref:spec:tc_svt_card*``, ``ztcref:spec:mismatch_tc_svt*``,
+       which also covers ``mismatch_tc_svt_card``, and
        ``midrib:study:crossings``.
    * - R14
      - Pulling both gates low turns on every mirrored source.
@@ -254,9 +265,10 @@ Findings
        the peak current of one mirrored unit. The plan, sections The
        reference block and Benches.
      - ``peak_source_ua`` of the ``startup`` bench.
-     - Step 6, with the ``startup`` bench, which is pending under
-       ``ztcref:spec:startup_final*``. No row holds ``peak_source_ua``
-       itself.
+     - The schematic brings the start-up's sense out as ``bias_ok``, high
+       at 1.8 V at tt and 27 °C. The ``startup`` bench, pending under
+       ``ztcref:spec:startup_final*``, will print ``peak_source_ua``. No row
+       holds ``peak_source_ua`` itself.
    * - R15
      - The CI budget miscounts the start-up bench.
      - ``startup_final`` holds at three temperatures, so the bench runs nine
@@ -296,8 +308,9 @@ Findings
      - A nulling resistor of about 2/gm2, swept by the ``loop`` bench. The
        plan, section Loop.
      - ``phase_margin`` rows.
-     - Step 6, then step 7 after extraction. Pending under
-       ``ztcref:spec:phase_margin*``.
+     - The schematic's nulling resistor is 35 units, 473 kΩ, or 2.16/gm2
+       at tt and 27 °C. The ``loop`` bench and its sweep come with their
+       own issue. Pending under ``ztcref:spec:phase_margin*``.
    * - R18
      - The native chain is far too short at 0.5 µA.
      - Four W 0.7 L 0.9 units in series give 0.165 V at tt and 27 °C, and
@@ -324,9 +337,13 @@ Findings
        operating-point check before any figure is printed, each listed with
        the trap it guards. The plan, section Benches.
      - A test that a bench given a false state prints nothing.
-     - Step 6, with the benches. No row of ``signoff/pending`` names
-       this test. The benches it guards are held open by their spec rows,
-       such as ``ztcref:spec:supply_current*`` for ``op``.
+     - Built with the benches of the schematic. ``benches/check.ctl``
+       checks every operating point, ``benches/sweep.py`` solves each point
+       in a fresh run and retries a false one, and
+       ``tests/test_ztcref.py`` requires ``op`` to print nothing on a copy
+       with a dead core. ``tests/test_sweep.py`` tests the retries and the
+       smoothness check (The ZTC voltage reference, schematic, section
+       Benches).
    * - R20
      - The current budget has no room for extra bias branches.
      - Separate NMOS and cascode bias branches of 0.5 µA each give 5.1 µA
@@ -337,9 +354,10 @@ Findings
        row. The plan, sections Current budget and Specification and
        sign-off.
      - ``supply_current_card`` row.
-     - Step 6, then step 7 after extraction. Pending under
-       ``ztcref:spec:supply_current*``, whose key also covers
-       ``supply_current_card``.
+     - The schematic draws 4.209 µA at tt and 27 °C, and the branch
+       currents add up to it (The ZTC voltage reference, schematic, section
+       Current budget). The card-law row is pending under
+       ``ztcref:spec:supply_current_card*``.
    * - R21
      - A PMOS diode cannot make ``pcasc``.
      - At 0.5 µA the PMOS is in moderate inversion, and a stack of eight
@@ -348,8 +366,9 @@ Findings
      - A native NMOS diode fed from the mirror, which puts ``pcasc`` at
        0.04 to 0.15 V. The plan, section Headroom.
      - ``sat_margin`` rows, and the crossing study at low supply as in R12.
-     - Steps 6 to 8. Pending under ``ztcref:spec:sat_margin*`` and
-       ``midrib:study:crossings``.
+     - The schematic takes ``pcasc`` from a native diode at 66 nA, 15 mV at
+       tt and 27 °C. The ``sat`` bench and the crossings are pending under
+       ``ztcref:spec:sat_margin*`` and ``midrib:study:crossings``.
    * - R22
      - The capacitors cannot be drawn as planned, and the block misses the
        area goal.
@@ -552,7 +571,7 @@ Findings
 Second review
 -------------
 
-A later reading of the plan raised two more cases. Neither is covered yet.
+A later reading of the plan raised two more cases.
 
 Case 1, start-up with a slow supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -573,8 +592,12 @@ held to the 1 % limit.
 Nothing was run. The reference and its ``startup`` bench do not exist yet,
 so there is nothing to simulate.
 
-Status: not built yet, on the pending list under
-``ztcref:spec:startup_final*``.
+Status: the reference schematic's start-up pulls ``pcasc`` as well as
+``pbias``, and holds the second stage off through ``stage1`` (The ZTC
+voltage reference, schematic). A transient operating point from every node
+at 0 V shows that it lets go too early at -40 °C, at tt and ss, and the core
+has not started after 200 µs. The ``startup`` bench is not built yet and stays
+on the pending list under ``ztcref:spec:startup_final*``.
 
 Case 2, the resistor's temperature law
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -662,7 +685,7 @@ see only the flat law, cannot show it. The hand analysis makes the choice.
 Status: the hand analysis now chooses the standard-VT size from card-law
 runs at all nine pairings, with the card's tc1 at each sheet corner (Hand
 analysis of the ZTC outputs). The card-law rows of the reference are not
-built yet, and stay on the pending list under ``ztcref:spec:tc_svt*`` and
+built yet, and stay on the pending list under ``ztcref:spec:tc_svt_card*`` and
 ``ztcref:spec:mismatch_tc_svt*``.
 
 Faults drawn on the built cells

@@ -1,6 +1,6 @@
 # Midrib
 
-Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. All six primitives are built, in the Tcl package `midrib/` (`package require midrib` in Magic). The library is to be proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current. The reference is not built yet, and `signoff/pending` lists what it still needs.
+Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. All six primitives are built, in the Tcl package `midrib/` (`package require midrib` in Magic). The library is to be proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current. The reference exists as a schematic, `cells/ztcref.spice`, held by `signoff run signoff/ztcref.toml` to its DC and AC rows at every corner (The ZTC voltage reference, schematic). Its layout is not built yet, and `signoff/pending` lists what it still needs.
 
 The only process is `$PDK_ROOT/sky130A`.
 
@@ -46,7 +46,7 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 | `midrib/` | the Tcl package of primitives, and `midrib/README.md` with each primitive's geometry and ports |
 | `layout/` | one Magic Tcl script per test instance; `layout/lib/` holds the drivers that build them, the leaf tile writer and `layout_files.py`, the reader of `.mag` and GDS files. A new instance needs its script, its schematic in `cells/`, a `[[cell]]` in `signoff/primitives.toml` and its rows in `tests/cases/`, and the Makefile finds it |
 | `analysis/` | the hand analysis: the resistor unit's length, the mismatch of the pair and mirror, and the sizes of the ZTC outputs (`doc/hand_analysis.rst`), and studies, with `spice.py`, which reads SPICE and the kit's library, and `ngspice.py`, which runs the decks with one thread, a run folder and a fixed seed |
-| `benches/` | the ngspice decks of the sign-off benches, and `benches/README.md` with their conditions and the hand figures |
+| `benches/` | the ngspice decks of the sign-off benches, the sweep command of the reference's temp, line and psr benches with the operating-point check that every reference bench sources, and `benches/README.md` with their conditions and the hand figures |
 | `cells/` | schematics of the test instances |
 | `checks/` | our own layout checks: the leaf pin check, the ring closure check and the centroid check |
 | `signoff/` | sign-off configurations, locked limits and `pending` |

@@ -17,6 +17,17 @@ The pair runs at the current of the reference's op-amp first stage, whose tail c
 
 The mirror's input D1 has four units and carries the current of a core branch of the reference. We read D3, the smallest device with two units, because its spread is the largest. The outputs are held close to the voltage at which the diode-connected D1 settles at tt, so the mean ratio stays at the area ratio of 0.5 and the spread is mismatch alone.
 
+## The reference's benches
+
+`signoff/ztcref.toml` holds the reference schematic to its rows with four benches. `op` is a plain deck. `temp`, `line` and `psr` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
+
+| Bench | Form | Figures |
+|---|---|---|
+| `op` | `benches/op.sp` | `idd_ua` and the three outputs |
+| `temp` | `python3 benches/sweep.py temp` | `tc_svt_ppm`, `tc_lvt_ppm`, `tc_nvt_ppm`, `idd125_ua` |
+| `line` | `python3 benches/sweep.py line` | `ls_svt_pct`, `ls_lvt_pct`, `ls_nvt_pct` |
+| `psr` | `python3 benches/sweep.py psr` | `psr100_*_db` and `psr10m_*_db` for each output |
+
 ## How sign-off applies mismatch
 
 A row with `samples = 40` makes `signoff` run the deck 40 times at the typical corner, each run in its own folder under `spec/BENCH/tt_sample_K`. In place of the kit's `tt` section of `libs.tech/combined/sky130.lib.spice` the header writes out its `tt_mm` section. That section includes the same model files and sets `MC_MM_SWITCH=1`. Run K carries `.option seed=K`, for K from 1 to 40. The row's sigma is the sample standard deviation of the 40 figures. Runs without samples use the `tt` section and seed 1.
