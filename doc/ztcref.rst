@@ -123,6 +123,11 @@ This holds the plan's budget of 4.25 µA at tt and 27 °C (R20).
 Operating point at tt and 27 °C
 -------------------------------
 
+The node voltages below, the branch currents above and gm2 come from copies
+of the ``op`` deck of the run under Results, at tt and 27 °C, with prints
+added. The branch currents come from the deck that ``tests/test_ztcref.py``
+writes. No committed script prints these figures.
+
 .. list-table::
    :header-rows: 1
 
@@ -216,7 +221,7 @@ which issue 25 of our queue has to check.
 Results
 -------
 
-``signoff run signoff/ztcref.toml`` at commit RUN_COMMIT gave the figures
+``signoff run signoff/ztcref.toml`` at commit 52ad35f gave the figures
 below on the schematic. The worst over -40, 27 and 125 °C is given where a
 row holds at each temperature. Every binding row with a bench is met. The
 layout items stay open in ``signoff/pending``.
