@@ -177,8 +177,8 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     printed = {}
     for output in OUTPUTS:
         volts = [result[output] for result in results]
-        if bend(volts) > BEND_LIMIT_V:
-            raise SweepError(f"vref_{output} bends by {bend(volts) * 1e3:.3f} mV between steps, a false point")
+        if (largest := bend(volts)) > BEND_LIMIT_V:
+            raise SweepError(f"vref_{output} bends by {largest * 1e3:.3f} mV between steps, a false point")
         if kind == "temp":
             printed[f"tc_{output}_ppm"] = tc_eff_ppm(axis, volts)
         else:

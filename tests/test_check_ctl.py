@@ -63,16 +63,20 @@ end
 """
 
 
-def check(tmp_path, **changes):
-    values = GOOD | changes
+def verdict(tmp_path, stand_in, values):
+    """Whether the check passed the stand-in; fails the test unless it gave a verdict."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     deck = tmp_path / "check.sp"
-    deck.write_text(STAND_IN.format(parameters=" ".join(f"{name}={value!r}" for name, value in values.items()),
+    deck.write_text(stand_in.format(parameters=" ".join(f"{name}={value!r}" for name, value in values.items()),
                                     check=ROOT / "benches" / "check.ctl"))
     done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert "result: pass" in done.stdout or "result: miss" in done.stdout, done.stdout + done.stderr
     return "result: pass" in done.stdout
+
+
+def check(tmp_path, **changes):
+    return verdict(tmp_path, STAND_IN, GOOD | changes)
 
 
 def test_a_running_core_passes(tmp_path):
@@ -102,10 +106,4 @@ def test_a_node_below_ground_fails(tmp_path, volts, passes):
 
 
 def test_a_missing_node_fails(tmp_path):
-    deck = STAND_IN.replace("V2 miller 0 0.8\n", "")
-    ngspice = shutil.which("ngspice")
-    path = tmp_path / "check.sp"
-    path.write_text(deck.format(parameters=" ".join(f"{name}={value!r}" for name, value in GOOD.items()),
-                                check=ROOT / "benches" / "check.ctl"))
-    done = subprocess.run([ngspice, "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert "result: miss" in done.stdout
+    assert not verdict(tmp_path, STAND_IN.replace("V2 miller 0 0.8\n", ""), GOOD)
