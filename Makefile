@@ -23,7 +23,7 @@ PYTHON := $(VENV)/bin/python
 # The venv's python is a link to the machine's, so its time stamp is not ours.
 INSTALLED := $(VENV)/installed
 
-.PHONY: all leaves tiles instances rings centroid overhang analysis analysis-check test unit signoff signoff-primitives signoff-ztcref pending venv clean
+.PHONY: all leaves tiles instances rings centroid overhang analysis analysis-check test unit signoff signoff-primitives signoff-ztcref crossings pending venv clean
 
 all: leaves tiles instances
 
@@ -94,6 +94,11 @@ signoff-primitives: tiles instances
 
 signoff-ztcref:
 	signoff run signoff/ztcref.toml
+
+# The six pairings of process and resistor corner that the locked corners leave out, outside CI (about 8 min).
+# It writes its table into doc/ztcref.rst and needs a checkout with no changes to what it simulates.
+crossings:
+	python3 benches/crossings.py --write
 
 pending:
 	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import card
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "benches" / "check.ctl"
 TEMPS_C = tuple(range(-40, 126, 5))
@@ -162,35 +164,38 @@ def line_sensitivity_pct(supplies, volts):
 
 
 def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
-    """The figures of one bench: TC_eff over temperature, line sensitivity over supply, or supply rejection."""
+    """The figures of one bench: TC_eff over temperature under either resistor law, line sensitivity over
+    supply, or supply rejection."""
     if kind == "psr":
         return psr(folder, header, netlist, temp_c, vdd, ngspice)
-    if kind == "temp":
+    if kind == "card":
+        netlist, _ = card.prepare(folder, header, netlist)
+    if kind in ("temp", "card"):
         points = [(celsius, vdd) for celsius in TEMPS_C]
     elif kind == "line":
         points = [(temp_c, supply) for supply in SUPPLIES_V]
     else:
-        raise SweepError(f"no sweep named {kind}; it is temp, line or psr")
+        raise SweepError(f"no sweep named {kind}; it is temp, card, line or psr")
     results = [solve(folder / f"{kind}_{celsius:g}_{supply:g}", header, netlist, celsius, supply, ngspice)
                for celsius, supply in points]
-    axis = [point[0] if kind == "temp" else point[1] for point in points]
+    axis = [point[0] if kind in ("temp", "card") else point[1] for point in points]
     printed = {}
     for output in OUTPUTS:
         volts = [result[output] for result in results]
         if (largest := bend(volts)) > BEND_LIMIT_V:
             raise SweepError(f"vref_{output} bends by {largest * 1e3:.3f} mV between steps, a false point")
-        if kind == "temp":
+        if kind in ("temp", "card"):
             printed[f"tc_{output}_ppm"] = tc_eff_ppm(axis, volts)
         else:
             printed[f"ls_{output}_pct"] = line_sensitivity_pct(axis, volts)
-    if kind == "temp":
+    if kind in ("temp", "card"):
         printed["idd125_ua"] = 1e6 * results[-1]["idd"]
     return printed
 
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: sweep.py temp|line|psr (run by signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP, _VDD)")
+        print("usage: sweep.py temp|card|line|psr (run by signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP, _VDD)")
         return 2
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
@@ -203,7 +208,7 @@ def main(argv):
             raise SweepError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
         printed = sweep(argv[1], Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
                         os.environ["SIGNOFF_NETLIST"], temp_c, vdd)
-    except SweepError as error:
+    except (SweepError, card.CardError) as error:
         print(f"sweep: FAIL: {error}")
         return 1
     for name, value in printed.items():

@@ -9,6 +9,7 @@ SPEC = importlib.util.spec_from_file_location("sweep", Path(__file__).resolve().
 sweep = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(sweep)
 SweepError = sweep.SweepError
+CASES = Path(__file__).resolve().parent / "cases" / "card"
 
 PRELUDE = r'''
 import re
@@ -175,6 +176,33 @@ def test_temperature_sweep(tmp_path):
     printed = run(tmp_path, "temp", body)
     assert printed == pytest.approx({"tc_svt_ppm": 1.0, "tc_lvt_ppm": 1.0, "tc_nvt_ppm": 1.0, "idd125_ua": 2.0},
                                     rel=1e-9)
+
+
+def card_header(tmp_path):
+    (tmp_path / "kit.spice").write_text(".subckt sky130_fd_pr__res_xhigh_po r0 r1 sub w=1 l=1\n"
+                                        "rbody r0 r1 resbody r = {rbody*(1+abs(v(r0,r1)))}\n"
+                                        ".model resbody r tc1 = -2.47e-3 tc2 = 2.7e-6 tnom = 25\n.ends\n")
+    (tmp_path / "header.spice").write_text(".include kit.spice\n")
+    return str(tmp_path / "header.spice")
+
+
+def test_card_sweep_runs_on_the_card_netlist(tmp_path):
+    body = ("assert f'.include {Path.cwd().parent / \"card.spice\"}' in lines, lines\n"
+            "point(1.2 + 1.2e-6 * (celsius - 27), 2e-6 if celsius == 125 else 1e-6)")
+    printed = sweep.sweep("card", tmp_path / "run", card_header(tmp_path), str(CASES / "units.spice"), 27.0, 1.8,
+                          fake(tmp_path, body))
+    assert printed == pytest.approx({"tc_svt_ppm": 1.0, "tc_lvt_ppm": 1.0, "tc_nvt_ppm": 1.0, "idd125_ua": 2.0},
+                                    rel=1e-9)
+    assert "card_res_xhigh_po_1p41" in (tmp_path / "run" / "card.spice").read_text()
+
+
+def test_card_sweep_on_a_netlist_without_the_resistor_fails(monkeypatch, capsys, tmp_path):
+    for variable, value in {"SIGNOFF_HEADER": card_header(tmp_path),
+                            "SIGNOFF_NETLIST": str(CASES / "no_resistor.spice"), "SIGNOFF_DIR": str(tmp_path / "run"),
+                            "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(variable, value)
+    assert sweep.main(["sweep.py", "card"]) == 1
+    assert "sweep: FAIL:" in capsys.readouterr().out and not (tmp_path / "run" / "card_-40_1.8").exists()
 
 
 def test_line_sweep(tmp_path):

@@ -19,12 +19,15 @@ The mirror's input D1 has four units and carries the current of a core branch of
 
 ## The reference's benches
 
-`signoff/ztcref.toml` holds the reference schematic to its rows with four benches. `op` is a plain deck. `temp`, `line` and `psr` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
+`signoff/ztcref.toml` holds the reference schematic to its rows with five benches. `op` is a plain deck. `temp`, `card`, `line` and `psr` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
+
+`make crossings` runs `op`, `temp` and `card` through `signoff sim` on `signoff/crossings.toml`, which adds the six pairings of process and resistor corner that the locked corners leave out, and writes its table into the reference's document. It runs outside CI.
 
 | Bench | Form | Figures |
 |---|---|---|
 | `op` | `benches/op.sp` | `idd_ua` and the three outputs |
 | `temp` | `python3 benches/sweep.py temp` | `tc_svt_ppm`, `tc_lvt_ppm`, `tc_nvt_ppm`, `idd125_ua` |
+| `card` | `python3 benches/sweep.py card`, the `temp` sweep on a copy of the netlist whose `res_xhigh_po` bodies follow the model card (`benches/card.py`) | `tc_svt_ppm`, `tc_lvt_ppm`, `tc_nvt_ppm`, `idd125_ua` |
 | `line` | `python3 benches/sweep.py line` | `ls_svt_pct`, `ls_lvt_pct`, `ls_nvt_pct` |
 | `psr` | `python3 benches/sweep.py psr` | `psr100_*_db` and `psr10m_*_db` for each output |
 
