@@ -170,8 +170,8 @@ def write_doc(path, lines, commit):
         raise StudyError(f"{path} must hold one begin and one end line of the study's table")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    body = [BEGIN, "", f"``make crossings`` at commit {commit} gave the figures below, in ppm/°C where no unit "
-            "is given.", "", *lines, "", END]
+    body = [BEGIN, "", f"``make crossings`` at commit {commit} gave the figures below. TC_eff is in ppm/°C.", "",
+            *lines, "", END]
     path.write_text(head + "\n".join(body) + tail)
 
 

@@ -78,7 +78,12 @@ Findings
        prints TC_eff under both laws at all nine pairings and the supply
        current at 125 °C by the budget (6.70 µA flat, 8.42 µA card), and
        ``tests/test_ptat.py`` and ``tests/test_size.py`` test both laws.
-       The datasheet table waits for step 8, under
+       On the reference schematic the ``card`` bench replaces each
+       resistor body with a plain resistor that follows the card, and our
+       own rows ``tc_svt_card`` and ``supply_current_card`` hold at tt, ss
+       and ff with 194.8 ppm/°C and 8.33 µA at their worst (The ZTC voltage
+       reference, schematic, sections The card bench and Results). The
+       datasheet table waits for step 8, under
        ``midrib:view:datasheet``.
    * - R4
      - The planned loop compensation cannot fit the area.
@@ -249,10 +254,16 @@ Findings
        analysis of the ZTC outputs). On the reference schematic the flat
        law gives 197.4, 226.7 and 154.1 ppm/°C at tt, ss and ff, 0.9 below
        the ideal copy at ss (The ZTC voltage reference, schematic). The
-       card-law rows and the crossings have their own issues. Pending under
-       ``ztcref:spec:tc_svt_card*``, ``ztcref:spec:mismatch_tc_svt*``,
-       which also covers ``mismatch_tc_svt_card``, and
-       ``midrib:study:crossings``.
+       card bench holds the card law at the locked corners, and ``make
+       crossings`` runs both laws at the six other pairings. The card law
+       holds at all nine, 226.2 ppm/°C at ss with res low at worst. The
+       flat law misses at ff with res high (279.4) and tt with res high
+       (252.9). Three attempts on the schematic (L 6, 8 and 10) hold both
+       laws at all nine at best to 254.2 ppm/°C, so we keep the fallback
+       (The ZTC voltage reference, schematic, section Corner crossings).
+       The misses stay listed under ``midrib:study:crossings``, and the
+       card law in mismatch under ``ztcref:spec:mismatch_tc_svt*``, which
+       also covers ``mismatch_tc_svt_card``.
    * - R14
      - Pulling both gates low turns on every mirrored source.
      - With ``pbias`` and ``pcasc`` at 0 V, one W 2 L 2 unit with its
@@ -684,8 +695,13 @@ see only the flat law, cannot show it. The hand analysis makes the choice.
 
 Status: the hand analysis now chooses the standard-VT size from card-law
 runs at all nine pairings, with the card's tc1 at each sheet corner (Hand
-analysis of the ZTC outputs). The card-law rows of the reference are not
-built yet, and stay on the pending list under ``ztcref:spec:tc_svt_card*`` and
+analysis of the ZTC outputs). The reference schematic's ``card`` bench runs
+the card law at tt, ss and ff under our own rows ``tc_svt_card`` and
+``supply_current_card``, which hold, and ``make crossings`` runs it at the
+six other pairings, where it holds as well (The ZTC voltage reference,
+schematic, sections The card bench and Corner crossings). Both rows wait for
+the layout under ``ztcref:spec:tc_svt_card`` and
+``ztcref:spec:supply_current_card``, and the card law in mismatch under
 ``ztcref:spec:mismatch_tc_svt*``.
 
 Faults drawn on the built cells

@@ -187,6 +187,10 @@ and requires ``op`` to print nothing at tt (R19).
        to 125 °C in 5 °C steps
      - ``tc_*_ppm`` by equation (10) with V(27 °C) between the points of 25
        and 30 °C, and ``idd125_ua``
+   * - ``card``
+     - ``benches/sweep.py card``, the ``temp`` sweep on a copy of the
+       netlist whose resistor bodies follow the model card
+     - the same figures under the card's law
    * - ``line``
      - ``benches/sweep.py line``, one run for each point from 1.6 to 2.0 V
        in 50 mV steps
@@ -210,6 +214,37 @@ figures of the operating point that it used, through two sensing diodes,
 and fails on a false one. ``tests/test_sweep.py`` tests this code on a
 stand-in for ngspice.
 
+The card bench
+~~~~~~~~~~~~~~
+
+The kit writes the body of ``res_xhigh_po`` as a behavioural resistor, whose
+value follows the voltage across it, and ngspice drops the temperature
+coefficients of its model ``resbody`` for such a resistor. The heads are
+plain resistors and keep theirs. So sign-off sees a body that is flat over
+temperature, while the model card gives tc1 = -1.47e-3 - 5e-7 rs per K, with
+rs the corner's sheet resistance, tc2 = 2.7e-6/K² and tnom = 25 °C (Midrib
+architecture, section First-order numbers).
+
+``benches/card.py`` reads the kit's ``res_xhigh_po`` subcircuits from the
+files that sign-off's header includes. It writes renamed copies into the run
+folder, in which the body is a plain resistor of model ``resbody`` at the
+value that the kit computes at zero bias, so that ngspice applies the
+card's tc1, tc2 and tnom. Every ``res_xhigh_po`` instance of the netlist
+then calls the copy, found by its subcircuit name, as it is written in the
+schematic and in Magic's extracted netlist alike. The copy drops the body's
+voltage terms, which move a unit by 0.04 % at the bias of the core. The
+bench fails on a netlist with no such instance, on a garbled or missing
+netlist, and on a kit whose body line or model no longer has the expected
+form. The temperature sweep, its guards and the operating-point check are
+those of ``temp``.
+
+``tests/test_card.py`` checks the copy in ngspice against the kit's unit,
+within 0.1 % at 25 °C, and its body at -40, 25 and 125 °C at res low,
+nominal and high against the card's formula, rs (l - 0.0592) / (w - 0.056)
+times 1 + tc1 (T - 25) + tc2 (T - 25)², within 0.02 %. A tc1 taken at the
+nominal sheet resistance would miss the formula by 2 % at 125 °C and res
+high.
+
 We found one more trap. With the resistor units of the core alternating in
 direction, so that two units share their ``r1`` terminal, ngspice reported
 a singular matrix at the shared node and the operating point at tt and
@@ -221,10 +256,12 @@ which issue 25 of our queue has to check.
 Results
 -------
 
-``signoff run signoff/ztcref.toml`` at commit 52ad35f gave the figures
+``signoff run signoff/ztcref.toml`` at commit d3dc08e gave the figures
 below on the schematic. The worst over -40, 27 and 125 °C is given where a
-row holds at each temperature. Every binding row with a bench is met. The
-layout items stay open in ``signoff/pending``.
+row holds at each temperature. Every binding row with a bench is met, and so
+are our own card-law rows. The layout items stay open in
+``signoff/pending``. The card-law figures of the low-VT and native outputs
+come from the same run's ``card`` logs, and no row judges them.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +291,26 @@ layout items stay open in ``signoff/pending``.
      - 297.3
      - 369.9
      - 345.9
+   * - ``tc_svt_card`` (ppm/°C, our own)
+     - ≤ 250
+     - 166.8
+     - 151.7
+     - 194.8
+   * - ``supply_current_card`` at 125 °C (µA, our own)
+     - ≤ 10
+     - 7.185
+     - 6.346
+     - 8.329
+   * - low-VT TC_eff, card law (ppm/°C)
+     - none
+     - 221.8
+     - 208.6
+     - 250.1
+   * - native TC_eff, card law (ppm/°C)
+     - none
+     - 1267.5
+     - 1038.2
+     - 1670.5
    * - ``ls_svt`` (%/V)
      - ≤ 1
      - 0.0255
@@ -301,7 +358,10 @@ layout items stay open in ``signoff/pending``.
      - -36.6
 
 The supply current is highest at 125 °C, and the 10 MHz rejection is
-weakest at ff and 125 °C.
+weakest at ff and 125 °C. The native chain was sized for the flat law at
+the locked corners, because no chain holds both laws (Hand analysis of the
+ZTC outputs), and under the card law its TC_eff lies far past the 400 ppm/°C
+of the flat-law stretch row.
 
 Where the real core puts the standard-VT output
 -----------------------------------------------
@@ -310,10 +370,175 @@ On the flat resistor law that ngspice simulates, the real core gives
 197.4, 226.7 and 154.1 ppm/°C at tt, ss and ff. The hand analysis, on an
 ideal copy of the core current, gave 227.6 ppm/°C at its worst locked
 corner, ss with res high, so the real core sits 0.9 ppm/°C below it there.
-The card law and the crossings of process and resistor corner run on this
-schematic in their own issue, under the rows ``tc_svt_card`` and
-``supply_current_card`` and the study ``midrib:study:crossings``, which stay
-on ``signoff/pending``.
+Under the card law the hand analysis gave 226.2 ppm/°C at its worst of the
+nine pairings, ss with res low, and the schematic gives the same figure
+there (Corner crossings, below).
+
+Corner crossings
+----------------
+
+The locked corners pair ss with res high and ff with res low, where the
+shifts of process and resistor partly cancel. ``make crossings`` runs
+``op``, ``temp`` and ``card`` through ``signoff sim`` on
+``signoff/crossings.toml`` at the six other pairings, each in its own run
+folder. It checks that each pairing's resistor unit sits near 0.85, 1 or
+1.15 of the nominal one, as its corner names, and writes the table below.
+Results, above, gives the locked corners.
+
+.. Begin of the table that benches/crossings.py writes (make crossings).
+
+``make crossings`` at commit d3dc08e gave the figures below, in ppm/°C where no unit is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairing
+     - Resistor, share of nominal
+     - ``tc_svt`` flat
+     - ``tc_svt`` card
+     - ``tc_lvt`` flat
+     - ``tc_lvt`` card
+     - ``tc_nvt`` flat
+     - ``tc_nvt`` card
+     - Supply, flat, worst (µA)
+     - Supply, card, 125 °C (µA)
+   * - tt, res low
+     - 0.850
+     - 130.3
+     - 209.8
+     - 113.7
+     - 276.4
+     - 243.3
+     - 1438.3
+     - 6.622
+     - 8.260
+   * - tt, res high
+     - 1.150
+     - 252.9
+     - 138.6
+     - 259.1
+     - 185.8
+     - 492.3
+     - 1157.7
+     - 4.945
+     - 6.394
+   * - ss, res low
+     - 0.850
+     - 108.2
+     - 226.2
+     - 81.7
+     - 305.2
+     - 228.2
+     - 1364.5
+     - 6.574
+     - 8.210
+   * - ss, res nom
+     - 1.000
+     - 172.0
+     - 181.3
+     - 152.4
+     - 247.1
+     - 188.6
+     - 1173.1
+     - 5.613
+     - 7.136
+   * - ff, res nom
+     - 1.000
+     - 222.8
+     - 153.6
+     - 234.4
+     - 198.6
+     - 342.3
+     - 1536.0
+     - 5.718
+     - 7.251
+   * - ff, res high
+     - 1.150
+     - 279.4
+     - 126.7
+     - 302.2
+     - 165.2
+     - 526.7
+     - 1455.2
+     - 4.996
+     - 6.456
+
+.. End of the table that benches/crossings.py writes.
+
+The card law holds ``tc_svt_card`` and ``supply_current_card`` at all nine
+pairings, with 23.8 ppm/°C to spare at ss with res low. The flat law misses
+``tc_svt`` at ff with res high and at tt with res high. The plan expected
+the first of these misses (Midrib architecture, section First-order
+numbers). The stretch row ``tc_nvt`` misses at the same two pairings.
+
+We made three attempts at a size that holds both laws at all nine
+pairings, each with ``python3 benches/crossings.py --svt W L`` at commit
+d3dc08e. The script runs a copy of the schematic with the standard-VT unit
+resized at all nine pairings. The table gives the worst figure of each law
+over the locked corners and over all nine, in ppm/°C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - L (µm)
+     - W (µm)
+     - W/L
+     - Flat, locked
+     - Card, locked
+     - Flat, nine
+     - Card, nine
+   * - built
+     - 6
+     - 1.215
+     - 0.2025
+     - 226.7 (ss)
+     - 194.8 (ff)
+     - 279.4 (ff, res high)
+     - 226.2 (ss, res low)
+   * - attempt 1
+     - 6
+     - 1.155
+     - 0.1925
+     - 202.2 (ss)
+     - 218.2 (ff)
+     - 256.5 (ff, res high)
+     - 253.3 (ss, res low)
+   * - attempt 2
+     - 10
+     - 1.85
+     - 0.185
+     - 216.8 (ss)
+     - 236.9 (ff)
+     - 253.7 (ff, res high)
+     - 254.2 (ss, res low)
+   * - attempt 3
+     - 8
+     - 1.52
+     - 0.19
+     - 210.1 (ss)
+     - 232.0 (ff)
+     - 253.6 (ff, res high)
+     - 256.1 (ss, res low)
+
+No attempt holds both. The flat law at ff with res high gives a current
+15 % below nominal that rises as T, and the device needs a smaller W/L to
+sit near its ZTC density. The card law at ss with res low gives a current
+15 % above nominal that rises 1.69 times from 27 to 125 °C, and the device
+needs a larger one. A smaller W/L at L 6 (attempt 1) lowers the first
+figure by 23 ppm/°C and raises the second by 27. A longer device (attempts
+2 and 3) lowers their sum by a few ppm/°C, which leaves both near
+254 ppm/°C. The current per output moves only the current per square, the
+same lever as W/L at a given length. This agrees with the plan's search on
+an ideal copy of the core current and on the whole schematic, in which no
+size came within 4 ppm/°C of holding both laws at all nine pairings
+(Midrib architecture, section First-order numbers).
+
+We keep the built size, which holds the plan's fallback: the flat law at
+the locked corners, where sign-off judges it, and the card law, which we
+take to be the physical case, at all nine pairings. The flat law's misses
+at the crossings stay on ``signoff/pending`` under
+``midrib:study:crossings`` with their figures and the best of the attempts.
 
 Open problems
 -------------
