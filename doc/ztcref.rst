@@ -387,7 +387,7 @@ Results, above, gives the locked corners.
 
 .. Begin of the table that benches/crossings.py writes (make crossings).
 
-``make crossings`` at commit d3dc08e gave the figures below, in ppm/°C where no unit is given.
+``make crossings`` at commit 2053b14 gave the figures below. TC_eff is in ppm/°C.
 
 .. list-table::
    :header-rows: 1
