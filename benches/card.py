@@ -70,6 +70,8 @@ def kit_subckts(header):
                            None)
                 if end is None:
                     raise CardError(f"{path}: {words[1]} has no .ends")
+                if words[1].lower() in found:
+                    raise CardError(f"{path}: {words[1]} is defined a second time")
                 found[words[1].lower()] = found_here[index:end + 1]
     if KIT not in found:
         raise CardError(f"the header {header} reaches no subcircuit {KIT}")

@@ -89,7 +89,8 @@ def test_the_body_becomes_a_plain_resistor_of_the_same_model(tmp_path):
     (KIT_SUBCKT.replace("r = {rbody*", "r = {2*rbody*"), "0 body lines"),
     (KIT_SUBCKT.replace(".ends sky130_fd_pr__res_xhigh_po\n", ""), "has no .ends"),
     (KIT_SUBCKT.replace("sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_high_po"), "reaches no subcircuit"),
-], ids=["no tc2", "changed law", "no ends", "no subcircuit"])
+    (KIT_SUBCKT + KIT_SUBCKT, "defined a second time"),
+], ids=["no tc2", "changed law", "no ends", "no subcircuit", "twice"])
 def test_a_kit_that_does_not_match_fails(tmp_path, subckt, message):
     with pytest.raises(card.CardError, match=message):
         models(tmp_path, subckt)
