@@ -358,7 +358,11 @@ come from the same run's ``card`` logs, and no row judges them.
      - -36.6
 
 The supply current is highest at 125 °C, and the 10 MHz rejection is
-weakest at ff and 125 °C. The native chain was sized for the flat law at
+weakest at ff and 125 °C. At tt and 125 °C the card law draws 7.185 µA
+against 5.659 µA under the flat law, 1.27 times as much. The card's body
+at 125 °C is 0.78 of its value at 25 °C, and nearly all of the supply
+current scales with the core current, so we expect about 1/0.78 = 1.28.
+The native chain was sized for the flat law at
 the locked corners, because no chain holds both laws (Hand analysis of the
 ZTC outputs), and under the card law its TC_eff lies far past the 400 ppm/°C
 of the flat-law stretch row.
