@@ -95,7 +95,7 @@ signoff-primitives: tiles instances
 signoff-ztcref:
 	signoff run signoff/ztcref.toml
 
-# The six pairings of process and resistor corner that the locked corners leave out, outside CI (about 8 min).
+# The six pairings of process and resistor corner that the locked corners leave out, outside CI (about 9 CPU-minutes).
 # It writes its table into doc/ztcref.rst and needs a checkout with no changes to what it simulates.
 crossings:
 	python3 benches/crossings.py --write
