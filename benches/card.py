@@ -44,25 +44,24 @@ def read(path, what):
         raise CardError(f"the {what} at {path} is not text") from None
 
 
-def included(path, seen=None):
-    """The file and every file it includes, in order, each once."""
-    seen = [] if seen is None else seen
+def included(path, found=None):
+    """The statements of the file and of every file it includes, by path in order, each file once."""
+    found = {} if found is None else found
     path = Path(path).resolve()
-    if path in seen:
-        return seen
-    seen.append(path)
-    for text, _ in statements(read(path, "model file"), path):
+    if path in found:
+        return found
+    found[path] = statements(read(path, "model file"), path)
+    for text, _ in found[path]:
         match = re.match(r"\s*\.include\s+[\"']?([^\"'\s]+)", text, re.I)
         if match:
-            included(path.parent / match[1], seen)
-    return seen
+            included(path.parent / match[1], found)
+    return found
 
 
 def kit_subckts(header):
     """The kit's res_xhigh_po subcircuits reached from the sign-off header, by name, as statements."""
     found = {}
-    for path in included(header):
-        found_here = statements(read(path, "model file"), path)
+    for path, found_here in included(header).items():
         for index, (text, _) in enumerate(found_here):
             words = text.split()
             if len(words) > 1 and words[0].lower() == ".subckt" and FAMILY.match(words[1]):
@@ -80,7 +79,7 @@ def kit_subckts(header):
 
 def card_body(subckt):
     """The base subcircuit with its behavioural body replaced by a plain resistor of the body's model."""
-    bodies = [(index, BODY.match(text)) for index, (text, _) in enumerate(subckt) if BODY.match(text)]
+    bodies = [(index, match) for index, (text, _) in enumerate(subckt) if (match := BODY.match(text))]
     if len(bodies) != 1:
         raise CardError(f"{KIT} has {len(bodies)} body lines of the form 'rbody ... r = {{rbody*...}}', not one")
     index, match = bodies[0]

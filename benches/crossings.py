@@ -153,7 +153,7 @@ def table(results, shares, corners):
              "Supply, card, 125 °C (µA)"]
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines += [f"   {'*' if k == 0 else ' '} - {head}" for k, head in enumerate(heads)]
-    for pairing in sorted(results, key=lambda name: (list(corners).index(name))):
+    for pairing in corners:
         figures = results[pairing]
         process, res = corners[pairing]
         cells = [f"{process}, res {res}", f"{shares[pairing]:.3f}"]

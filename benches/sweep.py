@@ -170,7 +170,8 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
         return psr(folder, header, netlist, temp_c, vdd, ngspice)
     if kind == "card":
         netlist, _ = card.prepare(folder, header, netlist)
-    if kind in ("temp", "card"):
+    over_temperature = kind in ("temp", "card")
+    if over_temperature:
         points = [(celsius, vdd) for celsius in TEMPS_C]
     elif kind == "line":
         points = [(temp_c, supply) for supply in SUPPLIES_V]
@@ -178,17 +179,17 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
         raise SweepError(f"no sweep named {kind}; it is temp, card, line or psr")
     results = [solve(folder / f"{kind}_{celsius:g}_{supply:g}", header, netlist, celsius, supply, ngspice)
                for celsius, supply in points]
-    axis = [point[0] if kind in ("temp", "card") else point[1] for point in points]
+    axis = [point[0] if over_temperature else point[1] for point in points]
     printed = {}
     for output in OUTPUTS:
         volts = [result[output] for result in results]
         if (largest := bend(volts)) > BEND_LIMIT_V:
             raise SweepError(f"vref_{output} bends by {largest * 1e3:.3f} mV between steps, a false point")
-        if kind in ("temp", "card"):
+        if over_temperature:
             printed[f"tc_{output}_ppm"] = tc_eff_ppm(axis, volts)
         else:
             printed[f"ls_{output}_pct"] = line_sensitivity_pct(axis, volts)
-    if kind in ("temp", "card"):
+    if over_temperature:
         printed["idd125_ua"] = 1e6 * results[-1]["idd"]
     return printed
 
