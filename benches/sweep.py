@@ -1,4 +1,4 @@
-"""Temperature, supply and AC sweeps of the reference, each from fresh ngspice operating points."""
+"""Temperature, supply, AC and start-up benches of the reference, each from fresh ngspice operating points."""
 import math
 import os
 import re
@@ -10,6 +10,7 @@ import card
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "benches" / "check.ctl"
+RAILS = ROOT / "benches" / "rails.ctl"
 TEMPS_C = tuple(range(-40, 126, 5))
 SUPPLIES_V = tuple(round(1.6 + 0.05 * step, 2) for step in range(9))
 T0_C = 27.0
@@ -21,19 +22,45 @@ BEND_LIMIT_V = 1e-3
 METHODS = ("", "option reltol=1e-5", "optran 0 0 0 100n 200u 0")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|out of range", re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+# Near the running state at tt and 27 C, as in the op bench, so that a solve does not wander into a false state
+# of the kit's resistor.
+RUNNING = {"xdut.top": 0.68, "xdut.e1": 0.68, "xdut.xcore.e8": 0.625, "pbias": 0.755, "pcasc": 0.015,
+           "xdut.nbias": 0.525, "xdut.stage1": 0.79, "xdut.xstartup.kick": 0.0, "vref_svt": 0.69, "vref_lvt": 0.58,
+           "vref_nvt": 0.22}
+# The start-up bench checks its running state with wider limits, because mismatch moves the op-amp offset by
+# several millivolts. A dead core still gives a core figure near 1, and the resistor's false states kilovolts.
+WIDE_CORE_LIMIT = 0.5
+WIDE_OFFSET_LIMIT = 20e-3
+RAMP_US = 10
+HOLD_US = 200
+STEP_NS = 20
+MAX_STEP_NS = 100
+SETTLE_LIMIT = 0.01
+HIGH_LIMIT_V = 0.3
+# Coupling through the cascode gates takes pcasc about 0.42 V below VSS for a moment at -40 C in a normal
+# start, which is no false state. The kit's resistor trap gives tens of kilovolts.
+LOW_LIMIT_V = -1.0
+# Sign-off's header draws mismatch with this switch; the nominal copy sets it off.
+MISMATCH_ON, MISMATCH_OFF = ".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"
+BACK_LIMIT_UA = 1.0
 
 
 class SweepError(Exception):
     pass
 
 
-def deck(header, netlist, celsius, supply, method):
-    """One operating point at celsius and supply, printing the outputs only if it passes the check."""
+def deck(header, netlist, celsius, supply, method, wide=False, nodeset=None):
+    """One operating point at celsius and supply, printing the outputs only if it passes the check, which wide
+    sets to the start-up bench's limits. The solve starts near the running state, or near nodeset where given."""
+    limits = [f"set check_core_limit = {WIDE_CORE_LIMIT:g}",
+              f"set check_offset_limit = {WIDE_OFFSET_LIMIT:g}"] if wide else []
     return "\n".join([
         f"* reference at {celsius:g} C and {supply:g} V", f".include {header}", f".include {netlist}",
         f"Vdd vdd 0 {supply:g}", "Xdut vdd 0 vref_svt vref_lvt vref_nvt pbias pcasc bias_ok ztcref",
-        "Btemp temp_c 0 V=temper", ".control", "set num_threads=1", method, f"option temp = {celsius:g}", "op",
-        "print all > nodes.txt", f"source {CHECK}", "if $?check_miss", "  echo point: no figures", "else",
+        "Btemp temp_c 0 V=temper", *nodeset_lines(RUNNING | (nodeset or {})), ".control", "set num_threads=1", method,
+        f"option temp = {celsius:g}", "op",
+        "print all > nodes.txt", *limits, f"setcs sourcepath = ( $sourcepath {ROOT} )",
+        f"source {CHECK}", "if $?check_miss", "  echo point: no figures", "else",
         "  let svt = v(vref_svt)", "  let lvt = v(vref_lvt)", "  let nvt = v(vref_nvt)", "  let idd = -i(vdd)",
         "  print svt lvt nvt idd", "end", ".endc", ".end", ""])
 
@@ -66,12 +93,13 @@ def run(ngspice, path):
         raise SweepError(f"{path} ran past 600 s") from None
 
 
-def solve(folder, header, netlist, celsius, supply, ngspice="ngspice"):
+def solve(folder, header, netlist, celsius, supply, ngspice="ngspice", wide=False, nodeset=None):
     """The outputs at one point, by each method in turn until one passes the check."""
     folder.mkdir(parents=True, exist_ok=True)
     for index, method in enumerate(METHODS):
+        (folder / "nodes.txt").unlink(missing_ok=True)
         path = folder / f"point_{index}.sp"
-        path.write_text(deck(header, netlist, celsius, supply, method))
+        path.write_text(deck(header, netlist, celsius, supply, method, wide, nodeset))
         done = run(ngspice, path)
         log = done.stdout + done.stderr
         (folder / f"point_{index}.log").write_text(log)
@@ -84,7 +112,11 @@ def solve(folder, header, netlist, celsius, supply, ngspice="ngspice"):
 def nodes(path):
     """The node voltages of a solved point, from ngspice's print of every vector after op."""
     found = {}
-    for line in Path(path).read_text().splitlines():
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SweepError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
         match = re.fullmatch(r"\s*([\w.#]+)\s*=\s*(\S+)\s*", line)
         if match and "#" not in match[1] and match[1] not in ("temp_c", "vdd"):
             try:
@@ -96,19 +128,22 @@ def nodes(path):
     return found
 
 
+def nodeset_lines(voltages):
+    return [".nodeset", *(f"+ v({name})={value:.12g}" for name, value in voltages.items())] if voltages else []
+
+
 def ac_deck(header, netlist, supply, voltages):
     """The AC run on VDD, started from nodesets at the solved point, with the core checked at the point it used.
 
     The AC analysis solves its own operating point, and alone it can end in a false state. The sensing
     diodes keep that point's core figures in their state, where the control block reads them.
     """
-    nodeset = [f"+ v({name})={value:.12g}" for name, value in voltages.items()]
     return "\n".join([
         f"* reference supply rejection at {supply:g} V", f".include {header}", f".include {netlist}",
         f"Vdd vdd 0 dc {supply:g} ac 1", "Xdut vdd 0 vref_svt vref_lvt vref_nvt pbias pcasc bias_ok ztcref",
         "Bcore 0 sense_core I=1e-6*(V(xdut.top)-V(xdut.xcore.e8))/(ln(8)*1.380649e-23*(temper+273.15)/1.602176634e-19)",
         "Dcore sense_core 0 sensor", "Boffset 0 sense_offset I=1e-9+1e-3*abs(V(xdut.top)-V(xdut.e1))",
-        "Doffset sense_offset 0 sensor", ".model sensor d", ".nodeset", *nodeset,
+        "Doffset sense_offset 0 sensor", ".model sensor d", *nodeset_lines(voltages),
         ".control", "set num_threads=1", "ac dec 10 10 100meg",
         "let core = @dcore[id]/1e-6", "let offset = (@doffset[id] - 1e-9)/1e-3", "print core offset",
         *(f"meas ac psr{frequency}_{output}_db find vdb(vref_{output}) at={hertz}"
@@ -138,6 +173,108 @@ def psr(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     return {name: found[name] for name in names}
 
 
+def startup_deck(header, netlist, celsius, supply, data):
+    """The transient from every node at 0 V up the supply ramp, printing the rail figures and writing the outputs
+    into data.
+
+    ngspice starts a uic transient from any .nodeset values, so the deck holds none. It integrates by Gear's
+    method, because under the trapezoidal rule some samples' transients jumped into the false state of the kit's
+    resistor at the moment the start-up let go.
+    """
+    return "\n".join([
+        f"* reference start-up at {celsius:g} C and {supply:g} V", f".include {header}", f".include {netlist}",
+        f"Vdd vdd 0 pwl(0 0 {RAMP_US:g}u {supply:g})",
+        "Xdut vdd 0 vref_svt vref_lvt vref_nvt pbias pcasc bias_ok ztcref", "Btemp temp_c 0 V=temper", ".control",
+        "set num_threads=1", f"option temp = {celsius:g}", "option method=gear",
+        f"tran {STEP_NS:g}n {RAMP_US + HOLD_US:g}u 0 {MAX_STEP_NS:g}n uic", f"source {RAILS}",
+        "let back_ua = 1e6*vecmax(i(vdd))", "print check_high check_low back_ua",
+        f"wrdata {data} v(vref_svt) v(vref_lvt) v(vref_nvt)", ".endc", ".end", ""])
+
+
+def rail_figures(log, where):
+    """The highest node above VDD, the lowest node and the current back into VDD that the transient printed."""
+    found = dict(FIGURE.findall(log))
+    names = ("check_high", "check_low", "back_ua")
+    if missing := [name for name in names if name not in found]:
+        raise SweepError(f"the transient printed no {' '.join(missing)}; see {where}")
+    try:
+        values = [float(found[name]) for name in names]
+    except ValueError:
+        raise SweepError(f"the transient printed a figure that is not a number; see {where}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise SweepError(f"the transient printed a figure that is not finite; see {where}")
+    return values
+
+
+def waveform(path):
+    """Time in microseconds and the three outputs, from a wrdata file of three time and value pairs a row."""
+    if not path.exists():
+        raise SweepError(f"the transient wrote no {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SweepError(f"{path}:{number} holds a value that is not a number") from None
+        if len(values) != 2 * len(OUTPUTS):
+            raise SweepError(f"{path}:{number} holds {len(values)} values, not {2 * len(OUTPUTS)}")
+        if not all(math.isfinite(value) for value in values):
+            raise SweepError(f"{path}:{number} holds a value that is not finite")
+        rows.append((1e6 * values[0], values[1::2]))
+    if not rows:
+        raise SweepError(f"{path} is empty")
+    return rows
+
+
+def nominal_nodes(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
+    """The node voltages of the point without mismatch, where the header draws mismatch, and otherwise none.
+
+    The solve of a mismatch sample from source stepping alone ends in a dead core or a false state of the
+    kit's resistor in some samples at -40 C, and from these nodesets it goes straight to its running state.
+    The copy keeps the header's includes, which sign-off writes as absolute paths.
+    """
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise SweepError(f"the header {header} cannot be read: {error.strerror}") from None
+    if MISMATCH_ON not in text:
+        return None
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = folder / "nominal.spice"
+    nominal.write_text(text.replace(MISMATCH_ON, MISMATCH_OFF))
+    solve(folder / "nominal", str(nominal), netlist, temp_c, vdd, ngspice)
+    return nodes(folder / "nominal" / "nodes.txt")
+
+
+def startup(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
+    """The output error against the running state at the end of the start-up transient, and the time it last
+    stood above the settle limit."""
+    running = solve(folder / "running", header, netlist, temp_c, vdd, ngspice, wide=True,
+                    nodeset=nominal_nodes(folder, header, netlist, temp_c, vdd, ngspice))
+    if not all(running[output] for output in OUTPUTS):
+        raise SweepError(f"the running state has an output at 0 V: {running}")
+    path, data = folder / "startup.sp", folder / "startup.txt"
+    data.unlink(missing_ok=True)
+    path.write_text(startup_deck(header, netlist, temp_c, vdd, data.name))
+    done = run(ngspice, path)
+    log = done.stdout + done.stderr
+    (folder / "startup.log").write_text(log)
+    if done.returncode or ERROR.search(log):
+        raise SweepError(f"the transient failed; see {folder / 'startup.log'}")
+    high, low, back = rail_figures(log, folder / "startup.log")
+    if high >= HIGH_LIMIT_V or low <= LOW_LIMIT_V or back >= BACK_LIMIT_UA:
+        raise SweepError(f"the transient reached a false state: a node {high:.4g} V above VDD, the lowest at "
+                         f"{low:.4g} V, {back:.4g} uA back into VDD")
+    rows = waveform(data)
+    if not math.isclose(rows[-1][0], RAMP_US + HOLD_US, rel_tol=1e-6):
+        raise SweepError(f"the transient stopped at {rows[-1][0]:g} us, not {RAMP_US + HOLD_US:g} us")
+    errors = [(time, max(abs(volts / running[output] - 1) for output, volts in zip(OUTPUTS, values)))
+              for time, values in rows]
+    unsettled = [time for time, error in errors if error > SETTLE_LIMIT]
+    return {"final_err_pct": 100 * errors[-1][1], "settle_us": unsettled[-1] if unsettled else 0.0}
+
+
 def bend(values):
     """The largest second difference of a swept output."""
     if len(values) < 3:
@@ -165,9 +302,11 @@ def line_sensitivity_pct(supplies, volts):
 
 def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     """The figures of one bench: TC_eff over temperature under either resistor law, line sensitivity over
-    supply, or supply rejection."""
+    supply, supply rejection, or start-up."""
     if kind == "psr":
         return psr(folder, header, netlist, temp_c, vdd, ngspice)
+    if kind == "startup":
+        return startup(folder, header, netlist, temp_c, vdd, ngspice)
     if kind == "card":
         netlist, _ = card.prepare(folder, header, netlist)
     over_temperature = kind in ("temp", "card")
@@ -176,9 +315,14 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     elif kind == "line":
         points = [(temp_c, supply) for supply in SUPPLIES_V]
     else:
-        raise SweepError(f"no sweep named {kind}; it is temp, card, line or psr")
-    results = [solve(folder / f"{kind}_{celsius:g}_{supply:g}", header, netlist, celsius, supply, ngspice)
-               for celsius, supply in points]
+        raise SweepError(f"no sweep named {kind}; it is temp, card, line, psr or startup")
+    # Each point starts from the node voltages of the one before, which keeps the solve off the resistor's
+    # false states where the typical nodesets alone do not.
+    results, nodeset = [], None
+    for celsius, supply in points:
+        point = folder / f"{kind}_{celsius:g}_{supply:g}"
+        results.append(solve(point, header, netlist, celsius, supply, ngspice, nodeset=nodeset))
+        nodeset = nodes(point / "nodes.txt")
     axis = [point[0] if over_temperature else point[1] for point in points]
     printed = {}
     for output in OUTPUTS:
@@ -196,7 +340,8 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: sweep.py temp|card|line|psr (run by signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP, _VDD)")
+        print("usage: sweep.py temp|card|line|psr|startup "
+              "(run by signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP, _VDD)")
         return 2
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")

@@ -51,6 +51,7 @@ Xdut vdd 0 vref_svt vref_lvt vref_nvt pbias pcasc bias_ok ztcref
 Btemp temp_c 0 V=temper
 .temp 27
 .control
+setcs sourcepath = ( $sourcepath {root} )
 op
 source {check}
 if $?check_miss
@@ -69,7 +70,7 @@ def verdict(tmp_path, stand_in, values):
     assert ngspice, "ngspice is not on PATH"
     deck = tmp_path / "check.sp"
     deck.write_text(stand_in.format(parameters=" ".join(f"{name}={value!r}" for name, value in values.items()),
-                                    check=ROOT / "benches" / "check.ctl"))
+                                    check=ROOT / "benches" / "check.ctl", root=ROOT))
     done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert "result: pass" in done.stdout or "result: miss" in done.stdout, done.stdout + done.stderr
     return "result: pass" in done.stdout

@@ -1,5 +1,7 @@
 """Unit tests of benches/sweep.py, with a stand-in for ngspice."""
 import importlib.util
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,12 +22,48 @@ deck = Path(sys.argv[2]).read_text()
 lines = deck.splitlines()
 method = lines[lines.index("set num_threads=1") + 1]
 ac = "ac dec" in deck
+startup = " uic" in deck
+nominal = Path(re.search(r"^\.include (\S+)$", deck, re.M)[1]).name == "nominal.spice"
 if not ac:
-    celsius, supply = map(float, re.match(r"\* reference at (\S+) C and (\S+) V", deck).groups())
+    celsius, supply = map(float, re.match(r"\* reference (?:start-up )?at (\S+) C and (\S+) V", deck).groups())
+
+
+def print_nodes():
+    """Write the node voltages of an operating point deck as ngspice's print all does."""
+    if "print all > nodes.txt" in lines:
+        top = 0.653 + celsius / 1000 + (supply - 1.8) / 10
+        Path("nodes.txt").write_text(
+            f"temp_c = {celsius:e}\nvdd = {supply:e}\nvdd#branch = -2.000000e-06\nxdut.top = {top:e}\n"
+            f"xdut.e1 = {top - 4e-4:e}\nxdut.xcore.e8 = {top - 0.055:e}\nxdut.xmirror.d1 = {supply - 0.6:e}\n")
 
 
 def point(volts=1.2, idd=2e-6):
     print(f"svt = {volts!r}\nlvt = {0.9 * volts!r}\nnvt = {0.8 * volts!r}\nidd = {idd!r}")
+
+
+def data():
+    return Path(re.search(r"^wrdata (\S+) ", deck, re.M)[1])
+
+
+def start(rows, high=0.1, low=-0.42, back=0.05, omit=None, written=True):
+    """Write rows of time and the three outputs as wrdata does, and print the rail figures."""
+    if written:
+        data().write_text("".join(f" {t!r} {s!r} {t!r} {l!r} {t!r} {n!r}\n" for t, s, l, n in rows))
+    for name, value in (("check_high", high), ("check_low", low), ("back_ua", back)):
+        if name != omit:
+            print(f"{name} = {value}")
+
+
+def garble(row, change):
+    """Apply change to the fields of one row of the wrdata file."""
+    rows = data().read_text().splitlines()
+    rows[row] = " ".join(change(rows[row].split()))
+    data().write_text("\n".join(rows) + "\n")
+
+
+def rewrite(change):
+    """Apply change to the text of the node voltages."""
+    Path("nodes.txt").write_text(change(Path("nodes.txt").read_text()))
 
 
 '''
@@ -33,12 +71,16 @@ NODES = "temp_c = 2.7e+01\nvdd = 1.8e+00\nvdd#branch = -2.0e-06\nxdut.top = 6.5e
 PSR = {f"psr{frequency}_{output}_db": -60.0 - index
        for index, (frequency, output) in enumerate((f, o) for f in ("100", "10m") for o in sweep.OUTPUTS)}
 GOOD = "svt = 1.2\nlvt = 1.1\nnvt = 1.0\nidd = 2e-06\n"
+# Headers as sign-off writes them, less the kit's model files
+PLAIN = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1\n.temp -40\n.param vdd=1.8\n"
+MISMATCH = "* tt_sample_3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n.temp -40\n.param vdd=1.8\n"
 
 
-def fake(tmp_path, body):
-    """A stand-in for ngspice that reads its deck and runs body in Python; returns its path."""
+def fake(tmp_path, body, printed="True"):
+    """A stand-in for ngspice that reads its deck, prints the node voltages of an operating point where printed
+    holds, and runs body in Python; returns its path."""
     path = tmp_path / "ngspice"
-    path.write_text(f"#!{sys.executable} -S\n{PRELUDE}{body}\n")
+    path.write_text(f"#!{sys.executable} -S\n{PRELUDE}if {printed}:\n    print_nodes()\n{body}\n")
     path.chmod(0o755)
     return str(path)
 
@@ -47,8 +89,8 @@ def solve(tmp_path, body):
     return sweep.solve(tmp_path / "point", "models.lib", "cells.sp", 27, 1.8, fake(tmp_path, body))
 
 
-def run(tmp_path, kind, body):
-    return sweep.sweep(kind, tmp_path / "run", "models.lib", "cells.sp", 27.0, 1.8, fake(tmp_path, body))
+def run(tmp_path, kind, body, printed="True"):
+    return sweep.sweep(kind, tmp_path / "run", "models.lib", "cells.sp", 27.0, 1.8, fake(tmp_path, body, printed))
 
 
 # figures
@@ -254,6 +296,298 @@ def test_psr_without_a_figure_fails(tmp_path):
 def test_psr_without_core_figures_fails(tmp_path):
     with pytest.raises(SweepError, match="no core figures"):
         run(tmp_path, "psr", psr_body(core="nan"))
+
+
+# start-up
+RUNNING = (1.2, 0.9 * 1.2, 0.8 * 1.2)
+
+
+def wave(*points):
+    """Rows of time in seconds and the three outputs, from points of time in us and each output's error."""
+    return [(time * 1e-6, *(volts * (1 + error) for volts, error in zip(RUNNING, errors)))
+            for time, *errors in points]
+
+
+SETTLED = wave((0, -1, -1, -1), (5, -0.3, -0.2, -0.4), (30, 0.001, -0.002, 0.003), (210, 0.001, -0.002, 0.003))
+
+
+# A nominal point off the decks' usual nodeset, with one node more
+NOMINAL = ("temp_c = -4.0e+01\nvdd = 1.8e+00\nvdd#branch = -1.9e-06\nxdut.top = 6.6e-01\nxdut.e1 = 6.59e-01\n"
+           "xdut.xcore.e8 = 6.0e-01\nxdut.xmirror.d1 = 1.2e+00\n")
+NOMINAL_VOLTS = {"xdut.top": 0.66, "xdut.e1": 0.659, "xdut.xcore.e8": 0.6, "xdut.xmirror.d1": 1.2}
+
+
+def startup_body(rows=SETTLED, after="pass", running="point()",
+                 nominal=f"Path('nodes.txt').write_text({NOMINAL!r}); point()", **options):
+    arguments = "".join(f", {name}={value!r}" for name, value in options.items())
+    return (f"if startup:\n    start({rows!r}{arguments})\n    {after}\nelif nominal:\n    {nominal}\n"
+            f"else:\n    {running}")
+
+
+def nodeset(lines):
+    """The node voltages of a deck's .nodeset lines, or none."""
+    assert lines.count(".nodeset") <= 1, lines
+    if ".nodeset" not in lines:
+        return {}
+    found = {}
+    for line in lines[lines.index(".nodeset") + 1:]:
+        if not (match := re.fullmatch(r"\+ v\((\S+)\)=(\S+)", line)):
+            break
+        found[match[1]] = float(match[2])
+    return found
+
+
+def write_header(tmp_path, text):
+    """The header in the run folder, where sign-off writes it."""
+    path = tmp_path / "run" / "header.spice"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(text)
+    return str(path)
+
+
+def start(tmp_path, body, header=PLAIN):
+    return sweep.sweep("startup", tmp_path / "run", write_header(tmp_path, header), "cells.sp", -40.0, 1.8,
+                       fake(tmp_path, body))
+
+
+def test_startup_figures(tmp_path):
+    assert start(tmp_path, startup_body()) == pytest.approx({"final_err_pct": 0.3, "settle_us": 5}, rel=1e-9)
+
+
+def test_startup_decks(tmp_path):
+    start(tmp_path, startup_body())
+    running = (tmp_path / "run" / "running" / "point_0.sp").read_text().splitlines()
+    source = running.index(f"source {sweep.CHECK}")
+    assert running[source - 3:source] == ["set check_core_limit = 0.5", "set check_offset_limit = 0.02",
+                                          f"setcs sourcepath = ( $sourcepath {sweep.ROOT} )"]
+    transient = (tmp_path / "run" / "startup.sp").read_text().splitlines()
+    assert {"Vdd vdd 0 pwl(0 0 10u 1.8)", "set num_threads=1", "option temp = -40", "tran 20n 210u 0 100n uic",
+            f"source {sweep.RAILS}"} <= set(transient)
+    assert not [line for line in transient if line.lower().startswith((".nodeset", ".ic", "+")) or "limit" in line]
+    run(tmp_path, "temp", "point(1.2 + 1.2e-6 * (celsius - 27))")
+    temperature = (tmp_path / "run" / "temp_-40_1.8" / "point_0.sp").read_text()
+    assert f"source {sweep.CHECK}" in temperature and "limit" not in temperature
+
+
+@pytest.mark.parametrize("final, worst", [((0.005, 0.001, -0.002), 0.5), ((0.002, -0.001, -0.007), 0.7),
+                                          ((-0.001, 0.006, 0.002), 0.6)], ids=["svt", "nvt", "lvt"])
+def test_startup_takes_the_worst_output(tmp_path, final, worst):
+    rows = wave((0, -1, -1, -1), (5, 0, 0, 0), (210, *final))
+    assert start(tmp_path, startup_body(rows))["final_err_pct"] == pytest.approx(worst, rel=1e-9)
+
+
+@pytest.mark.parametrize("points, settle", [
+    (((15, 0.05, 0, 0), (16, 0, 0, 0), (150, 0, 0, 0.005)), 15),
+    (((15, 0.005, 0, 0), (16, 0, 0, 0), (150, 0, 0, 0.02), (151, 0, 0, 0)), 150),
+], ids=["early", "late"])
+def test_startup_settles_after_the_last_excursion(tmp_path, points, settle):
+    rows = wave((0, -1, -1, -1), *points, (210, 0, 0, 0))
+    assert start(tmp_path, startup_body(rows))["settle_us"] == pytest.approx(settle, rel=1e-9)
+
+
+@pytest.mark.parametrize("error, settle", [(0.0101, 40), (0.0099, 10), (-0.0101, 40), (-0.0099, 10)],
+                         ids=["past", "inside", "past below", "inside below"])
+def test_startup_against_the_settle_line(tmp_path, error, settle):
+    rows = wave((0, -1, -1, -1), (10, 0.02, 0, 0), (40, 0, error, 0), (41, 0, 0, 0), (210, 0, 0, 0))
+    assert start(tmp_path, startup_body(rows))["settle_us"] == pytest.approx(settle, rel=1e-9)
+
+
+def test_startup_inside_the_line_throughout_settles_at_0(tmp_path):
+    rows = wave((0, 0.009, 0, 0), (100, 0, -0.009, 0), (210, 0, 0, 0.009))
+    assert start(tmp_path, startup_body(rows)) == pytest.approx({"final_err_pct": 0.9, "settle_us": 0}, rel=1e-9)
+
+
+def test_startup_that_never_settles(tmp_path):
+    rows = wave((0, -1, -1, -1), (100, 0, 0, 0), (210, 0, -0.05, 0))
+    assert start(tmp_path, startup_body(rows)) == pytest.approx({"final_err_pct": 5, "settle_us": 210}, rel=1e-9)
+
+
+@pytest.mark.parametrize("rails, passes", [
+    ({"high": 0.299}, True), ({"high": 0.3}, False), ({"high": 0.301}, False), ({"high": 2.5e4}, False),
+    ({"low": -0.999}, True), ({"low": -1.0}, False), ({"low": -1.001}, False), ({"low": -3.1e4}, False),
+    ({"back": 0.999}, True), ({"back": 1.0}, False), ({"back": 1.001}, False),
+], ids=["high inside", "high at", "high past", "high trap", "low inside", "low at", "low past", "low trap",
+        "back inside", "back at", "back past"])
+def test_startup_against_the_false_state_limits(tmp_path, rails, passes):
+    if passes:
+        assert start(tmp_path, startup_body(**rails))["final_err_pct"] == pytest.approx(0.3, rel=1e-9)
+    else:
+        with pytest.raises(SweepError, match="reached a false state"):
+            start(tmp_path, startup_body(**rails))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"written": False}, "the transient wrote no"),
+    ({"rows": []}, "is empty"),
+    ({"after": "garble(2, lambda fields: fields[:-1])"}, "holds 5 values, not 6"),
+    ({"after": "garble(2, lambda fields: fields + ['1.2'])"}, "holds 7 values, not 6"),
+    ({"after": "garble(2, lambda fields: fields[:3] + ['1.2V'] + fields[4:])"}, "not a number"),
+    ({"after": "garble(2, lambda fields: fields[:3] + ['nan'] + fields[4:])"}, "not finite"),
+    ({"rows": wave((0, -1, -1, -1), (100, 0, 0, 0))}, "stopped at 100 us, not 210 us"),
+    ({"omit": "check_high"}, "printed no check_high"),
+    ({"omit": "check_low"}, "printed no check_low"),
+    ({"omit": "back_ua"}, "printed no back_ua"),
+    ({"high": "0.1V"}, "not a number"),
+    ({"low": "nan"}, "not finite"),
+    ({"after": 'print("Error: timestep too small")'}, "the transient failed"),
+    ({"after": "sys.exit(1)"}, "the transient failed"),
+    ({"running": 'print("point: no figures")'}, "no method solved the point at -40 C and 1.8 V"),
+    ({"running": "point(0.0)"}, "an output at 0 V"),
+], ids=["no data", "empty data", "short row", "long row", "garbled row", "nan row", "short run", "no high", "no low",
+        "no back", "garbled print", "nan print", "error", "exit 1", "no running point", "dead running point"])
+def test_a_failed_startup_fails(tmp_path, change, message):
+    # a good file from an earlier run must not stand in
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "startup.txt").write_text("".join(
+        f" {t!r} {s!r} {t!r} {l!r} {t!r} {n!r}\n" for t, s, l, n in SETTLED))
+    with pytest.raises(SweepError, match=message):
+        start(tmp_path, startup_body(**change))
+
+
+# nominal point under mismatch
+def test_a_mismatch_header_solves_the_nominal_point_first(tmp_path):
+    # the running state solves only from the nominal point
+    body = startup_body(running="point() if '+ v(xdut.top)=0.66' in lines else print('point: no figures')")
+    assert start(tmp_path, body, MISMATCH) == pytest.approx({"final_err_pct": 0.3, "settle_us": 5}, rel=1e-9)
+    header, copy = tmp_path / "run" / "header.spice", tmp_path / "run" / "nominal.spice"
+    assert copy.read_text() == MISMATCH.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")
+    nominal = (tmp_path / "run" / "nominal" / "point_0.sp").read_text().splitlines()
+    assert nominal[0] == "* reference at -40 C and 1.8 V"
+    assert f".include {copy}" in nominal and f".include {header}" not in nominal
+    assert nodeset(nominal) == sweep.RUNNING and not [line for line in nominal if "limit" in line]
+    running = (tmp_path / "run" / "running" / "point_0.sp").read_text().splitlines()
+    assert f".include {header}" in running and f".include {copy}" not in running
+    assert nodeset(running) == sweep.RUNNING | NOMINAL_VOLTS
+    assert running.index(".nodeset") < running.index(".control")
+
+
+def test_every_running_method_starts_from_the_nominal_point(tmp_path):
+    body = startup_body(running=f"point() if method == {sweep.METHODS[-1]!r} else print('point: no figures')")
+    start(tmp_path, body, MISMATCH)
+    for index in range(len(sweep.METHODS)):
+        running = (tmp_path / "run" / "running" / f"point_{index}.sp").read_text().splitlines()
+        assert nodeset(running) == sweep.RUNNING | NOMINAL_VOLTS
+
+
+@pytest.mark.parametrize("header", [PLAIN, PLAIN.replace(".param MC_MM_SWITCH=0\n", "")],
+                         ids=["switch off", "no switch"])
+def test_a_header_without_mismatch_solves_no_nominal_point(tmp_path, header):
+    start(tmp_path, startup_body(nominal="sys.exit(3)"), header)
+    assert not (tmp_path / "run" / "nominal").exists() and not (tmp_path / "run" / "nominal.spice").exists()
+    running = (tmp_path / "run" / "running" / "point_0.sp").read_text().splitlines()
+    assert nodeset(running) == sweep.RUNNING
+
+
+def test_a_missing_header_fails(tmp_path):
+    with pytest.raises(SweepError, match="the header .*missing.spice cannot be read: No such file or directory"):
+        sweep.sweep("startup", tmp_path / "run", str(tmp_path / "missing.spice"), "cells.sp", -40.0, 1.8,
+                    fake(tmp_path, startup_body()))
+    assert not (tmp_path / "run" / "running").exists()
+
+
+def test_an_unsolved_nominal_point_fails_the_startup(tmp_path):
+    with pytest.raises(SweepError, match=r"no method solved the point at -40 C and 1.8 V; see \S*nominal$"):
+        start(tmp_path, startup_body(nominal="print('point: no figures')"), MISMATCH)
+    assert len(list((tmp_path / "run" / "nominal").glob("point_*.log"))) == len(sweep.METHODS)
+    assert not (tmp_path / "run" / "running").exists() and not (tmp_path / "run" / "startup.sp").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    (NOMINAL + "xdut.e8 = 6.0e-0x1\n", "xdut.e8 is 6.0e-0x1, not a number"),
+    (NOMINAL.replace("xdut.top", "xdut.bottom"), "no node voltages"),
+], ids=["garbled", "no core"])
+def test_garbled_nominal_nodes_fail(tmp_path, text, message):
+    body = startup_body(nominal=f"Path('nodes.txt').write_text({text!r}); point()")
+    with pytest.raises(SweepError, match=message):
+        start(tmp_path, body, MISMATCH)
+    assert not (tmp_path / "run" / "running").exists() and not (tmp_path / "run" / "startup.sp").exists()
+
+
+def test_the_transient_integrates_by_gear(tmp_path):
+    start(tmp_path, startup_body(), MISMATCH)
+    transient = (tmp_path / "run" / "startup.sp").read_text().splitlines()
+    assert f".include {tmp_path / 'run' / 'header.spice'}" in transient
+    assert transient.index(".control") < transient.index("option method=gear") < transient.index(
+        "tran 20n 210u 0 100n uic")
+    assert not [line for line in transient if line.lower().startswith((".nodeset", ".ic", "+"))]
+
+
+# check source path
+def test_point_decks_set_the_source_path_of_the_check(tmp_path):
+    run(tmp_path, "temp", "point(1.2 + 1.2e-6 * (celsius - 27))")
+    lines = (tmp_path / "run" / "temp_-40_1.8" / "point_0.sp").read_text().splitlines()
+    assert lines.index(f"setcs sourcepath = ( $sourcepath {sweep.ROOT} )") < lines.index(f"source {sweep.CHECK}")
+    assert nodeset(lines) == sweep.RUNNING
+    # check.ctl names rails.ctl from the root
+    for name in re.findall(r"^source (\S+)$", sweep.CHECK.read_text(), re.M):
+        assert (sweep.ROOT / name).is_file(), name
+
+
+# nodesets along a sweep
+def written(folder):
+    """The node voltages that the stand-in printed at a point, read apart from sweep.nodes()."""
+    text = (folder / "nodes.txt").read_text()
+    return {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", text, re.M)
+            if name not in ("temp_c", "vdd") and "#" not in name}
+
+
+def deck_nodeset(folder, index=0):
+    return nodeset((folder / f"point_{index}.sp").read_text().splitlines())
+
+
+@pytest.mark.parametrize("kind, points, first", [
+    ("temp", [(celsius, 1.8) for celsius in sweep.TEMPS_C],
+     {"xdut.top": 0.613, "xdut.e1": 0.6126, "xdut.xcore.e8": 0.558, "xdut.xmirror.d1": 1.2}),
+    ("line", [(27, supply) for supply in sweep.SUPPLIES_V],
+     {"xdut.top": 0.66, "xdut.e1": 0.6596, "xdut.xcore.e8": 0.605, "xdut.xmirror.d1": 1.0}),
+], ids=["temp", "line"])
+def test_each_point_starts_from_the_point_before(tmp_path, kind, points, first):
+    # the second point solves by its second method only, which must start from the same nodes
+    body = ("print('point: no figures') if not method and (celsius, supply) in ((-35, 1.8), (27, 1.65)) "
+            "else point(1.2 + 1.2e-6 * (celsius - 27) + 0.0125 * (supply - 1.6))")
+    run(tmp_path, kind, body)
+    folders = [tmp_path / "run" / f"{kind}_{celsius:g}_{supply:g}" for celsius, supply in points]
+    assert deck_nodeset(folders[0]) == sweep.RUNNING
+    assert written(folders[0]) == first
+    assert deck_nodeset(folders[1], 0) == deck_nodeset(folders[1], 1) == sweep.RUNNING | first
+    assert not (folders[2] / "point_1.sp").exists()
+    for before, folder in zip(folders, folders[1:]):
+        assert written(before) != written(folder)
+        assert deck_nodeset(folder) == sweep.RUNNING | written(before)
+
+
+@pytest.mark.parametrize("printed, change, message", [
+    ("True", "rewrite(lambda text: text + 'xdut.e8 = 6.0e-0x1\\n')", "xdut.e8 is 6.0e-0x1, not a number"),
+    ("True", "rewrite(lambda text: text.replace('xdut.top', 'xdut.bottom'))", "no node voltages"),
+    ("celsius != -40", "pass", r"temp_-40_1\.8/nodes\.txt: No such file or directory"),
+], ids=["garbled", "no core", "missing"])
+def test_a_point_without_good_nodes_fails_the_sweep(tmp_path, printed, change, message):
+    # a good file from an earlier run must not stand in
+    (tmp_path / "run" / "temp_-40_1.8").mkdir(parents=True)
+    (tmp_path / "run" / "temp_-40_1.8" / "nodes.txt").write_text(NODES)
+    body = f"if celsius == -40:\n    {change}\npoint(1.2 + 1.2e-6 * (celsius - 27))"
+    with pytest.raises(SweepError, match=message):
+        run(tmp_path, "temp", body, printed)
+    assert not (tmp_path / "run" / "temp_-35_1.8").exists()
+
+
+def startup_main(monkeypatch, tmp_path, body):
+    fake(tmp_path, body)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    for variable, value in {"SIGNOFF_HEADER": write_header(tmp_path, PLAIN), "SIGNOFF_NETLIST": "cells.sp",
+                            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(variable, value)
+    return sweep.main(["sweep.py", "startup"])
+
+
+def test_main_prints_the_startup_figures(monkeypatch, capsys, tmp_path):
+    assert startup_main(monkeypatch, tmp_path, startup_body()) == 0
+    assert capsys.readouterr().out == "final_err_pct = 0.3\nsettle_us = 5\n"
+
+
+def test_main_fails_a_false_start(monkeypatch, capsys, tmp_path):
+    assert startup_main(monkeypatch, tmp_path, startup_body(low=-3.1e4)) == 1
+    assert capsys.readouterr().out.startswith("sweep: FAIL: the transient reached a false state")
 
 
 # command line

@@ -30,6 +30,7 @@ The mirror's input D1 has four units and carries the current of a core branch of
 | `card` | `python3 benches/sweep.py card`, the `temp` sweep on a copy of the netlist whose `res_xhigh_po` bodies follow the model card (`benches/card.py`) | `tc_svt_ppm`, `tc_lvt_ppm`, `tc_nvt_ppm`, `idd125_ua` |
 | `line` | `python3 benches/sweep.py line` | `ls_svt_pct`, `ls_lvt_pct`, `ls_nvt_pct` |
 | `psr` | `python3 benches/sweep.py psr` | `psr100_*_db` and `psr10m_*_db` for each output |
+| `startup` | `python3 benches/sweep.py startup`, a transient from every node at 0 V up a supply ramp, against the running state | `final_err_pct`, `settle_us` |
 
 ## How sign-off applies mismatch
 
