@@ -127,41 +127,81 @@ XC6 MILLER OUT cap_mim_m3_1_unit
 XC7 MILLER OUT cap_mim_m3_1_unit
 .ends
 
-* Cascode bias: pcasc from a native diode, nbias from an nfet diode, each on a series PMOS stack
-.subckt cascode_bias PCASC NBIAS PBIAS VDD VSS
+* Bias: pcasc from a native diode on a series stack of four mirror units, and nbias for the op-amp's tail
+* and sink from a chain of 40 pfet units with their gates on VSS into eight nfet diodes. Each chain unit then
+* works near its zero-temperature-coefficient point, so the chain carries about 0.47 uA, within 10 % over
+* corners and temperature, whether or not the core runs.
+.subckt bias PCASC NBIAS PBIAS VDD VSS
 X1 P1 PBIAS VDD VDD pfet_01v8_unit
 X2 P2 PBIAS P1 VDD pfet_01v8_unit
 X3 P3 PBIAS P2 VDD pfet_01v8_unit
 X4 P4 PBIAS P3 VDD pfet_01v8_unit
 X5 PCASC PCASC P4 VDD pfet_01v8_unit
 X6 PCASC PCASC VSS VSS nfet_03v3_nvt_unit
-X7 N1 PBIAS VDD VDD pfet_01v8_unit
-X8 N2 PBIAS N1 VDD pfet_01v8_unit
-X9 N3 PBIAS N2 VDD pfet_01v8_unit
-X10 N4 PBIAS N3 VDD pfet_01v8_unit
-X11 NBIAS PCASC N4 VDD pfet_01v8_unit
-X12 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X7 C1 VSS VDD VDD pfet_01v8_unit
+X8 C2 VSS C1 VDD pfet_01v8_unit
+X9 C3 VSS C2 VDD pfet_01v8_unit
+X10 C4 VSS C3 VDD pfet_01v8_unit
+X11 C5 VSS C4 VDD pfet_01v8_unit
+X12 C6 VSS C5 VDD pfet_01v8_unit
+X13 C7 VSS C6 VDD pfet_01v8_unit
+X14 C8 VSS C7 VDD pfet_01v8_unit
+X15 C9 VSS C8 VDD pfet_01v8_unit
+X16 C10 VSS C9 VDD pfet_01v8_unit
+X17 C11 VSS C10 VDD pfet_01v8_unit
+X18 C12 VSS C11 VDD pfet_01v8_unit
+X19 C13 VSS C12 VDD pfet_01v8_unit
+X20 C14 VSS C13 VDD pfet_01v8_unit
+X21 C15 VSS C14 VDD pfet_01v8_unit
+X22 C16 VSS C15 VDD pfet_01v8_unit
+X23 C17 VSS C16 VDD pfet_01v8_unit
+X24 C18 VSS C17 VDD pfet_01v8_unit
+X25 C19 VSS C18 VDD pfet_01v8_unit
+X26 C20 VSS C19 VDD pfet_01v8_unit
+X27 C21 VSS C20 VDD pfet_01v8_unit
+X28 C22 VSS C21 VDD pfet_01v8_unit
+X29 C23 VSS C22 VDD pfet_01v8_unit
+X30 C24 VSS C23 VDD pfet_01v8_unit
+X31 C25 VSS C24 VDD pfet_01v8_unit
+X32 C26 VSS C25 VDD pfet_01v8_unit
+X33 C27 VSS C26 VDD pfet_01v8_unit
+X34 C28 VSS C27 VDD pfet_01v8_unit
+X35 C29 VSS C28 VDD pfet_01v8_unit
+X36 C30 VSS C29 VDD pfet_01v8_unit
+X37 C31 VSS C30 VDD pfet_01v8_unit
+X38 C32 VSS C31 VDD pfet_01v8_unit
+X39 C33 VSS C32 VDD pfet_01v8_unit
+X40 C34 VSS C33 VDD pfet_01v8_unit
+X41 C35 VSS C34 VDD pfet_01v8_unit
+X42 C36 VSS C35 VDD pfet_01v8_unit
+X43 C37 VSS C36 VDD pfet_01v8_unit
+X44 C38 VSS C37 VDD pfet_01v8_unit
+X45 C39 VSS C38 VDD pfet_01v8_unit
+X46 NBIAS VSS C39 VDD pfet_01v8_unit
+X47 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X48 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X49 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X50 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X51 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X52 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X53 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X54 NBIAS NBIAS VSS VSS nfet_01v8_unit
 .ends
 
-* Start-up: a native chain holds KICK high until the mirrored nbias current pulls it down.
-* While KICK is high it pulls pbias and pcasc low and holds the second stage off through STAGE1.
+* Start-up: a mirror unit on PBIAS sources into OK against an nfet unit on NBIAS, so OK falls while the
+* core runs below about a quarter of its working current. KICK then pulls pbias and pcasc low and, through
+* BIAS_OK, holds the second stage off through STAGE1.
 .subckt startup PBIAS PCASC STAGE1 NBIAS BIAS_OK VDD VSS
-X1 VDD KICK K1 VSS nfet_03v3_nvt_unit
-X2 K1 KICK K2 VSS nfet_03v3_nvt_unit
-X3 K2 KICK K3 VSS nfet_03v3_nvt_unit
-X4 K3 KICK K4 VSS nfet_03v3_nvt_unit
-X5 K4 KICK K5 VSS nfet_03v3_nvt_unit
-X6 K5 KICK K6 VSS nfet_03v3_nvt_unit
-X7 K6 KICK K7 VSS nfet_03v3_nvt_unit
-X8 K7 KICK KICK VSS nfet_03v3_nvt_unit
-X9 KICK NBIAS VSS VSS nfet_01v8_unit
-X10 KICK NBIAS VSS VSS nfet_01v8_unit
-X11 PBIAS KICK VSS VSS nfet_01v8_unit
-X12 PBIAS KICK VSS VSS nfet_01v8_unit
-X13 PCASC KICK VSS VSS nfet_01v8_unit
-X14 BIAS_OK KICK VDD VDD pfet_01v8_unit
-X15 BIAS_OK KICK VSS VSS nfet_01v8_unit
-X16 STAGE1 BIAS_OK VDD VDD pfet_01v8_unit
+X1 OK PBIAS VDD VDD pfet_01v8_unit
+X2 OK NBIAS VSS VSS nfet_01v8_unit
+X3 KICK OK VDD VDD pfet_01v8_unit
+X4 KICK OK VSS VSS nfet_01v8_unit
+X5 PBIAS KICK VSS VSS nfet_01v8_unit
+X6 PBIAS KICK VSS VSS nfet_01v8_unit
+X7 PCASC KICK VSS VSS nfet_01v8_unit
+X8 BIAS_OK KICK VDD VDD pfet_01v8_unit
+X9 BIAS_OK KICK VSS VSS nfet_01v8_unit
+X10 STAGE1 BIAS_OK VDD VDD pfet_01v8_unit
 .ends
 
 * ZTC outputs, each with a filter of four MiM units to VSS
@@ -214,7 +254,7 @@ XC12 NVT VSS cap_mim_m3_1_unit
 Xcore e1 top VSS ptat_core
 Xmirror e1 top vref_svt vref_lvt vref_nvt pbias pcasc VDD mirror
 Xopamp top e1 pbias stage1 nbias VDD VSS opamp
-Xbias pcasc nbias pbias VDD VSS cascode_bias
+Xbias pcasc nbias pbias VDD VSS bias
 Xstartup pbias pcasc stage1 nbias bias_ok VDD VSS startup
 Xoutputs vref_svt vref_lvt vref_nvt VSS outputs
 .ends
