@@ -107,9 +107,10 @@ Findings
      - ``phase_margin`` and ``startup_final`` rows.
      - The schematic drives the non-inverting input from ``top``, and every
        bench fails an operating point whose offset between ``top`` and
-       ``e1`` reaches 1 mV, which a positive loop cannot hold. The loop and
-       start-up benches come with their own issue. Pending under
-       ``ztcref:spec:phase_margin*`` and ``ztcref:spec:startup_final*``.
+       ``e1`` reaches 1 mV, which a positive loop cannot hold, and
+       ``startup_final`` holds on the schematic. The loop bench comes with
+       its own issue. Pending under ``ztcref:spec:phase_margin*``, and for
+       the layout under ``ztcref:spec:startup_final``.
    * - R6
      - No gating check after extraction can see an unstable loop or a core
        that never starts.
@@ -123,8 +124,10 @@ Findings
        sign-off.
      - Those two rows at every corner and temperature. See also the second
        review, case 1.
-     - Step 6, then step 7 after extraction. Pending under
-       ``ztcref:spec:phase_margin*`` and ``ztcref:spec:startup_final*``.
+     - ``startup_final`` holds on the schematic, against the running state
+       of fresh operating points (The ZTC voltage reference, schematic,
+       section The start-up bench). Step 7 after extraction. Pending under
+       ``ztcref:spec:phase_margin*`` and ``ztcref:spec:startup_final``.
    * - R7
      - The ``sat`` bench cannot probe the extracted devices.
      - Extraction renumbers the devices, so ``@m`` probes in a plain deck
@@ -277,9 +280,9 @@ Findings
        reference block and Benches.
      - ``peak_source_ua`` of the ``startup`` bench.
      - The schematic brings the start-up's sense out as ``bias_ok``, high
-       at 1.8 V at tt and 27 °C. The ``startup`` bench, pending under
-       ``ztcref:spec:startup_final*``, will print ``peak_source_ua``. No row
-       holds ``peak_source_ua`` itself.
+       at 1.8 V at tt and 27 °C. The ``startup`` bench does not print
+       ``peak_source_ua`` yet, which ``ztcref:spec:startup_final`` names. No
+       row holds ``peak_source_ua`` itself.
    * - R15
      - The CI budget miscounts the start-up bench.
      - ``startup_final`` holds at three temperatures, so the bench runs nine
@@ -292,8 +295,9 @@ Findings
        and 15 to 19 s for the slow ramp. The plan, sections Benches and CI
        and budgets.
      - The CI time that each issue reports.
-     - From step 6, which builds the ``startup`` bench, pending under
-       ``ztcref:spec:startup_final*``. The primitives' 40-sample benches
+     - The ``startup`` bench runs the 10 µs ramp, at nine points and in 40
+       samples. Its slow ramp is pending under
+       ``ztcref:spec:startup_final``. The primitives' 40-sample benches
        are pending under ``midrib:bench:mirror`` and
        ``midrib:bench:pair``. No row holds the reported time itself.
    * - R16
@@ -308,7 +312,7 @@ Findings
        Benches.
      - ``startup_final`` and ``startup`` rows.
      - Step 6, then step 7 after extraction. Pending under
-       ``ztcref:spec:startup_final*``. ``startup`` is a stretch row and has
+       ``ztcref:spec:startup_final``. ``startup`` is a stretch row and has
        no pending row.
    * - R17
      - A nulling resistor of 1/gm2 leaves the loop near oscillation.
@@ -365,8 +369,9 @@ Findings
        row. The plan, sections Current budget and Specification and
        sign-off.
      - ``supply_current_card`` row.
-     - The schematic draws 4.209 µA at tt and 27 °C, and the branch
-       currents add up to it (The ZTC voltage reference, schematic, section
+     - The schematic draws 4.607 µA at tt and 27 °C, 0.36 µA over the
+       budget for the op-amp's bias chain, and the branch currents add up
+       to it (The ZTC voltage reference, schematic, section
        Current budget). The card-law row is pending under
        ``ztcref:spec:supply_current_card*``.
    * - R21
@@ -605,10 +610,10 @@ so there is nothing to simulate.
 
 Status: the reference schematic's start-up pulls ``pcasc`` as well as
 ``pbias``, and holds the second stage off through ``stage1`` (The ZTC
-voltage reference, schematic). A transient operating point from every node
-at 0 V shows that it lets go too early at -40 °C, at tt and ss, and the core
-has not started after 200 µs. The ``startup`` bench is not built yet and stays
-on the pending list under ``ztcref:spec:startup_final*``.
+voltage reference, schematic). The ``startup`` bench runs the 10 µs ramp,
+and ``startup_final`` holds on the schematic at every corner and temperature
+and in the 40 samples at -40 °C. The 100 ms ramp and the dip are not built
+yet and stay on the pending list under ``ztcref:spec:startup_final``.
 
 Case 2, the resistor's temperature law
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -756,3 +761,19 @@ The resistor unit is sized under the card law, so that four units give
 so at 27 °C it reads each unit high, and the PTAT current that sign-off
 simulates is low by the same fraction. The figures are in Leaf cells, section
 The resistor's length.
+
+Found by our own benches
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 35 20
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - At -40 °C the start-up let go at nanoamps, and the op-amp, biased
+       from the core, starved, so 15 of 40 samples never started.
+     - The op-amp's bias from a near-ZTC pfet chain, and the start-up
+       sensed against it.
+     - ``startup_final``, ``startup_final_mismatch``

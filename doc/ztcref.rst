@@ -1,7 +1,7 @@
 The ZTC voltage reference, schematic
 ====================================
 
-``cells/ztcref.spice`` is the reference drawn by hand as SPICE from the leaf
+``cells/ztcref.spice`` is the reference written as SPICE from the leaf
 subcircuits alone. It gives three voltages from one PTAT current: a
 standard-VT, a low-VT and a native diode-connected NMOS, each biased near its
 zero-temperature-coefficient point (A 0.3-1.2V Schottky-Based CMOS ZTC
@@ -50,17 +50,19 @@ subcircuit each.
        one unit a side, tail of four ``nfet_01v8`` units (W/L 4), second
        stage of two ``pfet_01v8`` units into a sink of four ``nfet_01v8``
        units, and the Miller network from ``stage1`` to ``pbias``.
-   * - Cascode bias
-     - ``cascode_bias``
-     - ``pcasc`` from a native diode, and ``nbias`` for the tail and sink
-       from an ``nfet_01v8`` diode, each fed by a series stack of four
-       mirror units under ``pbias`` with a cascode unit.
+   * - Bias
+     - ``bias``
+     - ``pcasc`` from a native diode fed by a series stack of four mirror
+       units under ``pbias`` with a PMOS diode. ``nbias`` for the op-amp's
+       tail and sink from a chain of 40 ``pfet_01v8`` units with their
+       gates on VSS into eight ``nfet_01v8`` diodes.
    * - Start-up
      - ``startup``
-     - A chain of eight native units with gate and source on ``kick`` holds
-       ``kick`` high while no current flows. ``kick`` then pulls ``pbias``
-       and ``pcasc`` low and, through ``bias_ok``, pulls ``stage1`` high.
-       The ``nbias`` current pulls ``kick`` down once the core runs.
+     - One mirror unit under ``pbias`` sources into ``ok`` against one
+       ``nfet_01v8`` unit on ``nbias``. While the core runs below about a
+       quarter of its working current, ``ok`` falls, ``kick`` pulls
+       ``pbias`` and ``pcasc`` low, and ``bias_ok``, the inverse of
+       ``kick``, pulls ``stage1`` high.
    * - Outputs
      - ``outputs``
      - The three ZTC devices and their filters.
@@ -68,30 +70,76 @@ subcircuit each.
 Why each part is sized as it is
 -------------------------------
 
-The pair works in weak inversion at 123 nA a side, and the plan asks for four
+The pair works in weak inversion at 110 nA a side, and the plan asks for four
 units a side and a tail of W/L 4 or more, so that the tail keeps its margin
 when the PNP emitters fall to 0.49 V at 125 °C (R1). Each second-stage unit
-carries 139 nA, and the two give gm2 = 4.57 µS at tt and 27 °C. The nulling
-resistor is 35 ``res_xhigh_po`` units in series, 473 kΩ, which is 2.16/gm2,
+carries 124 nA, and the two give gm2 = 4.10 µS at tt and 27 °C. The nulling
+resistor is 35 ``res_xhigh_po`` units in series, 473 kΩ, which is 1.94/gm2,
 and the Miller capacitor is seven MiM units, 1.51 pF (R17). The capacitor's
 bottom plate sits on ``pbias``, the low-impedance side (R23).
 
 ``pcasc`` comes from a native diode, because a PMOS diode leaves the mirror
 no headroom (R21). At 66 nA it sits at 15 mV at tt and 27 °C, so each mirror
-unit keeps about 0.6 V across it. The same 66 nA through one ``nfet_01v8``
-unit gives ``nbias``, and the tail and sink take four times that. We feed
-both diodes from stacks of four mirror units in series rather than add a
-branch of their own at the mirror's unit current, because the budget has no
-room for one (R20).
+unit keeps about 0.6 V across it. We feed the diode from a stack of four
+mirror units in series rather than add a branch at the mirror's unit
+current, because the budget has no room for one (R20).
 
-The start-up must hold both gates low while no current flows, because with
-``pbias`` low alone the cascodes stay off (second review, case 1). Our first
-start-up pulled ``pbias`` and ``pcasc`` only. A temperature sweep at tt
-found a state at -35 °C in which the second stage held ``pbias`` at 1.72 V
-against the pull-down, with 6.7 µA of supply current and the core off. We
-added the ``stage1`` pull-up, which turns the second stage off while the
-start-up acts, and doubled the ``pbias`` pull-down. ``bias_ok`` is the
-inverse of ``kick`` and is high once the core runs (R14).
+The op-amp's tail and sink take ``nbias`` from a chain of 40 ``pfet_01v8``
+units in series with their gates on VSS, into eight ``nfet_01v8`` diodes.
+At a source-gate voltage of 1.8 V each unit works near its
+zero-temperature-coefficient point, so the chain's current moves little over
+corners and temperature (table below), and it flows whether or not the core
+runs. Each tail and sink unit then carries about an eighth of it. An op-amp
+biased from the core starves with the core: once a start-up lets go early,
+the second stage holds ``pbias`` up, and at -40 °C the core takes
+milliseconds to recover. A bias of its own keeps the op-amp working at any
+core current, and the op-amp then drives the core to its working point from
+any current at which the PNPs conduct.
+
+The start-up holds both gates low while the core is off, because with
+``pbias`` low alone the cascodes stay off (second review, case 1), and pulls
+``stage1`` high, which turns the second stage off while it acts. Its sense
+compares one mirror unit under ``pbias``, a quarter of a core branch, with
+one unit on ``nbias``, so it lets go once the core passes 0.20 to 0.42 of its
+working current over corners and temperature (table below). ``bias_ok`` is
+the inverse of ``kick`` and is high once the core runs (R14). On the 10 µs
+ramp the op-amp starts the core even with the start-up's pulls removed
+(``tests/faults/no_startup_pulls.patch``). The pulls guard the dead state
+that ngspice's transient operating point from every node at 0 V reaches
+without them at tt, at -40 and 27 °C.
+
+.. list-table:: The bias chain and the start-up's release point, from op at
+   commit 246d7f2 with 0 V sources in the chain, the ``e1`` branch and the
+   start-up's sense unit
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (°C)
+     - Chain (µA)
+     - ``e1`` branch (µA)
+     - Sense unit on ``nbias`` (nA)
+     - Release, share of the working current
+   * - tt
+     - -40, 27, 125
+     - 0.466, 0.469, 0.492
+     - 0.784, 1.009, 1.343
+     - 75.7, 74.4, 76.0
+     - 0.387, 0.295, 0.226
+   * - ss
+     - -40, 27, 125
+     - 0.438, 0.444, 0.467
+     - 0.682, 0.878, 1.168
+     - 71.2, 70.2, 72.0
+     - 0.418, 0.320, 0.247
+   * - ff
+     - -40, 27, 125
+     - 0.494, 0.496, 0.518
+     - 0.921, 1.186, 1.579
+     - 80.5, 78.7, 80.1
+     - 0.350, 0.266, 0.203
+
+The release share is the sense unit's current over a quarter of the ``e1``
+branch, the current of one mirror unit at the working point.
 
 Current budget
 --------------
@@ -110,15 +158,17 @@ supply current that ``op`` prints within 0.2 %.
    * - Three outputs
      - 1.513
    * - Op-amp, tail and second stage
-     - 0.525
-   * - Cascode bias, ``pcasc`` and ``nbias``
-     - 0.132
+     - 0.467
+   * - Bias, ``pcasc`` and the ``nbias`` chain
+     - 0.535
    * - Start-up
-     - 0.021
+     - 0.074
    * - Total, which ``op`` prints
-     - 4.209
+     - 4.607
 
-This holds the plan's budget of 4.25 µA at tt and 27 °C (R20).
+The bias chain puts the total 0.36 µA over the plan's budget of 4.25 µA at
+tt and 27 °C (R20). The budget is the plan's, not a row of the
+specification, and the supply rows hold at every corner (Results).
 
 Operating point at tt and 27 °C
 -------------------------------
@@ -142,13 +192,13 @@ writes. No committed script prints these figures.
    * - ``pcasc``
      - 0.0149
    * - ``nbias``
-     - 0.5253
+     - 0.5201
    * - ``stage1``
-     - 0.7933
+     - 0.8005
    * - tail of the pair
-     - 0.2618
+     - 0.2656
    * - ``kick``
-     - 0.0063
+     - 0.0000
    * - ``bias_ok``
      - 1.8000
    * - ``vref_svt``
@@ -199,6 +249,13 @@ and requires ``op`` to print nothing at tt (R19).
      - ``benches/sweep.py psr``, an operating point, then an AC run on VDD
        from nodesets at that point
      - ``psr100_*_db`` and ``psr10m_*_db``
+   * - ``startup``
+     - ``benches/sweep.py startup``, the running state, then a transient
+       from every node at 0 V, VDD ramped from 0 to 1.8 V in 10 µs and
+       held 200 µs
+     - ``final_err_pct``, the largest output error against the running
+       state at the end, and ``settle_us``, the last time any output stood
+       more than 1 % away, from the start of the ramp
 
 ``sweep.py`` runs the points one by one, because the kit's resistor makes a
 sweep inside one ngspice run unsafe. Its body resistance falls through zero
@@ -213,6 +270,37 @@ bends by more than 1 mV between steps. The AC run reads back the core
 figures of the operating point that it used, through two sensing diodes,
 and fails on a false one. ``tests/test_sweep.py`` tests this code on a
 stand-in for ngspice.
+
+Every operating point starts from nodesets near the running state at tt and
+27 °C, and each sweep point from the node voltages of the point before. On
+the present bias, source stepping without them reached the resistor's false
+state at ss and 125 °C in ``op``, and the typical nodesets alone did not keep
+it off at ff and -15 °C in ``temp``.
+
+The start-up bench
+~~~~~~~~~~~~~~~~~~
+
+The bench first solves the running state as the sweeps solve a point, with
+the check's limits widened to 50 % on the core and 20 mV on the offset,
+because mismatch moves the op-amp offset by several millivolts. A dead core
+or a false state still fails it. A mismatch sample's running state starts
+from the node voltages of the same point without mismatch, because from
+source stepping alone some samples at -40 °C ended in a dead core or a false
+state. The transient then starts from every node at 0 V under ``uic``. It
+holds no nodeset, because ngspice starts a ``uic`` transient from
+``.nodeset`` values, and it integrates by Gear's method, because under the
+trapezoidal rule some transients jumped into the resistor's false state as
+the start-up let go. The bench fails a run whose transient takes a node
+0.3 V above VDD or 1 V below VSS, or drives 1 µA back into VDD. In a normal
+start ``pcasc`` dips some 0.4 V below VSS for a moment at -40 °C, through
+the cascode gates. Our own row ``startup_final_mismatch`` holds
+``final_err_pct`` in each of the 40 sign-off samples at tt and -40 °C.
+
+``tests/test_ztcref.py`` compares both figures at tt and 27 °C with
+ngspice's own measures of the same transient, and requires a start with the
+bias chain cut and the start-up's pulls removed
+(``tests/faults/dead_core.patch``) to end between 99 and 101 % away, after
+the whole window.
 
 The card bench
 ~~~~~~~~~~~~~~
@@ -256,12 +344,14 @@ which issue 25 of our queue has to check.
 Results
 -------
 
-``signoff run signoff/ztcref.toml`` at commit d3dc08e gave the figures
-below on the schematic. The worst over -40, 27 and 125 °C is given where a
-row holds at each temperature. Every binding row with a bench is met, and so
-are our own card-law rows. The layout items stay open in
-``signoff/pending``. The card-law figures of the low-VT and native outputs
-come from the same run's ``card`` logs, and no row judges them.
+``signoff run signoff/ztcref.toml`` on the tree of commit 246d7f2 gave the
+figures below on the schematic. The worst over -40, 27 and 125 °C is given
+where a row holds at each temperature. On the leaf subcircuits every binding
+row with a bench is met, and so are our own card-law rows and
+``startup_final_mismatch``, whose worst sample ends 0.0043 % from its running
+state (sample 38). The layout items stay open in ``signoff/pending``. The
+card-law figures of the low-VT and native outputs come from the same run's
+``card`` logs, and no row judges them.
 
 .. list-table::
    :header-rows: 1
@@ -273,95 +363,107 @@ come from the same run's ``card`` logs, and no row judges them.
      - ff, res and cap low
    * - ``supply_current`` (µA)
      - ≤ 10
-     - 5.659
-     - 4.901
-     - 6.686
+     - 5.849
+     - 5.170
+     - 6.750
    * - ``tc_svt`` (ppm/°C)
      - ≤ 250
-     - 197.4
-     - 226.7
-     - 154.1
+     - 197.6
+     - 226.9
+     - 154.3
    * - ``tc_lvt`` (ppm/°C, stretch)
      - ≤ 400
-     - 192.9
-     - 217.5
-     - 152.2
+     - 193.1
+     - 217.7
+     - 152.3
    * - ``tc_nvt`` (ppm/°C, stretch)
      - ≤ 400
-     - 297.3
-     - 369.9
-     - 345.9
+     - 297.5
+     - 370.1
+     - 345.5
    * - ``tc_svt_card`` (ppm/°C, our own)
      - ≤ 250
-     - 166.8
-     - 151.7
-     - 194.8
+     - 166.6
+     - 151.4
+     - 194.5
    * - ``supply_current_card`` at 125 °C (µA, our own)
      - ≤ 10
-     - 7.185
-     - 6.346
-     - 8.329
+     - 7.182
+     - 6.433
+     - 8.183
    * - low-VT TC_eff, card law (ppm/°C)
      - none
-     - 221.8
-     - 208.6
-     - 250.1
+     - 221.5
+     - 208.2
+     - 249.8
    * - native TC_eff, card law (ppm/°C)
      - none
-     - 1267.5
-     - 1038.2
-     - 1670.5
+     - 1266.2
+     - 1037.1
+     - 1669.1
    * - ``ls_svt`` (%/V)
      - ≤ 1
-     - 0.0255
-     - 0.0244
-     - 0.0266
+     - 0.0313
+     - 0.0302
+     - 0.0328
    * - ``ls_lvt`` (%/V)
      - ≤ 1
-     - 0.0299
-     - 0.0283
-     - 0.0314
+     - 0.0367
+     - 0.0352
+     - 0.0387
    * - ``ls_nvt`` (%/V)
      - ≤ 1
-     - 0.1021
-     - 0.0903
-     - 0.1181
+     - 0.1252
+     - 0.1178
+     - 0.1457
    * - ``psr100_svt`` (dB)
      - ≤ -40
-     - -74.8
-     - -75.0
-     - -74.5
+     - -73.0
+     - -73.1
+     - -72.8
    * - ``psr100_lvt`` (dB)
      - ≤ -40
-     - -74.9
-     - -75.1
-     - -74.6
+     - -73.1
+     - -73.1
+     - -72.9
    * - ``psr100_nvt`` (dB)
      - ≤ -40
-     - -72.4
-     - -72.5
-     - -72.3
+     - -70.6
+     - -70.0
+     - -70.6
    * - ``psr10m_svt`` (dB)
      - ≤ -30
      - -37.2
      - -38.2
-     - -36.7
+     - -36.4
    * - ``psr10m_lvt`` (dB)
      - ≤ -30
      - -37.1
-     - -38.0
-     - -36.5
+     - -38.1
+     - -36.2
    * - ``psr10m_nvt`` (dB)
      - ≤ -30
-     - -37.1
+     - -37.2
      - -38.1
-     - -36.6
+     - -36.3
+   * - ``startup_final`` (%)
+     - ≤ 1
+     - 0.0019
+     - 0.0016
+     - 0.0022
+   * - ``startup`` (µs, stretch)
+     - ≤ 50
+     - 10.85
+     - 12.00
+     - 11.15
 
 The supply current is highest at 125 °C, and the 10 MHz rejection is
-weakest at ff and 125 °C. At tt and 125 °C the card law draws 7.185 µA
-against 5.659 µA under the flat law, 1.27 times as much. The card's body
-at 125 °C is 0.78 of its value at 25 °C, and nearly all of the supply
-current scales with the core current, so we expect about 1/0.78 = 1.28.
+weakest at ff and 125 °C. At tt and 125 °C the card law draws 7.182 µA
+against 5.849 µA under the flat law. The card's body at 125 °C is 0.78 of
+its value at 25 °C, so the core and everything mirrored from it draw 1/0.78
+= 1.28 times as much. The bias chain, the op-amp's tail and sink and the
+start-up's sense unit, about 1.04 µA, do not follow the core, so we expect
+(5.849 - 1.04) × 1.28 + 1.04 = 7.20 µA.
 The native chain was sized for the flat law at
 the locked corners, because no chain holds both laws (Hand analysis of the
 ZTC outputs), and under the card law its TC_eff lies far past the 400 ppm/°C
@@ -370,13 +472,12 @@ of the flat-law stretch row.
 Where the real core puts the standard-VT output
 -----------------------------------------------
 
-On the flat resistor law that ngspice simulates, the real core gives
-197.4, 226.7 and 154.1 ppm/°C at tt, ss and ff. The hand analysis, on an
-ideal copy of the core current, gave 227.6 ppm/°C at its worst locked
-corner, ss with res high, so the real core sits 0.9 ppm/°C below it there.
-Under the card law the hand analysis gave 226.2 ppm/°C at its worst of the
-nine pairings, ss with res low, and the schematic gives the same figure
-there (Corner crossings, below).
+On the flat resistor law that ngspice simulates, the real core gives its
+worst locked figure at ss with res high (Results). The hand analysis, on an
+ideal copy of the core current, gave 227.6 ppm/°C there, so the real core
+sits 0.7 ppm/°C below it. Under the card law the hand analysis gave
+226.2 ppm/°C at its worst of the nine pairings, ss with res low, and the
+schematic gives 225.8 ppm/°C there (Corner crossings, below).
 
 Corner crossings
 ----------------
@@ -391,7 +492,7 @@ Results, above, gives the locked corners.
 
 .. Begin of the table that benches/crossings.py writes (make crossings).
 
-``make crossings`` at commit 2053b14 gave the figures below. TC_eff is in ppm/°C.
+``make crossings`` at commit 246d7f2 gave the figures below. TC_eff is in ppm/°C.
 
 .. list-table::
    :header-rows: 1
@@ -408,76 +509,76 @@ Results, above, gives the locked corners.
      - Supply, card, 125 °C (µA)
    * - tt, res low
      - 0.850
-     - 130.3
-     - 209.8
-     - 113.7
-     - 276.4
-     - 243.3
-     - 1438.3
-     - 6.622
-     - 8.260
+     - 130.5
+     - 209.5
+     - 113.9
+     - 276.0
+     - 242.9
+     - 1436.8
+     - 6.691
+     - 8.123
    * - tt, res high
      - 1.150
-     - 252.9
-     - 138.6
-     - 259.1
-     - 185.8
-     - 492.3
-     - 1157.7
-     - 4.945
-     - 6.394
+     - 253.1
+     - 138.4
+     - 259.4
+     - 185.6
+     - 492.5
+     - 1156.5
+     - 5.228
+     - 6.490
    * - ss, res low
      - 0.850
-     - 108.2
-     - 226.2
+     - 108.3
+     - 225.8
      - 81.7
-     - 305.2
-     - 228.2
-     - 1364.5
-     - 6.574
-     - 8.210
+     - 304.7
+     - 227.7
+     - 1363.0
+     - 6.633
+     - 8.066
    * - ss, res nom
      - 1.000
-     - 172.0
-     - 181.3
-     - 152.4
-     - 247.1
-     - 188.6
-     - 1173.1
-     - 5.613
-     - 7.136
+     - 172.2
+     - 181.0
+     - 152.5
+     - 246.7
+     - 188.8
+     - 1171.8
+     - 5.792
+     - 7.125
    * - ff, res nom
      - 1.000
-     - 222.8
-     - 153.6
-     - 234.4
-     - 198.6
-     - 342.3
-     - 1536.0
-     - 5.718
-     - 7.251
+     - 223.1
+     - 153.3
+     - 234.7
+     - 198.3
+     - 342.5
+     - 1534.7
+     - 5.909
+     - 7.242
    * - ff, res high
      - 1.150
-     - 279.4
-     - 126.7
-     - 302.2
-     - 165.2
-     - 526.7
-     - 1455.2
-     - 4.996
-     - 6.456
+     - 279.6
+     - 126.5
+     - 302.4
+     - 165.0
+     - 526.9
+     - 1454.0
+     - 5.288
+     - 6.550
 
 .. End of the table that benches/crossings.py writes.
 
 The card law holds ``tc_svt_card`` and ``supply_current_card`` at all nine
-pairings, with 23.8 ppm/°C to spare at ss with res low. The flat law misses
+pairings, with 24.2 ppm/°C to spare at ss with res low. The flat law misses
 ``tc_svt`` at ff with res high and at tt with res high. The plan expected
 the first of these misses (Midrib architecture, section First-order
 numbers). The stretch row ``tc_nvt`` misses at the same two pairings.
 
 We made three attempts at a size that holds both laws at all nine
-pairings, each with ``python3 benches/crossings.py --svt W L`` at commit
-d3dc08e. The script runs a copy of the schematic with the standard-VT unit
+pairings, each with ``python3 benches/crossings.py --svt W L`` on the tree
+of commit 246d7f2. The script runs a copy of the schematic with the standard-VT unit
 resized at all nine pairings. The table gives the worst figure of each law
 over the locked corners and over all nine, in ppm/°C.
 
@@ -496,34 +597,34 @@ over the locked corners and over all nine, in ppm/°C.
      - 6
      - 1.215
      - 0.2025
-     - 226.7 (ss)
-     - 194.8 (ff)
-     - 279.4 (ff, res high)
-     - 226.2 (ss, res low)
+     - 226.9 (ss)
+     - 194.5 (ff)
+     - 279.6 (ff, res high)
+     - 225.8 (ss, res low)
    * - attempt 1
      - 6
      - 1.155
      - 0.1925
-     - 202.2 (ss)
-     - 218.2 (ff)
-     - 256.5 (ff, res high)
-     - 253.3 (ss, res low)
+     - 202.4 (ss)
+     - 217.9 (ff)
+     - 256.6 (ff, res high)
+     - 252.9 (ss, res low)
    * - attempt 2
      - 10
      - 1.85
      - 0.185
-     - 216.8 (ss)
-     - 236.9 (ff)
-     - 253.7 (ff, res high)
-     - 254.2 (ss, res low)
+     - 217.0 (ss)
+     - 236.6 (ff)
+     - 253.9 (ff, res high)
+     - 253.8 (ss, res low)
    * - attempt 3
      - 8
      - 1.52
      - 0.19
-     - 210.1 (ss)
-     - 232.0 (ff)
-     - 253.6 (ff, res high)
-     - 256.1 (ss, res low)
+     - 210.3 (ss)
+     - 231.7 (ff)
+     - 253.8 (ff, res high)
+     - 255.7 (ss, res low)
 
 No attempt holds both. The flat law at ff with res high gives a current
 15 % below nominal that rises as T, and the device needs a smaller W/L to
@@ -547,13 +648,11 @@ at the crossings stay on ``signoff/pending`` under
 Open problems
 -------------
 
-A transient operating point from every node at 0 V (``optran`` over
-200 µs) ends in a dead core at -40 °C at tt and at ss, with ``kick`` low.
-The native pull-up then carries only a few nA, so the start-up lets go
-while the core current is still far below its working value, and the core
-creeps up more slowly than the 200 µs window. The ``startup`` bench of the
-next issue will measure this, and ``startup_final`` stays on
-``signoff/pending``.
+The start-up bench runs the 10 µs ramp only. The 100 ms ramp, the supply dip
+and ``peak_source_ua`` wait on ``signoff/pending``. On the 10 µs ramp the
+op-amp starts the core without the start-up's pulls, so this bench cannot see
+a fault in them, and ``tests/test_ztcref.py`` lists that case as an expected
+miss.
 
-No bench here runs mismatch, the saturation margins, the loop or the
-start-up transient. Their rows stay on ``signoff/pending``.
+No bench here runs the mismatch of the DC figures, the saturation margins or
+the loop. Their rows stay on ``signoff/pending``.

@@ -1,4 +1,4 @@
-"""The reference schematic's op bench: a dead core prints nothing, and the supply current equals its branches."""
+"""The reference schematic's op and start-up benches, against faults and second computations."""
 import json
 import os
 import re
@@ -10,6 +10,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PARTS = ("core", "mirror", "opamp", "bias", "startup", "outputs")
+OUTPUTS = ("svt", "lvt", "nvt")
+RAMP_US = 10
+WINDOW_US = 210
+MAX_STEP_US = 0.1
+EDGES = {"low": 0.99, "high": 1.01}
 
 
 def project_copy(folder):
@@ -23,6 +28,20 @@ def op(folder, corner="tt"):
                           cwd=folder, capture_output=True, text=True, timeout=600)
     runs = folder / "build" / "signoff" / "ztcref.sim.op" / "spec" / "op"
     return done.stdout + done.stderr, runs
+
+
+def startup(folder, corner="tt"):
+    done = subprocess.run(["signoff", "sim", "signoff/ztcref.toml", "startup", "--schematic", "--corner", corner,
+                           "--samples", "0"], cwd=folder, capture_output=True, text=True, timeout=600)
+    runs = folder / "build" / "signoff" / "ztcref.sim.startup" / "spec" / "startup"
+    return done, runs
+
+
+def startup_figures(done, run):
+    text = (run / "command.log").read_text()
+    found = dict(re.findall(r"^(final_err_pct|settle_us) = (\S+)$", text, re.M))
+    assert set(found) == {"final_err_pct", "settle_us"}, done.stdout + done.stderr + text
+    return {name: float(value) for name, value in found.items()}
 
 
 def test_dead_core_prints_no_figure(tmp_path):
@@ -110,3 +129,83 @@ def test_outputs_take_the_sizes_of_the_hand_analysis():
     capacitors = [line for line in lines if line[-1] == "cap_mim_m3_1_unit"]
     for node in ("SVT", "LVT", "NVT"):
         assert [line[1:3] for line in capacitors].count([node, "VSS"]) == 4
+
+
+def patched_startup(tmp_path, fault):
+    copy = project_copy(tmp_path)
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / fault)], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    done, runs = startup(copy)
+    return startup_figures(done, runs / "tt_temp_27")
+
+
+def test_a_dead_start_ends_a_whole_error_away(tmp_path):
+    figures = patched_startup(tmp_path, "dead_core.patch")
+    assert figures["settle_us"] == pytest.approx(WINDOW_US), figures
+    # Outputs that never rise hold only leakage, a few millivolts, so the figure lies between 99 and 101 %.
+    assert 99 <= figures["final_err_pct"] <= 101, figures
+
+
+# The op-amp, biased from the chain, starts the core on the 10 us ramp without the start-up's pulls, so this
+# bench cannot see a start-up that has lost them. They guard the dead state that ngspice's transient operating
+# point from every node at 0 V reaches without them at -40 and 27 C.
+@pytest.mark.xfail(strict=True, reason="the 10 us ramp starts the core without the start-up's pulls")
+def test_a_start_without_the_pulls_never_settles(tmp_path):
+    figures = patched_startup(tmp_path, "no_startup_pulls.patch")
+    assert figures["settle_us"] == pytest.approx(WINDOW_US), figures
+
+
+def measure_lines(running):
+    """The end value of each output and the first and last crossing of each edge of its settle band."""
+    lines = []
+    for output, volts in running.items():
+        lines.append(f"meas tran end_{output} find v(vref_{output}) at={WINDOW_US}u")
+        for edge, factor in EDGES.items():
+            for crossing, cross in (("first", "1"), ("last", "last")):
+                lines.append(f"meas tran {edge}_{crossing}_{output} when v(vref_{output})={factor * volts:.12g} "
+                             f"cross={cross}")
+    return lines
+
+
+def test_start_up_figures_equal_a_second_measure(tmp_path):
+    copy = project_copy(tmp_path)
+    done, runs = startup(copy)
+    assert done.returncode == 0, done.stdout + done.stderr
+    run = runs / "tt_temp_27"
+    figures = startup_figures(done, run)
+    points = sorted(run.glob("running/point_*.log"), key=lambda path: int(path.stem.split("_")[1]))
+    assert points, f"no running point in {run}"
+    # The solve stops at the first method that passes, so the last log is the solved one.
+    printed = dict(re.findall(r"^(svt|lvt|nvt) = (\S+)$", points[-1].read_text(), re.M))
+    assert set(printed) == set(OUTPUTS), points[-1].read_text()
+    running = {output: float(printed[output]) for output in OUTPUTS}
+
+    # Second run with measures
+    deck, count = re.subn(r"^\.endc$", "\n".join([*measure_lines(running), ".endc"]), (run / "startup.sp").read_text(),
+                          flags=re.M)
+    assert count == 1, "the start-up deck has no .endc"
+    (run / "measured.sp").write_text(deck)
+    init = copy / "build" / "signoff" / "ztcref.sim.startup" / "spice"
+    second = subprocess.run(["ngspice", "-b", "measured.sp"], cwd=run, capture_output=True, text=True, timeout=600,
+                            env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
+    log = second.stdout + second.stderr
+    assert second.returncode == 0 and "aborted" not in log, log
+    found = {name: float(value) for name, value in re.findall(r"^(\w+_(?:svt|lvt|nvt))\s*=\s*(\S+)\s*$", log, re.M)}
+    assert all(f"end_{output}" in found for output in OUTPUTS), log
+
+    # Final error
+    final = 100 * max(abs(found[f"end_{output}"] / running[output] - 1) for output in OUTPUTS)
+    assert figures["final_err_pct"] == pytest.approx(final, abs=1e-4)
+
+    # Settling time
+    last = [1e6 * value for name, value in found.items() if "_last_" in name]
+    assert last, "no output crosses an edge of its band"
+    settle = max(last)
+    assert figures["settle_us"] == pytest.approx(settle, abs=MAX_STEP_US)
+    assert settle > RAMP_US
+    for output in OUTPUTS:
+        for edge in EDGES:
+            first, latest = found.get(f"{edge}_first_{output}"), found.get(f"{edge}_last_{output}")
+            if first is not None and latest is not None and 1e6 * (latest - first) > MAX_STEP_US:
+                assert figures["settle_us"] != pytest.approx(1e6 * first, abs=MAX_STEP_US), (output, edge)

@@ -19,7 +19,7 @@ The mirror's input D1 has four units and carries the current of a core branch of
 
 ## The reference's benches
 
-`signoff/ztcref.toml` holds the reference schematic to its rows with five benches. `op` is a plain deck. `temp`, `card`, `line` and `psr` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
+`signoff/ztcref.toml` holds the reference schematic to its rows with six benches. `op` is a plain deck. `temp`, `card`, `line`, `psr` and `startup` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The start-up bench widens the check's limits for mismatch and fails a transient that reaches a false state. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
 
 `make crossings` runs `op`, `temp` and `card` through `signoff sim` on `signoff/crossings.toml`, which adds the six pairings of process and resistor corner that the locked corners leave out, and writes its table into the reference's document. It runs outside CI.
 
