@@ -777,3 +777,7 @@ Found by our own benches
      - The op-amp's bias from a near-ZTC pfet chain, and the start-up
        sensed against it.
      - ``startup_final``, ``startup_final_mismatch``
+   * - On Magic's extracted leaf cells the 10 MHz rejection misses -30 dB
+       at ff and at tt at 125 °C, which the results did not say.
+     - Results narrowed to the leaf subcircuits, with the miss.
+     - ``psr10m_*`` after layout

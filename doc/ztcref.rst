@@ -24,7 +24,9 @@ rises and the current falls back.
 The same mirror feeds three outputs at half the core current. Each output is
 a diode-connected device of the sizes that the hand analysis chose (Hand
 analysis of the ZTC outputs) with a filter of four MiM units to VSS,
-865 fF at nominal cap.
+865 fF at nominal cap. The outputs are unbuffered and drive gates only. An
+output's resistance is about 1/gm of its ZTC device, so a DC load of a few
+nA moves it by about a millivolt, and a DC load needs a buffer.
 
 We split the schematic into the parts that the layout will build, one
 subcircuit each.
@@ -458,7 +460,20 @@ card-law figures of the low-VT and native outputs come from the same run's
      - 11.15
 
 The supply current is highest at 125 °C, and the 10 MHz rejection is
-weakest at ff and 125 °C. At tt and 125 °C the card law draws 7.182 µA
+weakest at ff and 125 °C.
+
+The ``psr10m`` figures hold on the leaf subcircuits only, which carry no
+parasitics. With Magic's extracted leaf cells in their place, the 10 MHz
+rejection misses -30 dB at ff at every temperature, by up to 2.4 dB at
+125 °C, and at tt at 125 °C, and the low-VT output also misses at tt and
+27 °C by 0.1 dB. At ss it holds with 1.1 dB to spare at 125 °C. These come
+from ``signoff sim signoff/ztcref.toml psr --schematic`` on a copy of the
+tree of commit 246d7f2 whose ``leaf/*.spice`` are the netlists that
+``signoff extract signoff/primitives.toml`` writes for the leaf cells, under
+the flat resistor law. Extraction adds capacitance to ground on ``pbias``
+and in the Miller network, and the block's own wiring will add more, so the
+block's layout must win this margin back. The rows wait for the layout on
+``signoff/pending``. At tt and 125 °C the card law draws 7.182 µA
 against 5.849 µA under the flat law. The card's body at 125 °C is 0.78 of
 its value at 25 °C, so the core and everything mirrored from it draw 1/0.78
 = 1.28 times as much. The bias chain, the op-amp's tail and sink and the
