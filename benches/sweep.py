@@ -40,9 +40,9 @@ HIGH_LIMIT_V = 0.3
 # Coupling through the cascode gates takes pcasc about 0.42 V below VSS for a moment at -40 C in a normal
 # start, which is no false state. The kit's resistor trap gives tens of kilovolts.
 LOW_LIMIT_V = -1.0
+BACK_LIMIT_UA = 1.0
 # Sign-off's header draws mismatch with this switch; the nominal copy sets it off.
 MISMATCH_ON, MISMATCH_OFF = ".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0"
-BACK_LIMIT_UA = 1.0
 
 
 class SweepError(Exception):

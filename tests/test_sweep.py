@@ -627,3 +627,10 @@ def test_a_point_past_its_time_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep.subprocess, "run", late)
     with pytest.raises(SweepError, match="ran past"):
         sweep.solve(tmp_path / "point", "header.spice", "cells.spice", 27, 1.8)
+
+
+def test_the_running_nodesets_equal_the_op_bench():
+    text = (Path(__file__).resolve().parents[1] / "benches" / "op.sp").read_text()
+    found = {name: float(value) for name, value in re.findall(r"v\(([\w.]+)\)=([-\d.]+)",
+                                                             " ".join(re.findall(r"^\.nodeset (.*)$", text, re.M)))}
+    assert found == sweep.RUNNING
