@@ -44,12 +44,16 @@ def startup_figures(done, run):
     return {name: float(value) for name, value in found.items()}
 
 
-def test_dead_core_prints_no_figure(tmp_path):
+def patched_copy(tmp_path, fault):
     copy = project_copy(tmp_path)
-    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "dead_core.patch")], cwd=copy,
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / fault)], cwd=copy,
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
-    text, runs = op(copy)
+    return copy
+
+
+def test_dead_core_prints_no_figure(tmp_path):
+    text, runs = op(patched_copy(tmp_path, "dead_core.patch"))
     logs = [path.read_text() for path in sorted(runs.glob("tt_temp_*/run.log"))]
     assert len(logs) == 3
     assert "idd_ua=" not in text
@@ -132,11 +136,7 @@ def test_outputs_take_the_sizes_of_the_hand_analysis():
 
 
 def patched_startup(tmp_path, fault):
-    copy = project_copy(tmp_path)
-    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / fault)], cwd=copy,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-    done, runs = startup(copy)
+    done, runs = startup(patched_copy(tmp_path, fault))
     return startup_figures(done, runs / "tt_temp_27")
 
 
