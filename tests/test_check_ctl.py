@@ -52,6 +52,7 @@ Btemp temp_c 0 V=temper
 .temp 27
 .control
 setcs sourcepath = ( $sourcepath {root} )
+{limits}
 op
 source {check}
 if $?check_miss
@@ -64,13 +65,13 @@ end
 """
 
 
-def verdict(tmp_path, stand_in, values):
+def verdict(tmp_path, stand_in, values, limits=""):
     """Whether the check passed the stand-in; fails the test unless it gave a verdict."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     deck = tmp_path / "check.sp"
     deck.write_text(stand_in.format(parameters=" ".join(f"{name}={value!r}" for name, value in values.items()),
-                                    check=ROOT / "benches" / "check.ctl", root=ROOT))
+                                    check=ROOT / "benches" / "check.ctl", root=ROOT, limits=limits))
     done = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert "result: pass" in done.stdout or "result: miss" in done.stdout, done.stdout + done.stderr
     return "result: pass" in done.stdout
@@ -108,3 +109,23 @@ def test_a_node_below_ground_fails(tmp_path, volts, passes):
 
 def test_a_missing_node_fails(tmp_path):
     assert not verdict(tmp_path, STAND_IN.replace("V2 miller 0 0.8\n", ""), GOOD)
+
+
+# The start-up bench's limits, set by the deck before the check
+WIDE = "set check_core_limit = 0.5\nset check_offset_limit = 20e-3"
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.49, True), (1.51, False), (0.51, True), (0.49, False)])
+def test_a_deck_widens_the_core_limit(tmp_path, ratio, passes):
+    values = GOOD | {"e8": GOOD["top"] - PHIT_LN8 * ratio}
+    assert verdict(tmp_path, STAND_IN, values, WIDE) is passes
+
+
+@pytest.mark.parametrize("offset, passes", [(19.9e-3, True), (20.1e-3, False), (-19.9e-3, True), (-20.1e-3, False)])
+def test_a_deck_widens_the_offset_limit(tmp_path, offset, passes):
+    values = GOOD | {"e1": GOOD["top"] - offset, "e8": GOOD["top"] - PHIT_LN8}
+    assert verdict(tmp_path, STAND_IN, values, WIDE) is passes
+
+
+def test_wide_limits_still_fail_a_dead_core(tmp_path):
+    assert not verdict(tmp_path, STAND_IN, GOOD | {"e8": GOOD["top"]}, WIDE)
