@@ -23,13 +23,16 @@ PYTHON := $(VENV)/bin/python
 # The venv's python is a link to the machine's, so its time stamp is not ours.
 INSTALLED := $(VENV)/installed
 
-.PHONY: all leaves tiles instances rings centroid overhang analysis analysis-check test unit signoff signoff-primitives signoff-ztcref crossings pending venv clean
+.PHONY: all leaves extracted-leaves tiles instances rings centroid overhang analysis analysis-check test unit signoff signoff-primitives signoff-ztcref crossings pending venv clean
 
 all: leaves tiles instances
 
 leaves: $(LEAVES:%=build/gds/%.gds)
 
 tiles: $(MOS_LEAVES:%=build/mag/tile_%.mag)
+
+# The leaf cells as Magic extracts them, for the reference's psr_extracted bench
+extracted-leaves: $(LEAVES:%=build/extracted/leaf/%.spice)
 
 instances: $(INSTANCES:%=build/mag/%.mag)
 
@@ -38,6 +41,9 @@ build/gds/%.gds: leaf/%.mag layout/lib/write_gds.tcl
 	@mkdir -p build/gds build/run/gds/$*
 	cd build/run/gds/$* && MIDRIB_CELL=$* MIDRIB_GDS=$(CURDIR)/$@ MIDRIB_MAG_PATH=$(CURDIR)/leaf \
 	  $(MAGIC) $(CURDIR)/layout/lib/write_gds.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
+
+build/extracted/leaf/%.spice: leaf/%.mag signoff/primitives.toml
+	signoff extract signoff/primitives.toml $* --out build/run/extract/$* --to build/extracted/leaf > /dev/null
 
 build/mag/tile_%.mag: leaf/%.mag layout/lib/leaf_tile.py layout/lib/layout_files.py
 	@mkdir -p build/mag
@@ -83,7 +89,7 @@ $(INSTALLED): requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-unit: $(INSTALLED)
+unit: $(INSTALLED) extracted-leaves
 	$(PYTHON) -m pytest -q -rx -p no:cacheprovider tests
 
 signoff: signoff-primitives signoff-ztcref
@@ -92,7 +98,7 @@ signoff: signoff-primitives signoff-ztcref
 signoff-primitives: tiles instances
 	signoff run signoff/primitives.toml
 
-signoff-ztcref:
+signoff-ztcref: extracted-leaves
 	signoff run signoff/ztcref.toml
 
 # The six pairings of process and resistor corner that the locked corners leave out, outside CI (about 9 CPU-minutes).

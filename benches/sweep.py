@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import card
+import leaves
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "benches" / "check.ctl"
@@ -302,8 +303,13 @@ def line_sensitivity_pct(supplies, volts):
 
 def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     """The figures of one bench: TC_eff over temperature under either resistor law, line sensitivity over
-    supply, supply rejection, or start-up."""
+    supply, supply rejection on the leaf subcircuits or on Magic's extracted leaf cells, or start-up."""
     if kind == "psr":
+        return psr(folder, header, netlist, temp_c, vdd, ngspice)
+    if kind in ("psr_extracted", "psr_extracted_card"):
+        netlist = leaves.prepare(folder, netlist)
+        if kind == "psr_extracted_card":
+            netlist, _ = card.prepare(folder, header, netlist)
         return psr(folder, header, netlist, temp_c, vdd, ngspice)
     if kind == "startup":
         return startup(folder, header, netlist, temp_c, vdd, ngspice)
@@ -315,7 +321,7 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     elif kind == "line":
         points = [(temp_c, supply) for supply in SUPPLIES_V]
     else:
-        raise SweepError(f"no sweep named {kind}; it is temp, card, line, psr or startup")
+        raise SweepError(f"no sweep named {kind}; it is temp, card, line, psr, psr_extracted, psr_extracted_card or startup")
     # Each point starts from the node voltages of the one before, which keeps the solve off the resistor's
     # false states where the typical nodesets alone do not.
     results, nodeset = [], None
@@ -340,7 +346,7 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: sweep.py temp|card|line|psr|startup "
+        print("usage: sweep.py temp|card|line|psr|psr_extracted|psr_extracted_card|startup "
               "(run by signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP, _VDD)")
         return 2
     try:
@@ -354,7 +360,7 @@ def main(argv):
             raise SweepError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
         printed = sweep(argv[1], Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
                         os.environ["SIGNOFF_NETLIST"], temp_c, vdd)
-    except (SweepError, card.CardError) as error:
+    except (SweepError, card.CardError, leaves.LeavesError) as error:
         print(f"sweep: FAIL: {error}")
         return 1
     for name, value in printed.items():

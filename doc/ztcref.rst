@@ -251,6 +251,14 @@ and requires ``op`` to print nothing at tt (R19).
      - ``benches/sweep.py psr``, an operating point, then an AC run on VDD
        from nodesets at that point
      - ``psr100_*_db`` and ``psr10m_*_db``
+   * - ``psr_extracted``
+     - ``benches/sweep.py psr_extracted``, the ``psr`` bench with Magic's
+       extracted leaf cells in place of the leaf subcircuits
+     - the same figures
+   * - ``psr_extracted_card``
+     - ``benches/sweep.py psr_extracted_card``, the same under the model
+       card's resistor law
+     - the same figures
    * - ``startup``
      - ``benches/sweep.py startup``, the running state, then a transient
        from every node at 0 V, VDD ramped from 0 to 1.8 V in 10 µs and
@@ -272,6 +280,16 @@ bends by more than 1 mV between steps. The AC run reads back the core
 figures of the operating point that it used, through two sensing diodes,
 and fails on a false one. ``tests/test_sweep.py`` tests this code on a
 stand-in for ngspice.
+
+The ``psr_extracted`` benches run the ``psr`` bench on a copy of the
+netlist in which ``benches/leaves.py`` has put, for each leaf subcircuit,
+the netlist that ``signoff extract signoff/primitives.toml`` writes for its
+leaf cell (``make extracted-leaves``). The copy fails on a leaf that is
+missing from either side or whose ports differ. ``tests/test_leaves.py``
+tests it, and ``tests/test_ztcref.py`` compares the figures of
+``psr_extracted`` at tt and 27 °C with a transient of a 10 mV, 10 MHz sine on
+VDD from the same operating point, fitted over its last five periods,
+within 0.05 dB.
 
 Every operating point starts from nodesets near the running state at tt and
 27 °C, and each sweep point from the node voltages of the point before. On

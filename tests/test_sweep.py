@@ -5,7 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+import leaves
 import pytest
+from test_leaves import extracted, schematic
 
 SPEC = importlib.util.spec_from_file_location("sweep", Path(__file__).resolve().parents[1] / "benches" / "sweep.py")
 sweep = importlib.util.module_from_spec(SPEC)
@@ -296,6 +298,43 @@ def test_psr_without_a_figure_fails(tmp_path):
 def test_psr_without_core_figures_fails(tmp_path):
     with pytest.raises(SweepError, match="no core figures"):
         run(tmp_path, "psr", psr_body(core="nan"))
+
+
+# supply rejection on the extracted leaf cells
+def test_psr_extracted_runs_on_the_extracted_leaves(monkeypatch, tmp_path):
+    monkeypatch.setattr(leaves, "EXTRACTED", extracted(tmp_path / "leaf"))
+    (tmp_path / "cells.sp").write_text(schematic())
+    body = "assert any(line.endswith('/run/leaves.spice') for line in lines), lines\n" + psr_body()
+    printed = sweep.sweep("psr_extracted", tmp_path / "run", "models.lib", str(tmp_path / "cells.sp"), 27.0, 1.8,
+                          fake(tmp_path, body))
+    assert printed == PSR
+    assert "untied_substrate" in (tmp_path / "run" / "leaves.spice").read_text()
+
+
+def test_psr_extracted_card_runs_on_the_card_netlist_of_the_extracted_leaves(monkeypatch, tmp_path):
+    def resistor(leaf, text):
+        return text.replace(f"kit_{leaf}", "sky130_fd_pr__res_xhigh_po_1p41 l=9.115") if leaf.startswith("res") else text
+
+    monkeypatch.setattr(leaves, "EXTRACTED", extracted(tmp_path / "leaf", resistor))
+    (tmp_path / "cells.sp").write_text(schematic())
+    body = "assert any(line.endswith('/run/card.spice') for line in lines), lines\n" + psr_body()
+    printed = sweep.sweep("psr_extracted_card", tmp_path / "run", card_header(tmp_path), str(tmp_path / "cells.sp"),
+                          27.0, 1.8, fake(tmp_path, body))
+    assert printed == PSR
+    card = (tmp_path / "run" / "card.spice").read_text()
+    assert "untied_substrate" in card and "card_res_xhigh_po_1p41 l=9.115" in card
+
+
+@pytest.mark.parametrize("kind", ["psr_extracted", "psr_extracted_card"])
+def test_psr_extracted_without_the_extracted_leaves_fails(monkeypatch, capsys, tmp_path, kind):
+    monkeypatch.setattr(leaves, "EXTRACTED", tmp_path / "absent")
+    (tmp_path / "cells.sp").write_text(schematic())
+    for variable, value in {"SIGNOFF_HEADER": card_header(tmp_path), "SIGNOFF_NETLIST": str(tmp_path / "cells.sp"),
+                            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(variable, value)
+    assert sweep.main(["sweep.py", kind]) == 1
+    assert "sweep: FAIL: no extracted nfet_01v8_unit, from make extracted-leaves" in capsys.readouterr().out
+    assert not (tmp_path / "run" / "psr").exists()
 
 
 # start-up

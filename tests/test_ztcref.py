@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +16,9 @@ RAMP_US = 10
 WINDOW_US = 210
 MAX_STEP_US = 0.1
 EDGES = {"low": 0.99, "high": 1.01}
+RIPPLE_V = 0.01
+RIPPLE_HZ = 10e6
+RIPPLE_US = 1.5
 
 
 def project_copy(folder):
@@ -209,3 +213,53 @@ def test_start_up_figures_equal_a_second_measure(tmp_path):
             first, latest = found.get(f"{edge}_first_{output}"), found.get(f"{edge}_last_{output}")
             if first is not None and latest is not None and 1e6 * (latest - first) > MAX_STEP_US:
                 assert figures["settle_us"] != pytest.approx(1e6 * first, abs=MAX_STEP_US), (output, edge)
+
+
+def rejection_figures(log):
+    found = dict(re.findall(r"^psr10m_(svt|lvt|nvt)_db = (\S+)$", log, re.M))
+    assert set(found) == set(OUTPUTS), log
+    return {output: float(value) for output, value in found.items()}
+
+
+def ripple_db(path, start_us):
+    """Each output's ripple at the supply's frequency over VDD's, by a least-squares fit of offset, drift and sine."""
+    data = numpy.loadtxt(path)
+    assert data.ndim == 2 and data.shape[1] == 2 * len(OUTPUTS), f"{path} is not three pairs of columns"
+    kept = data[data[:, 0] >= start_us * 1e-6 - 1e-13]
+    time = kept[:, 0]
+    phase = 2 * numpy.pi * RIPPLE_HZ * time
+    basis = numpy.column_stack([numpy.ones_like(time), time, numpy.sin(phase), numpy.cos(phase)])
+    found = {}
+    for index, output in enumerate(OUTPUTS):
+        fit = numpy.linalg.lstsq(basis, kept[:, 2 * index + 1], rcond=None)[0]
+        found[output] = 20 * numpy.log10(numpy.hypot(fit[2], fit[3]) / RIPPLE_V)
+    return found
+
+
+def test_extracted_rejection_equals_a_transient(tmp_path):
+    copy = project_copy(tmp_path)
+    leaf = ROOT / "build" / "extracted" / "leaf"
+    assert leaf.is_dir(), f"no {leaf}; make extracted-leaves writes it"
+    shutil.copytree(leaf, copy / "build" / "extracted" / "leaf")
+    done = subprocess.run(["signoff", "sim", "signoff/ztcref.toml", "psr_extracted", "--schematic", "--corner", "tt",
+                           "--at", "temp=27"], cwd=copy, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    run = copy / "build" / "signoff" / "ztcref.sim.psr_extracted" / "spec" / "psr_extracted" / "tt_temp_27.0"
+    figures = rejection_figures((run / "command.log").read_text())
+
+    # Second run, a sine on VDD from the same operating point
+    deck = (run / "psr" / "ac.sp").read_text()
+    deck, count = re.subn(r"^Vdd vdd 0 dc (\S+) ac 1$", rf"Vdd vdd 0 dc \1 sin(\1 {RIPPLE_V:g} {RIPPLE_HZ:g})", deck,
+                          flags=re.M)
+    assert count == 1, "the AC deck has no AC source on VDD"
+    head, control = deck.split(".control")
+    (run / "psr" / "ripple.sp").write_text(
+        f"{head}.control\nset num_threads=1\ntran 0.5n {RIPPLE_US:g}u 0 0.5n\n"
+        "wrdata ripple.txt v(vref_svt) v(vref_lvt) v(vref_nvt)\n.endc\n.end\n")
+    init = copy / "build" / "signoff" / "ztcref.sim.psr_extracted" / "spice"
+    second = subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=run / "psr", capture_output=True, text=True,
+                            timeout=900, env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
+    assert second.returncode == 0 and "aborted" not in second.stdout + second.stderr, second.stdout + second.stderr
+    # The loop settles within a microsecond, so the fit takes the last half microsecond, five periods.
+    ripple = ripple_db(run / "psr" / "ripple.txt", RIPPLE_US - 0.5)
+    assert ripple == pytest.approx(figures, abs=0.05)

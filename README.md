@@ -16,7 +16,7 @@ The machine must have Magic, Netgen, KLayout, ngspice and `signoff` on the path,
 | `make analysis` | runs the hand analysis of the ZTC outputs, checks its solution against an ngspice zero crossing, and writes their sizes to `analysis/sizing.json` (about 90 s) |
 | `make test` | runs the unit tests, builds everything, runs the ring closure and centroid checks and the overhang measurement, runs the hand analysis again and compares its sizes with `analysis/sizing.json` (decisive fields exactly, other numbers within a relative tolerance), runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
 
-Other targets are `leaves`, `tiles`, `instances`, `rings` (the ring closure check), `centroid` (the centroid check of matched groups), `overhang` (how far each leaf's layers reach past its box), `signoff-primitives`, `signoff-ztcref`, `crossings` (the reference at the pairings of process and resistor corner that the locked corners leave out, outside CI, writing its table into the reference's document), `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
+Other targets are `leaves`, `extracted-leaves` (the leaf cells' netlists as Magic extracts them, for the reference's `psr_extracted` benches), `tiles`, `instances`, `rings` (the ring closure check), `centroid` (the centroid check of matched groups), `overhang` (how far each leaf's layers reach past its box), `signoff-primitives`, `signoff-ztcref`, `crossings` (the reference at the pairings of process and resistor corner that the locked corners leave out, outside CI, writing its table into the reference's document), `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 Our Python scripts import the `.mag` and GDS reader `layout_files.py` by name. The Makefile puts `layout/lib` on `PYTHONPATH` for every recipe, and `pytest.ini` puts `analysis`, `checks` and `layout/lib` on pytest's path. A script run by hand needs the same, as in `PYTHONPATH=layout/lib build/venv/bin/python analysis/res_unit.py`.
 

@@ -19,7 +19,7 @@ The mirror's input D1 has four units and carries the current of a core branch of
 
 ## The reference's benches
 
-`signoff/ztcref.toml` holds the reference schematic to its rows with six benches. `op` is a plain deck. `temp`, `card`, `line`, `psr` and `startup` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The start-up bench widens the check's limits for mismatch and fails a transient that reaches a false state. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
+`signoff/ztcref.toml` holds the reference schematic to its rows with eight benches. `op` is a plain deck. `temp`, `card`, `line`, `psr`, `psr_extracted`, `psr_extracted_card` and `startup` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The start-up bench widens the check's limits for mismatch and fails a transient that reaches a false state. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
 
 `make crossings` runs `op`, `temp` and `card` through `signoff sim` on `signoff/crossings.toml`, which adds the six pairings of process and resistor corner that the locked corners leave out, and writes its table into the reference's document. It runs outside CI.
 
@@ -30,6 +30,8 @@ The mirror's input D1 has four units and carries the current of a core branch of
 | `card` | `python3 benches/sweep.py card`, the `temp` sweep on a copy of the netlist whose `res_xhigh_po` bodies follow the model card (`benches/card.py`) | `tc_svt_ppm`, `tc_lvt_ppm`, `tc_nvt_ppm`, `idd125_ua` |
 | `line` | `python3 benches/sweep.py line` | `ls_svt_pct`, `ls_lvt_pct`, `ls_nvt_pct` |
 | `psr` | `python3 benches/sweep.py psr` | `psr100_*_db` and `psr10m_*_db` for each output |
+| `psr_extracted` | `python3 benches/sweep.py psr_extracted`, the `psr` bench on a copy of the netlist whose leaf subcircuits are the netlists that Magic extracts from the leaf cells (`benches/leaves.py`, after `make extracted-leaves`) | the same figures |
+| `psr_extracted_card` | `python3 benches/sweep.py psr_extracted_card`, the same copy under the model card's resistor law | the same figures |
 | `startup` | `python3 benches/sweep.py startup`, a transient from every node at 0 V up a supply ramp, against the running state | `final_err_pct`, `settle_us` |
 
 ## How sign-off applies mismatch
