@@ -130,7 +130,8 @@ XC7 MILLER OUT cap_mim_m3_1_unit
 * Bias: pcasc from a native diode on a series stack of four mirror units, and nbias for the op-amp's tail
 * and sink from a chain of 40 pfet units with their gates on VSS into eight nfet diodes. Each chain unit then
 * works near its zero-temperature-coefficient point, so the chain carries about 0.47 uA, within 10 % over
-* corners and temperature, whether or not the core runs.
+* corners and temperature, whether or not the core runs. Four more units tie pbias to VDD as a capacitor,
+* which holds the mirror's source-gate voltage against supply ripple at 10 MHz.
 .subckt bias PCASC NBIAS PBIAS VDD VSS
 X1 P1 PBIAS VDD VDD pfet_01v8_unit
 X2 P2 PBIAS P1 VDD pfet_01v8_unit
@@ -186,6 +187,10 @@ X51 NBIAS NBIAS VSS VSS nfet_01v8_unit
 X52 NBIAS NBIAS VSS VSS nfet_01v8_unit
 X53 NBIAS NBIAS VSS VSS nfet_01v8_unit
 X54 NBIAS NBIAS VSS VSS nfet_01v8_unit
+X55 VDD PBIAS VDD VDD pfet_01v8_unit
+X56 VDD PBIAS VDD VDD pfet_01v8_unit
+X57 VDD PBIAS VDD VDD pfet_01v8_unit
+X58 VDD PBIAS VDD VDD pfet_01v8_unit
 .ends
 
 * Start-up: a mirror unit on PBIAS sources into OK against an nfet unit on NBIAS, so OK falls while the
