@@ -781,3 +781,7 @@ Found by our own benches
        at ff and at tt at 125 °C, which the results did not say.
      - Results narrowed to the leaf subcircuits, with the miss.
      - ``psr10m_*`` after layout
+   * - The start-up repair removed the gate capacitance that tied ``pbias``
+       to VDD, costing 0.2 to 0.6 dB at 10 MHz on extracted leaf cells.
+     - Four pfet units from ``pbias`` to VDD.
+     - ``psr10m_*_extracted_leaves``, ``_card``

@@ -57,7 +57,9 @@ subcircuit each.
      - ``pcasc`` from a native diode fed by a series stack of four mirror
        units under ``pbias`` with a PMOS diode. ``nbias`` for the op-amp's
        tail and sink from a chain of 40 ``pfet_01v8`` units with their
-       gates on VSS into eight ``nfet_01v8`` diodes.
+       gates on VSS into eight ``nfet_01v8`` diodes. Four ``pfet_01v8``
+       units with their gates on ``pbias`` and the rest on VDD tie
+       ``pbias`` to VDD.
    * - Start-up
      - ``startup``
      - One mirror unit under ``pbias`` sources into ``ok`` against one
@@ -98,6 +100,17 @@ milliseconds to recover. A bias of its own keeps the op-amp working at any
 core current, and the op-amp then drives the core to its working point from
 any current at which the PNPs conduct.
 
+At 10 MHz the outputs follow VDD through ``pbias``. The better ``pbias``
+follows VDD, the less the mirror's source-gate voltage moves, so four
+``pfet_01v8`` units with their gates on ``pbias`` and drain, source and body
+on VDD serve as a capacitor from ``pbias`` to VDD. They carry no current. In
+a copy of the ``op`` deck of the run under Results, at tt and 27 °C, ngspice
+gives each 22.6 fF of gate capacitance, against 17.7 fF for a mirror unit in
+saturation, and all the gates on ``pbias`` 0.44 pF, under the 0.6 pF that
+the loop's plan allows (R4). Four is the fewest of the counts that we tried
+(one, two and four) that holds the 10 MHz rejection on the extracted leaf
+cells at ff and -40 °C under both resistor laws.
+
 The start-up holds both gates low while the core is off, because with
 ``pbias`` low alone the cascodes stay off (second review, case 1), and pulls
 ``stage1`` high, which turns the second stage off while it acts. Its sense
@@ -110,9 +123,10 @@ ramp the op-amp starts the core even with the start-up's pulls removed
 that ngspice's transient operating point from every node at 0 V reaches
 without them at tt, at -40 and 27 °C.
 
-.. list-table:: The bias chain and the start-up's release point, from op at
-   commit 246d7f2 with 0 V sources in the chain, the ``e1`` branch and the
-   start-up's sense unit
+.. list-table:: The bias chain and the start-up's release point, from copies
+   of the op deck at commit 642a9ba that print the drain currents of the
+   chain's last unit, the ``e1`` branch's cascodes and the start-up's sense
+   unit
    :header-rows: 1
 
    * - Corner
@@ -125,20 +139,20 @@ without them at tt, at -40 and 27 °C.
      - -40, 27, 125
      - 0.466, 0.469, 0.492
      - 0.784, 1.009, 1.343
-     - 75.7, 74.4, 76.0
-     - 0.387, 0.295, 0.226
+     - 75.7, 74.3, 75.9
+     - 0.386, 0.295, 0.226
    * - ss
      - -40, 27, 125
      - 0.438, 0.444, 0.467
      - 0.682, 0.878, 1.168
      - 71.2, 70.2, 72.0
-     - 0.418, 0.320, 0.247
+     - 0.417, 0.320, 0.247
    * - ff
      - -40, 27, 125
      - 0.494, 0.496, 0.518
      - 0.921, 1.186, 1.579
      - 80.5, 78.7, 80.1
-     - 0.350, 0.266, 0.203
+     - 0.350, 0.265, 0.203
 
 The release share is the sense unit's current over a quarter of the ``e1``
 branch, the current of one mirror unit at the working point.
@@ -364,12 +378,12 @@ which issue 25 of our queue has to check.
 Results
 -------
 
-``signoff run signoff/ztcref.toml`` on the tree of commit 246d7f2 gave the
+``signoff run signoff/ztcref.toml`` on the tree of commit 642a9ba gave the
 figures below on the schematic. The worst over -40, 27 and 125 °C is given
 where a row holds at each temperature. On the leaf subcircuits every binding
 row with a bench is met, and so are our own card-law rows and
-``startup_final_mismatch``, whose worst sample ends 0.0043 % from its running
-state (sample 38). The layout items stay open in ``signoff/pending``. The
+``startup_final_mismatch``, whose worst sample ends 0.0019 % from its running
+state (sample 30). The layout items stay open in ``signoff/pending``. The
 card-law figures of the low-VT and native outputs come from the same run's
 ``card`` logs, and no row judges them.
 
@@ -453,19 +467,19 @@ card-law figures of the low-VT and native outputs come from the same run's
      - -70.6
    * - ``psr10m_svt`` (dB)
      - ≤ -30
-     - -37.2
-     - -38.2
-     - -36.4
+     - -39.1
+     - -40.1
+     - -38.3
    * - ``psr10m_lvt`` (dB)
      - ≤ -30
-     - -37.1
+     - -39.0
+     - -39.9
      - -38.1
-     - -36.2
    * - ``psr10m_nvt`` (dB)
      - ≤ -30
-     - -37.2
-     - -38.1
-     - -36.3
+     - -39.0
+     - -40.0
+     - -38.2
    * - ``startup_final`` (%)
      - ≤ 1
      - 0.0019
@@ -473,34 +487,75 @@ card-law figures of the low-VT and native outputs come from the same run's
      - 0.0022
    * - ``startup`` (µs, stretch)
      - ≤ 50
-     - 10.85
-     - 12.00
-     - 11.15
+     - 10.75
+     - 11.65
+     - 11.35
 
 The supply current is highest at 125 °C, and the 10 MHz rejection is
 weakest at ff and 125 °C.
 
-The ``psr10m`` figures hold on the leaf subcircuits only, which carry no
-parasitics. With Magic's extracted leaf cells in their place, the 10 MHz
-rejection misses -30 dB at ff at every temperature, by up to 2.4 dB at
-125 °C, and at tt at 125 °C, and the low-VT output also misses at tt and
-27 °C by 0.1 dB. At ss it holds with 1.1 dB to spare at 125 °C. These come
-from ``signoff sim signoff/ztcref.toml psr --schematic`` on a copy of the
-tree of commit 246d7f2 whose ``leaf/*.spice`` are the netlists that
-``signoff extract signoff/primitives.toml`` writes for the leaf cells, under
-the flat resistor law. Extraction adds capacitance to ground on ``pbias``
-and in the Miller network, and the block's own wiring will add more, so the
-block's layout must win this margin back. The rows wait for the layout on
-``signoff/pending``. At tt and 125 °C the card law draws 7.182 µA
-against 5.849 µA under the flat law. The card's body at 125 °C is 0.78 of
-its value at 25 °C, so the core and everything mirrored from it draw 1/0.78
-= 1.28 times as much. The bias chain, the op-amp's tail and sink and the
-start-up's sense unit, about 1.04 µA, do not follow the core, so we expect
-(5.849 - 1.04) × 1.28 + 1.04 = 7.20 µA.
-The native chain was sized for the flat law at
-the locked corners, because no chain holds both laws (Hand analysis of the
+At tt and 125 °C the card law draws 7.182 µA against 5.849 µA under the
+flat law. The card's body at 125 °C is 0.78 of its value at 25 °C, so the
+core and everything mirrored from it draw 1/0.78 = 1.28 times as much. The
+bias chain, the op-amp's tail and sink and the start-up's sense unit, about
+1.04 µA, do not follow the core, so we expect (5.849 - 1.04) × 1.28 + 1.04 =
+7.20 µA. The native chain was sized for the flat law at the locked corners, because no chain holds both laws (Hand analysis of the
 ZTC outputs), and under the card law its TC_eff lies far past the 400 ppm/°C
 of the flat-law stretch row.
+
+On the extracted leaf cells
+---------------------------
+
+The ``psr10m`` figures above hold on the leaf subcircuits, which carry no
+parasitics. Our rows ``psr10m_*_extracted_leaves`` and ``_card`` judge the
+same figures with Magic's extracted leaf cells in their place, under the
+flat law and under the card law. The same run gave the figures below, in dB,
+for the worst output, which is the low-VT one at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Law
+     - -40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - flat
+     - -32.21
+     - -31.46
+     - -30.93
+   * - tt
+     - card
+     - -33.24
+     - -31.43
+     - -29.51
+   * - ss
+     - flat
+     - -34.18
+     - -33.57
+     - -32.64
+   * - ss
+     - card
+     - -35.39
+     - -33.54
+     - -31.07
+   * - ff
+     - flat
+     - -30.01
+     - -29.47
+     - -29.16
+   * - ff
+     - card
+     - -30.86
+     - -29.45
+     - -27.85
+
+The rejection misses -30 dB at ff at 27 and 125 °C under both laws, and at
+tt at 125 °C under the card law. Extraction adds
+capacitance to ground on ``pbias`` and in the Miller network, and the
+block's own wiring will add more, so the block's layout must win this margin
+back. The rows wait for the layout on ``signoff/pending``.
 
 Where the real core puts the standard-VT output
 -----------------------------------------------
@@ -525,7 +580,7 @@ Results, above, gives the locked corners.
 
 .. Begin of the table that benches/crossings.py writes (make crossings).
 
-``make crossings`` at commit 246d7f2 gave the figures below. TC_eff is in ppm/°C.
+``make crossings`` at commit 642a9ba gave the figures below. TC_eff is in ppm/°C.
 
 .. list-table::
    :header-rows: 1
@@ -564,7 +619,7 @@ Results, above, gives the locked corners.
      - 0.850
      - 108.3
      - 225.8
-     - 81.7
+     - 81.8
      - 304.7
      - 227.7
      - 1363.0
@@ -611,7 +666,7 @@ numbers). The stretch row ``tc_nvt`` misses at the same two pairings.
 
 We made three attempts at a size that holds both laws at all nine
 pairings, each with ``python3 benches/crossings.py --svt W L`` on the tree
-of commit 246d7f2. The script runs a copy of the schematic with the standard-VT unit
+of commit 642a9ba. The script runs a copy of the schematic with the standard-VT unit
 resized at all nine pairings. The table gives the worst figure of each law
 over the locked corners and over all nine, in ppm/°C.
 
@@ -688,4 +743,7 @@ a fault in them, and ``tests/test_ztcref.py`` lists that case as an expected
 miss.
 
 No bench here runs the mismatch of the DC figures, the saturation margins or
-the loop. Their rows stay on ``signoff/pending``.
+the loop. Their rows stay on ``signoff/pending``. The loop's margins are
+thin at 2.0 V and -40 °C, where the chain's current and with it the
+op-amp's transconductance are highest, and the row ``phase_margin`` on
+``signoff/pending`` gives our figures there.
