@@ -42,8 +42,11 @@ build/gds/%.gds: leaf/%.mag layout/lib/write_gds.tcl
 	cd build/run/gds/$* && MIDRIB_CELL=$* MIDRIB_GDS=$(CURDIR)/$@ MIDRIB_MAG_PATH=$(CURDIR)/leaf \
 	  $(MAGIC) $(CURDIR)/layout/lib/write_gds.tcl > magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 
+# signoff empties the --out folder first, so the log lies beside it.
 build/extracted/leaf/%.spice: leaf/%.mag signoff/primitives.toml
-	signoff extract signoff/primitives.toml $* --out build/run/extract/$* --to build/extracted/leaf > /dev/null
+	@mkdir -p build/run/extract
+	signoff extract signoff/primitives.toml $* --out build/run/extract/$* --to build/extracted/leaf \
+	  > build/run/extract/$*.log 2>&1 || { tail -n 20 build/run/extract/$*.log; exit 1; }
 
 build/mag/tile_%.mag: leaf/%.mag layout/lib/leaf_tile.py layout/lib/layout_files.py
 	@mkdir -p build/mag
