@@ -16,6 +16,8 @@ TEMPS_C = tuple(range(-40, 126, 5))
 SUPPLIES_V = tuple(round(1.6 + 0.05 * step, 2) for step in range(9))
 T0_C = 27.0
 OUTPUTS = ("svt", "lvt", "nvt")
+KINDS = ("temp", "card", "line", "psr", "psr_extracted", "psr_extracted_card", "startup", "startup_extracted_card",
+         "startup_offset_extracted_card")
 # A smooth output bends by well under a millivolt between steps; a false point moves it by far more.
 BEND_LIMIT_V = 1e-3
 # Where a solve ends in a false state or overflows, a fresh run takes another path: a tighter tolerance,
@@ -34,6 +36,10 @@ WIDE_CORE_LIMIT = 0.5
 WIDE_OFFSET_LIMIT = 20e-3
 RAMP_US = 10
 HOLD_US = 200
+# The error is the largest over the run's last 100 us, so that an output that still swings fails.
+FINAL_US = 100
+# Mirror units in each core branch. The release share is the start-up sense's current over one unit's.
+BRANCH_UNITS = 4
 STEP_NS = 20
 MAX_STEP_NS = 100
 SETTLE_LIMIT = 0.01
@@ -175,27 +181,70 @@ def psr(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
 
 
 def startup_deck(header, netlist, celsius, supply, data):
-    """The transient from every node at 0 V up the supply ramp, printing the rail figures and writing the outputs
-    into data.
+    """The transient from every node at 0 V up the supply ramp, printing the rail figures and the release share at
+    its end, and writing the outputs into data. The netlist holds the sensors of sensed().
 
     ngspice starts a uic transient from any .nodeset values, so the deck holds none. It integrates by Gear's
-    method, because under the trapezoidal rule some samples' transients jumped into the false state of the kit's
-    resistor at the moment the start-up let go.
+    method at a tighter tolerance than sign-off's, because under the trapezoidal rule some samples' transients
+    jumped into the false state of the kit's resistor at the moment the start-up let go, and under Gear's at
+    sign-off's tolerance one did during the ramp.
     """
+    end = RAMP_US + HOLD_US
     return "\n".join([
         f"* reference start-up at {celsius:g} C and {supply:g} V", f".include {header}", f".include {netlist}",
         f"Vdd vdd 0 pwl(0 0 {RAMP_US:g}u {supply:g})",
         "Xdut vdd 0 vref_svt vref_lvt vref_nvt pbias pcasc bias_ok ztcref", "Btemp temp_c 0 V=temper", ".control",
-        "set num_threads=1", f"option temp = {celsius:g}", "option method=gear",
-        f"tran {STEP_NS:g}n {RAMP_US + HOLD_US:g}u 0 {MAX_STEP_NS:g}n uic", f"source {RAILS}",
-        "let back_ua = 1e6*vecmax(i(vdd))", "print check_high check_low back_ua",
+        "set num_threads=1", f"option temp = {celsius:g}", "option method=gear", "option reltol=1e-5",
+        f"tran {STEP_NS:g}n {end:g}u 0 {MAX_STEP_NS:g}n uic", f"source {RAILS}",
+        "let back_ua = 1e6*vecmax(i(vdd))",
+        f"meas tran sense_current find i(v.xdut.xstartup.vsense_current) at={end:g}u",
+        f"meas tran branch_current find i(v.xdut.vbranch_current) at={end:g}u",
+        f"let release_share = {BRANCH_UNITS}*sense_current/branch_current",
+        "print check_high check_low back_ua release_share",
         f"wrdata {data} v(vref_svt) v(vref_lvt) v(vref_nvt)", ".endc", ".end", ""])
 
 
+def rewired(found, lines, name, pattern, replacement, source, missing, where):
+    """Applies pattern to each line of the subcircuit name and adds source before its .ends, in place."""
+    if name not in found:
+        raise SweepError(f"{where} defines no {name} subcircuit")
+    first, last, _ = found[name]
+    count = 0
+    for number in range(first + 1, last):
+        lines[number], hits = pattern.subn(replacement, lines[number])
+        count += hits
+    if not count:
+        raise SweepError(f"the {name} subcircuit of {where} has {missing}")
+    lines.insert(last, source)
+
+
+def copy(folder, name, lines, heading):
+    path = Path(folder) / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {heading}, written by benches/sweep.py\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def sensed(folder, netlist):
+    """The netlist with a 0 V source in the drain of each start-up sense unit on OK and one in the mirror's e1
+    branch, whose currents give the release share."""
+    found, lines = leaves.blocks(leaves.read(netlist, "netlist"), netlist)
+    sensors = [("startup", r"^(X\S+\s+)OK(\s+NBIAS\s+\S+\s+\S+\s+nfet_\w+\s*)$", r"\1OK_SENSE\2",
+                "Vsense_current OK OK_SENSE 0", "no nfet on NBIAS that pulls OK down"),
+               ("ztcref", r"^(Xmirror\s+)e1(\s.*\smirror\s*)$", r"\1e1_branch\2", "Vbranch_current e1_branch e1 0",
+                "no Xmirror on e1")]
+    # The later block first, so that the earlier one's lines keep their numbers
+    for name, pattern, replacement, source, missing in sorted(
+            sensors, key=lambda sensor: -found[sensor[0]][0] if sensor[0] in found else 0):
+        rewired(found, lines, name, re.compile(pattern, re.I), replacement, source, missing, netlist)
+    return copy(folder, "sensed.spice", lines, f"{netlist} with current sensors for the release share")
+
+
 def rail_figures(log, where):
-    """The highest node above VDD, the lowest node and the current back into VDD that the transient printed."""
+    """The highest node above VDD, the lowest node, the current back into VDD and the release share that the
+    transient printed."""
     found = dict(FIGURE.findall(log))
-    names = ("check_high", "check_low", "back_ua")
+    names = ("check_high", "check_low", "back_ua", "release_share")
     if missing := [name for name in names if name not in found]:
         raise SweepError(f"the transient printed no {' '.join(missing)}; see {where}")
     try:
@@ -249,8 +298,8 @@ def nominal_nodes(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
 
 
 def startup(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
-    """The output error against the running state at the end of the start-up transient, and the time it last
-    stood above the settle limit."""
+    """The largest output error against the running state over the end of the start-up transient, the time it
+    last stood above the settle limit, and the release share at the end, on a netlist that sensed() wrote."""
     running = solve(folder / "running", header, netlist, temp_c, vdd, ngspice, wide=True,
                     nodeset=nominal_nodes(folder, header, netlist, temp_c, vdd, ngspice))
     if not all(running[output] for output in OUTPUTS):
@@ -263,7 +312,7 @@ def startup(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     (folder / "startup.log").write_text(log)
     if done.returncode or ERROR.search(log):
         raise SweepError(f"the transient failed; see {folder / 'startup.log'}")
-    high, low, back = rail_figures(log, folder / "startup.log")
+    high, low, back, share = rail_figures(log, folder / "startup.log")
     if high >= HIGH_LIMIT_V or low <= LOW_LIMIT_V or back >= BACK_LIMIT_UA:
         raise SweepError(f"the transient reached a false state: a node {high:.4g} V above VDD, the lowest at "
                          f"{low:.4g} V, {back:.4g} uA back into VDD")
@@ -273,7 +322,26 @@ def startup(folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     errors = [(time, max(abs(volts / running[output] - 1) for output, volts in zip(OUTPUTS, values)))
               for time, values in rows]
     unsettled = [time for time, error in errors if error > SETTLE_LIMIT]
-    return {"final_err_pct": 100 * errors[-1][1], "settle_us": unsettled[-1] if unsettled else 0.0}
+    # A picosecond's slack, because times come back in seconds
+    final = max(error for time, error in errors if time >= RAMP_US + HOLD_US - FINAL_US - 1e-6)
+    if not share > 0:
+        raise SweepError(f"the release share is {share:.4g}, not positive; see {folder / 'startup.log'}")
+    return {"final_err_pct": 100 * final, "settle_us": unsettled[-1] if unsettled else 0.0, "release_share": share}
+
+
+def offset_sense(folder, header, netlist):
+    """The netlist with a source of sense_offset volts, a parameter of the header, in series with the gate of
+    each nfet on NBIAS in the start-up, which raises the sense's current as a mismatch would."""
+    try:
+        defined = re.search(r"^\.param\s+sense_offset\s*=", Path(header).read_text(), re.M | re.I)
+    except OSError as error:
+        raise SweepError(f"the header {header} cannot be read: {error.strerror}") from None
+    if not defined:
+        raise SweepError("the header sets no sense_offset, which the row's at must give")
+    found, lines = leaves.blocks(leaves.read(netlist, "netlist"), netlist)
+    rewired(found, lines, "startup", re.compile(r"^(X\S+\s+\S+\s+)NBIAS(\s+\S+\s+\S+\s+nfet_\w+\s*)$", re.I),
+            r"\1SENSE_GATE\2", "Vsense_offset SENSE_GATE NBIAS {sense_offset}", "no nfet on NBIAS", netlist)
+    return copy(folder, "offset.spice", lines, f"{netlist} with an offset on the start-up's sense")
 
 
 def bend(values):
@@ -303,7 +371,8 @@ def line_sensitivity_pct(supplies, volts):
 
 def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     """The figures of one bench: TC_eff over temperature under either resistor law, line sensitivity over
-    supply, supply rejection on the leaf subcircuits or on Magic's extracted leaf cells, or start-up."""
+    supply, supply rejection on the leaf subcircuits or on Magic's extracted leaf cells, or start-up on the leaf
+    subcircuits or, under the card's law, on the extracted leaf cells with or without an offset on its sense."""
     if kind == "psr":
         return psr(folder, header, netlist, temp_c, vdd, ngspice)
     if kind in ("psr_extracted", "psr_extracted_card"):
@@ -311,7 +380,15 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
         if kind == "psr_extracted_card":
             netlist, _ = card.prepare(folder, header, netlist)
         return psr(folder, header, netlist, temp_c, vdd, ngspice)
-    if kind == "startup":
+    if kind in ("startup", "startup_extracted_card", "startup_offset_extracted_card"):
+        extracted = kind != "startup"
+        if extracted:
+            netlist = leaves.prepare(folder, netlist)
+        netlist = sensed(folder, netlist)
+        if kind == "startup_offset_extracted_card":
+            netlist = offset_sense(folder, header, netlist)
+        if extracted:
+            netlist, _ = card.prepare(folder, header, netlist)
         return startup(folder, header, netlist, temp_c, vdd, ngspice)
     if kind == "card":
         netlist, _ = card.prepare(folder, header, netlist)
@@ -321,7 +398,7 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
     elif kind == "line":
         points = [(temp_c, supply) for supply in SUPPLIES_V]
     else:
-        raise SweepError(f"no sweep named {kind}; it is temp, card, line, psr, psr_extracted, psr_extracted_card or startup")
+        raise SweepError(f"no sweep named {kind}; it is {', '.join(KINDS[:-1])} or {KINDS[-1]}")
     # Each point starts from the node voltages of the one before, which keeps the solve off the resistor's
     # false states where the typical nodesets alone do not.
     results, nodeset = [], None
@@ -346,7 +423,7 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: sweep.py temp|card|line|psr|psr_extracted|psr_extracted_card|startup "
+        print(f"usage: sweep.py {'|'.join(KINDS)} "
               "(run by signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP, _VDD)")
         return 2
     try:

@@ -278,8 +278,18 @@ and requires ``op`` to print nothing at tt (R19).
        from every node at 0 V, VDD ramped from 0 to 1.8 V in 10 µs and
        held 200 µs
      - ``final_err_pct``, the largest output error against the running
-       state at the end, and ``settle_us``, the last time any output stood
-       more than 1 % away, from the start of the ramp
+       state over the last 100 µs, ``settle_us``, the last time any output
+       stood more than 1 % away, from the start of the ramp, and
+       ``release_share`` at the end (below)
+   * - ``startup_extracted_card``
+     - ``benches/sweep.py startup_extracted_card``, the ``startup`` bench
+       on the extracted leaf cells under the model card's resistor law
+     - the same figures
+   * - ``startup_offset_extracted_card``
+     - ``benches/sweep.py startup_offset_extracted_card``, the same with a
+       source of ``sense_offset`` volts, a parameter of the row, in series
+       with the gates of the start-up's sense
+     - the same figures
 
 ``sweep.py`` runs the points one by one, because the kit's resistor makes a
 sweep inside one ngspice run unsafe. Its body resistance falls through zero
@@ -327,12 +337,29 @@ trapezoidal rule some transients jumped into the resistor's false state as
 the start-up let go. The bench fails a run whose transient takes a node
 0.3 V above VDD or 1 V below VSS, or drives 1 µA back into VDD. In a normal
 start ``pcasc`` dips some 0.4 V below VSS for a moment at -40 °C, through
-the cascode gates. Our own row ``startup_final_mismatch`` holds
-``final_err_pct`` in each of the 40 sign-off samples at tt and -40 °C.
+the cascode gates. The error is the largest over the last 100 µs, so that an
+output that still swings at the end fails.
 
-``tests/test_ztcref.py`` compares both figures at tt and 27 °C with
-ngspice's own measures of the same transient, and requires a start with the
-bias chain cut and the start-up's pulls removed
+For ``release_share`` the bench runs the transient on a copy of the netlist
+with a 0 V source in the drain of the start-up's sense and one in the
+mirror's ``e1`` branch. The share is the sense's current over a quarter of
+the branch's, one mirror unit's, at the end of the run.
+
+Our own rows hold ``final_err_pct`` at -40 °C in more cases than the locked
+row's. ``startup_final_mismatch`` takes the 40 sign-off samples at tt and
+1.8 V. ``startup_final_mismatch_extracted_card_ss`` and ``_tt`` take them on
+the extracted leaf cells under the card law, at ss with 1.8 and 2.0 V and at
+tt with 2.0 V, where the release share is highest.
+``startup_final_offset_extracted_card_ss`` and ``_tt`` run without mismatch
+but with 20 mV on the sense's gates at ss and 1.8 V and 15 mV at tt and
+2.0 V. An offset raises the sense's current as a bad sample does, and it
+draws no random numbers, so these cases do not move when the netlist's
+device order changes which samples the seeds draw.
+
+``tests/test_ztcref.py`` compares the three figures at tt and 27 °C with
+ngspice's own measures of the same transient, the share with the drain
+currents of the sense's upper unit and of one mirror unit, and requires a
+start with the bias chain cut and the start-up's pulls removed
 (``tests/faults/dead_core.patch``) to end between 99 and 101 % away, after
 the whole window.
 

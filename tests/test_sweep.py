@@ -47,11 +47,11 @@ def data():
     return Path(re.search(r"^wrdata (\S+) ", deck, re.M)[1])
 
 
-def start(rows, high=0.1, low=-0.42, back=0.05, omit=None, written=True):
-    """Write rows of time and the three outputs as wrdata does, and print the rail figures."""
+def start(rows, high=0.1, low=-0.42, back=0.05, share=0.2, omit=None, written=True):
+    """Write rows of time and the three outputs as wrdata does, and print the rail figures and the release share."""
     if written:
         data().write_text("".join(f" {t!r} {s!r} {t!r} {l!r} {t!r} {n!r}\n" for t, s, l, n in rows))
-    for name, value in (("check_high", high), ("check_low", low), ("back_ua", back)):
+    for name, value in (("check_high", high), ("check_low", low), ("back_ua", back), ("release_share", share)):
         if name != omit:
             print(f"{name} = {value}")
 
@@ -384,13 +384,35 @@ def write_header(tmp_path, text):
     return str(path)
 
 
+# The start-up's sense and the mirror's e1 branch, as the reference draws them
+STARTUP = """.subckt startup PBIAS PCASC STAGE1 NBIAS BIAS_OK VDD VSS
+X1 OK PBIAS VDD VDD pfet_01v8_unit
+X2 OK NBIAS SENSE VSS nfet_01v8_unit
+X3 KICK OK VDD VDD pfet_01v8_unit
+X11 SENSE NBIAS VSS VSS nfet_01v8_unit
+X12 HOLD PBIAS VDD VDD pfet_01v8_unit
+.ends
+.subckt ztcref VDD VSS vref_svt vref_lvt vref_nvt pbias pcasc bias_ok
+Xmirror e1 top vref_svt vref_lvt vref_nvt pbias pcasc VDD mirror
+Xstartup pbias pcasc stage1 nbias bias_ok VDD VSS startup
+.ends
+"""
+FIGURES = {"final_err_pct": 0.3, "settle_us": 5, "release_share": 0.2}
+
+
+def netlist(tmp_path, text=STARTUP):
+    path = tmp_path / "cells.sp"
+    path.write_text(text)
+    return str(path)
+
+
 def start(tmp_path, body, header=PLAIN):
-    return sweep.sweep("startup", tmp_path / "run", write_header(tmp_path, header), "cells.sp", -40.0, 1.8,
+    return sweep.sweep("startup", tmp_path / "run", write_header(tmp_path, header), netlist(tmp_path), -40.0, 1.8,
                        fake(tmp_path, body))
 
 
 def test_startup_figures(tmp_path):
-    assert start(tmp_path, startup_body()) == pytest.approx({"final_err_pct": 0.3, "settle_us": 5}, rel=1e-9)
+    assert start(tmp_path, startup_body()) == pytest.approx(FIGURES, rel=1e-9)
 
 
 def test_startup_decks(tmp_path):
@@ -400,8 +422,12 @@ def test_startup_decks(tmp_path):
     assert running[source - 3:source] == ["set check_core_limit = 0.5", "set check_offset_limit = 0.02",
                                           f"setcs sourcepath = ( $sourcepath {sweep.ROOT} )"]
     transient = (tmp_path / "run" / "startup.sp").read_text().splitlines()
-    assert {"Vdd vdd 0 pwl(0 0 10u 1.8)", "set num_threads=1", "option temp = -40", "tran 20n 210u 0 100n uic",
-            f"source {sweep.RAILS}"} <= set(transient)
+    assert {"Vdd vdd 0 pwl(0 0 10u 1.8)", "set num_threads=1", "option temp = -40", "option reltol=1e-5",
+            "tran 20n 210u 0 100n uic", f"source {sweep.RAILS}",
+            "meas tran sense_current find i(v.xdut.xstartup.vsense_current) at=210u",
+            "meas tran branch_current find i(v.xdut.vbranch_current) at=210u",
+            "let release_share = 4*sense_current/branch_current"} <= set(transient)
+    assert f".include {tmp_path / 'run' / 'sensed.spice'}" in transient
     assert not [line for line in transient if line.lower().startswith((".nodeset", ".ic", "+")) or "limit" in line]
     run(tmp_path, "temp", "point(1.2 + 1.2e-6 * (celsius - 27))")
     temperature = (tmp_path / "run" / "temp_-40_1.8" / "point_0.sp").read_text()
@@ -433,12 +459,12 @@ def test_startup_against_the_settle_line(tmp_path, error, settle):
 
 def test_startup_inside_the_line_throughout_settles_at_0(tmp_path):
     rows = wave((0, 0.009, 0, 0), (100, 0, -0.009, 0), (210, 0, 0, 0.009))
-    assert start(tmp_path, startup_body(rows)) == pytest.approx({"final_err_pct": 0.9, "settle_us": 0}, rel=1e-9)
+    assert start(tmp_path, startup_body(rows)) == pytest.approx(FIGURES | {"final_err_pct": 0.9, "settle_us": 0}, rel=1e-9)
 
 
 def test_startup_that_never_settles(tmp_path):
     rows = wave((0, -1, -1, -1), (100, 0, 0, 0), (210, 0, -0.05, 0))
-    assert start(tmp_path, startup_body(rows)) == pytest.approx({"final_err_pct": 5, "settle_us": 210}, rel=1e-9)
+    assert start(tmp_path, startup_body(rows)) == pytest.approx(FIGURES | {"final_err_pct": 5, "settle_us": 210}, rel=1e-9)
 
 
 @pytest.mark.parametrize("rails, passes", [
@@ -466,6 +492,10 @@ def test_startup_against_the_false_state_limits(tmp_path, rails, passes):
     ({"omit": "check_high"}, "printed no check_high"),
     ({"omit": "check_low"}, "printed no check_low"),
     ({"omit": "back_ua"}, "printed no back_ua"),
+    ({"omit": "release_share"}, "printed no release_share"),
+    ({"share": 0}, "release share is 0, not positive"),
+    ({"share": -0.2}, "release share is -0.2, not positive"),
+    ({"share": "nan"}, "not finite"),
     ({"high": "0.1V"}, "not a number"),
     ({"low": "nan"}, "not finite"),
     ({"after": 'print("Error: timestep too small")'}, "the transient failed"),
@@ -473,7 +503,7 @@ def test_startup_against_the_false_state_limits(tmp_path, rails, passes):
     ({"running": 'print("point: no figures")'}, "no method solved the point at -40 C and 1.8 V"),
     ({"running": "point(0.0)"}, "an output at 0 V"),
 ], ids=["no data", "empty data", "short row", "long row", "garbled row", "nan row", "short run", "no high", "no low",
-        "no back", "garbled print", "nan print", "error", "exit 1", "no running point", "dead running point"])
+        "no back", "no share", "zero share", "negative share", "nan share", "garbled print", "nan print", "error", "exit 1", "no running point", "dead running point"])
 def test_a_failed_startup_fails(tmp_path, change, message):
     # a good file from an earlier run must not stand in
     (tmp_path / "run").mkdir()
@@ -483,11 +513,121 @@ def test_a_failed_startup_fails(tmp_path, change, message):
         start(tmp_path, startup_body(**change))
 
 
+# the error over the last 100 us
+@pytest.mark.parametrize("time, final", [(109.9, 0.1), (110, 3)], ids=["before the window", "at its start"])
+def test_startup_takes_the_error_over_the_last_100_us(tmp_path, time, final):
+    rows = wave((0, -1, -1, -1), (5, 0, 0, 0), (time, 0.03, 0, 0), (time + 0.1, 0, 0, 0), (210, 0, 0.001, 0))
+    assert start(tmp_path, startup_body(rows))["final_err_pct"] == pytest.approx(final, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.04), (-0.04, 0.02)], ids=["larger later", "larger first"])
+def test_startup_takes_the_largest_swing_in_the_window(tmp_path, first, second):
+    rows = wave((0, -1, -1, -1), (5, 0, 0, 0), (120, 0, first, 0), (150, 0, 0, second), (210, 0, 0, 0))
+    assert start(tmp_path, startup_body(rows))["final_err_pct"] == pytest.approx(4, rel=1e-9)
+
+
+# current sensors of the release share
+def test_the_sensors_sit_in_the_sense_and_the_e1_branch(tmp_path):
+    path = sweep.sensed(tmp_path / "run", netlist(tmp_path))
+    assert path.read_text().splitlines()[1:] == [
+        ".subckt startup PBIAS PCASC STAGE1 NBIAS BIAS_OK VDD VSS", "X1 OK PBIAS VDD VDD pfet_01v8_unit",
+        "X2 OK_SENSE NBIAS SENSE VSS nfet_01v8_unit", "X3 KICK OK VDD VDD pfet_01v8_unit",
+        "X11 SENSE NBIAS VSS VSS nfet_01v8_unit", "X12 HOLD PBIAS VDD VDD pfet_01v8_unit",
+        "Vsense_current OK OK_SENSE 0", ".ends",
+        ".subckt ztcref VDD VSS vref_svt vref_lvt vref_nvt pbias pcasc bias_ok",
+        "Xmirror e1_branch top vref_svt vref_lvt vref_nvt pbias pcasc VDD mirror",
+        "Xstartup pbias pcasc stage1 nbias bias_ok VDD VSS startup", "Vbranch_current e1_branch e1 0", ".ends"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("subckt startup", "subckt start"), "defines no startup subcircuit"),
+    (lambda text: text.replace("subckt ztcref", "subckt reference"), "defines no ztcref subcircuit"),
+    (lambda text: text.replace("X2 OK NBIAS", "X2 OK PBIAS"), "has no nfet on NBIAS that pulls OK down"),
+    (lambda text: text.replace("Xmirror e1 ", "Xmirror e2 "), "has no Xmirror on e1"),
+    (lambda text: text.replace(".ends\n.subckt ztcref", ".subckt ztcref"), "a .subckt inside another"),
+], ids=["no start-up", "no block", "no sense", "no branch", "garbled"])
+def test_sensors_that_cannot_be_placed_fail(tmp_path, change, message):
+    with pytest.raises((SweepError, leaves.LeavesError), match=message):
+        sweep.sensed(tmp_path / "run", netlist(tmp_path, change(STARTUP)))
+    assert not (tmp_path / "run" / "sensed.spice").exists()
+
+
+def test_sensors_without_a_netlist_fail(tmp_path):
+    with pytest.raises(leaves.LeavesError, match="no netlist"):
+        sweep.sensed(tmp_path / "run", tmp_path / "absent.sp")
+
+
+# offset on the start-up's sense
+SENSED = """.subckt opamp INP INN OUT NBIAS VDD VSS
+X13 TAIL NBIAS VSS VSS nfet_01v8_unit
+.ends
+""" + STARTUP
+OFFSET = PLAIN + ".param sense_offset=0.02\n"
+
+
+def offset(tmp_path, netlist=SENSED, header=OFFSET):
+    (tmp_path / "cells.sp").write_text(netlist)
+    return sweep.offset_sense(tmp_path / "run", write_header(tmp_path, header), tmp_path / "cells.sp")
+
+
+def test_the_offset_moves_every_sense_gate_of_the_start_up(tmp_path):
+    lines = offset(tmp_path).read_text().splitlines()
+    assert lines[1:] == [
+        ".subckt opamp INP INN OUT NBIAS VDD VSS", "X13 TAIL NBIAS VSS VSS nfet_01v8_unit", ".ends",
+        ".subckt startup PBIAS PCASC STAGE1 NBIAS BIAS_OK VDD VSS", "X1 OK PBIAS VDD VDD pfet_01v8_unit",
+        "X2 OK SENSE_GATE SENSE VSS nfet_01v8_unit", "X3 KICK OK VDD VDD pfet_01v8_unit",
+        "X11 SENSE SENSE_GATE VSS VSS nfet_01v8_unit", "X12 HOLD PBIAS VDD VDD pfet_01v8_unit",
+        "Vsense_offset SENSE_GATE NBIAS {sense_offset}", ".ends", *STARTUP.splitlines()[7:]]
+
+
+@pytest.mark.parametrize("netlist, header, message", [
+    (SENSED, PLAIN, "the header sets no sense_offset"),
+    (SENSED.replace("subckt startup", "subckt start"), OFFSET, "defines no startup subcircuit"),
+    (SENSED.replace("OK NBIAS SENSE", "OK BIAS SENSE").replace("SENSE NBIAS VSS", "SENSE BIAS VSS"), OFFSET,
+     "has no nfet on NBIAS"),
+    (SENSED.replace(".ends\n.subckt startup", ".subckt startup"), OFFSET, "a .subckt inside another"),
+], ids=["no parameter", "no start-up", "no sense", "garbled"])
+def test_an_offset_that_cannot_be_placed_fails(tmp_path, netlist, header, message):
+    with pytest.raises((SweepError, leaves.LeavesError), match=message):
+        offset(tmp_path, netlist, header)
+    assert not (tmp_path / "run" / "offset.spice").exists()
+
+
+@pytest.mark.parametrize("missing, message", [("header", "the header .* cannot be read"), ("netlist", "no netlist")])
+def test_an_offset_without_its_files_fails(tmp_path, missing, message):
+    header = str(tmp_path / "absent.spice") if missing == "header" else write_header(tmp_path, OFFSET)
+    netlist = tmp_path / ("absent.sp" if missing == "netlist" else "cells.sp")
+    (tmp_path / "cells.sp").write_text(SENSED)
+    with pytest.raises((SweepError, leaves.LeavesError), match=message):
+        sweep.offset_sense(tmp_path / "run", header, netlist)
+
+
+@pytest.mark.parametrize("kind, netlists", [
+    ("startup_extracted_card", ("leaves.spice", "sensed.spice", "card.spice")),
+    ("startup_offset_extracted_card", ("leaves.spice", "sensed.spice", "offset.spice", "card.spice")),
+], ids=["mismatch", "offset"])
+def test_extracted_startups_run_on_the_card_netlist_of_the_extracted_leaves(monkeypatch, tmp_path, kind, netlists):
+    def resistor(leaf, text):
+        return text.replace(f"kit_{leaf}", "sky130_fd_pr__res_xhigh_po_1p41 l=9.115") if leaf.startswith("res") else text
+
+    monkeypatch.setattr(leaves, "EXTRACTED", extracted(tmp_path / "leaf", resistor))
+    (tmp_path / "cells.sp").write_text(schematic() + SENSED)
+    header = card_header(tmp_path)
+    Path(header).write_text(Path(header).read_text() + OFFSET)
+    body = "assert any(line.endswith('/run/card.spice') for line in lines), lines\n" + startup_body()
+    printed = sweep.sweep(kind, tmp_path / "run", header, str(tmp_path / "cells.sp"), -40.0, 1.8, fake(tmp_path, body))
+    assert printed == pytest.approx(FIGURES, rel=1e-9)
+    assert sorted(path.name for path in (tmp_path / "run").glob("*.spice")) == sorted(netlists)
+    card = (tmp_path / "run" / "card.spice").read_text()
+    assert "untied_substrate" in card and "card_res_xhigh_po_1p41 l=9.115" in card
+    assert ("Vsense_offset SENSE_GATE NBIAS {sense_offset}" in card) == (kind == "startup_offset_extracted_card")
+
+
 # nominal point under mismatch
 def test_a_mismatch_header_solves_the_nominal_point_first(tmp_path):
     # the running state solves only from the nominal point
     body = startup_body(running="point() if '+ v(xdut.top)=0.66' in lines else print('point: no figures')")
-    assert start(tmp_path, body, MISMATCH) == pytest.approx({"final_err_pct": 0.3, "settle_us": 5}, rel=1e-9)
+    assert start(tmp_path, body, MISMATCH) == pytest.approx(FIGURES, rel=1e-9)
     header, copy = tmp_path / "run" / "header.spice", tmp_path / "run" / "nominal.spice"
     assert copy.read_text() == MISMATCH.replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")
     nominal = (tmp_path / "run" / "nominal" / "point_0.sp").read_text().splitlines()
@@ -519,7 +659,7 @@ def test_a_header_without_mismatch_solves_no_nominal_point(tmp_path, header):
 
 def test_a_missing_header_fails(tmp_path):
     with pytest.raises(SweepError, match="the header .*missing.spice cannot be read: No such file or directory"):
-        sweep.sweep("startup", tmp_path / "run", str(tmp_path / "missing.spice"), "cells.sp", -40.0, 1.8,
+        sweep.sweep("startup", tmp_path / "run", str(tmp_path / "missing.spice"), netlist(tmp_path), -40.0, 1.8,
                     fake(tmp_path, startup_body()))
     assert not (tmp_path / "run" / "running").exists()
 
@@ -613,7 +753,7 @@ def test_a_point_without_good_nodes_fails_the_sweep(tmp_path, printed, change, m
 def startup_main(monkeypatch, tmp_path, body):
     fake(tmp_path, body)
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
-    for variable, value in {"SIGNOFF_HEADER": write_header(tmp_path, PLAIN), "SIGNOFF_NETLIST": "cells.sp",
+    for variable, value in {"SIGNOFF_HEADER": write_header(tmp_path, PLAIN), "SIGNOFF_NETLIST": netlist(tmp_path),
                             "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.8"}.items():
         monkeypatch.setenv(variable, value)
     return sweep.main(["sweep.py", "startup"])
@@ -621,7 +761,7 @@ def startup_main(monkeypatch, tmp_path, body):
 
 def test_main_prints_the_startup_figures(monkeypatch, capsys, tmp_path):
     assert startup_main(monkeypatch, tmp_path, startup_body()) == 0
-    assert capsys.readouterr().out == "final_err_pct = 0.3\nsettle_us = 5\n"
+    assert capsys.readouterr().out == "final_err_pct = 0.3\nsettle_us = 5\nrelease_share = 0.2\n"
 
 
 def test_main_fails_a_false_start(monkeypatch, capsys, tmp_path):

@@ -14,6 +14,9 @@ PARTS = ("core", "mirror", "opamp", "bias", "startup", "outputs")
 OUTPUTS = ("svt", "lvt", "nvt")
 RAMP_US = 10
 WINDOW_US = 210
+FINAL_US = 100
+DEVICE_CURRENTS = {"sense_end": "@m.xdut.xstartup.x2.xm1.msky130_fd_pr__nfet_01v8[id]",
+                   "unit_end": "@m.xdut.xmirror.x1.xm1.msky130_fd_pr__pfet_01v8[id]"}
 MAX_STEP_US = 0.1
 EDGES = {"low": 0.99, "high": 1.01}
 RIPPLE_V = 0.01
@@ -43,8 +46,8 @@ def startup(folder, corner="tt"):
 
 def startup_figures(done, run):
     text = (run / "command.log").read_text()
-    found = dict(re.findall(r"^(final_err_pct|settle_us) = (\S+)$", text, re.M))
-    assert set(found) == {"final_err_pct", "settle_us"}, done.stdout + done.stderr + text
+    found = dict(re.findall(r"^(final_err_pct|settle_us|release_share) = (\S+)$", text, re.M))
+    assert set(found) == {"final_err_pct", "settle_us", "release_share"}, done.stdout + done.stderr + text
     return {name: float(value) for name, value in found.items()}
 
 
@@ -161,10 +164,14 @@ def test_a_start_without_the_pulls_never_settles(tmp_path):
 
 
 def measure_lines(running):
-    """The end value of each output and the first and last crossing of each edge of its settle band."""
-    lines = []
+    """The highest and lowest value of each output over the last 100 us, the first and last crossing of each edge
+    of its settle band, and the drain currents of the start-up's upper sense unit and of one mirror unit of the e1
+    branch at the end."""
+    lines = [f"meas tran {name} find {current} at={WINDOW_US}u" for name, current in DEVICE_CURRENTS.items()]
     for output, volts in running.items():
-        lines.append(f"meas tran end_{output} find v(vref_{output}) at={WINDOW_US}u")
+        for extreme in ("max", "min"):
+            lines.append(f"meas tran {extreme}_{output} {extreme} v(vref_{output}) from={WINDOW_US - FINAL_US}u "
+                         f"to={WINDOW_US}u")
         for edge, factor in EDGES.items():
             for crossing, cross in (("first", "1"), ("last", "last")):
                 lines.append(f"meas tran {edge}_{crossing}_{output} when v(vref_{output})={factor * volts:.12g} "
@@ -189,18 +196,26 @@ def test_start_up_figures_equal_a_second_measure(tmp_path):
     deck, count = re.subn(r"^\.endc$", "\n".join([*measure_lines(running), ".endc"]), (run / "startup.sp").read_text(),
                           flags=re.M)
     assert count == 1, "the start-up deck has no .endc"
+    deck, count = re.subn(r"^(tran .*)$", rf"save all {' '.join(DEVICE_CURRENTS.values())}\n\1", deck, flags=re.M)
+    assert count == 1, "the start-up deck has no tran"
     (run / "measured.sp").write_text(deck)
     init = copy / "build" / "signoff" / "ztcref.sim.startup" / "spice"
     second = subprocess.run(["ngspice", "-b", "measured.sp"], cwd=run, capture_output=True, text=True, timeout=600,
                             env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
     log = second.stdout + second.stderr
     assert second.returncode == 0 and "aborted" not in log, log
-    found = {name: float(value) for name, value in re.findall(r"^(\w+_(?:svt|lvt|nvt))\s*=\s*(\S+)\s*$", log, re.M)}
-    assert all(f"end_{output}" in found for output in OUTPUTS), log
+    found = {name: float(value) for name, value in re.findall(r"^(\w+_(?:svt|lvt|nvt|end))\s*=\s*(\S+)(?:\s+at=.*)?\s*$", log, re.M)}
+    assert all(f"{extreme}_{output}" in found for extreme in ("max", "min") for output in OUTPUTS), log
+    assert "sense_end" in found and "unit_end" in found, log
 
     # Final error
-    final = 100 * max(abs(found[f"end_{output}"] / running[output] - 1) for output in OUTPUTS)
+    final = 100 * max(abs(found[f"{extreme}_{output}"] / running[output] - 1)
+                      for extreme in ("max", "min") for output in OUTPUTS)
     assert figures["final_err_pct"] == pytest.approx(final, abs=1e-4)
+
+    # Release share, from the drain currents of one unit each, which the kit gives as magnitudes
+    assert found["unit_end"] > 0 and found["sense_end"] > 0
+    assert figures["release_share"] == pytest.approx(found["sense_end"] / found["unit_end"], rel=0.01)
 
     # Settling time
     last = [1e6 * value for name, value in found.items() if "_last_" in name]

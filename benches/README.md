@@ -19,7 +19,7 @@ The mirror's input D1 has four units and carries the current of a core branch of
 
 ## The reference's benches
 
-`signoff/ztcref.toml` holds the reference schematic to its rows with eight benches. `op` is a plain deck. `temp`, `card`, `line`, `psr`, `psr_extracted`, `psr_extracted_card` and `startup` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The start-up bench widens the check's limits for mismatch and fails a transient that reaches a false state. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
+`signoff/ztcref.toml` holds the reference schematic to its rows with ten benches. `op` is a plain deck. `temp`, `card`, `line`, `psr`, `psr_extracted`, `psr_extracted_card`, `startup`, `startup_extracted_card` and `startup_offset_extracted_card` are `benches/sweep.py`, a command that solves each point in a fresh ngspice run, because the kit's resistor lets a sweep inside one run end in false states. Every bench sources `benches/check.ctl` after each operating point and prints nothing when the point fails it. The start-up bench widens the check's limits for mismatch and fails a transient that reaches a false state. The ZTC voltage reference, schematic, gives the conditions, the traps and the results.
 
 `make crossings` runs `op`, `temp` and `card` through `signoff sim` on `signoff/crossings.toml`, which adds the six pairings of process and resistor corner that the locked corners leave out, and writes its table into the reference's document. It runs outside CI.
 
@@ -32,11 +32,13 @@ The mirror's input D1 has four units and carries the current of a core branch of
 | `psr` | `python3 benches/sweep.py psr` | `psr100_*_db` and `psr10m_*_db` for each output |
 | `psr_extracted` | `python3 benches/sweep.py psr_extracted`, the `psr` bench on a copy of the netlist whose leaf subcircuits are the netlists that Magic extracts from the leaf cells (`benches/leaves.py`, after `make extracted-leaves`) | the same figures |
 | `psr_extracted_card` | `python3 benches/sweep.py psr_extracted_card`, the same copy under the model card's resistor law | the same figures |
-| `startup` | `python3 benches/sweep.py startup`, a transient from every node at 0 V up a supply ramp, against the running state | `final_err_pct`, `settle_us` |
+| `startup` | `python3 benches/sweep.py startup`, a transient from every node at 0 V up a supply ramp, against the running state | `final_err_pct`, `settle_us`, `release_share` |
+| `startup_extracted_card` | `python3 benches/sweep.py startup_extracted_card`, the `startup` bench on the extracted leaf cells under the model card's resistor law | the same figures |
+| `startup_offset_extracted_card` | `python3 benches/sweep.py startup_offset_extracted_card`, the same with the row's `sense_offset` in series with the gates of the start-up's sense | the same figures |
 
 ## How sign-off applies mismatch
 
-A row with `samples = 40` makes `signoff` run the deck 40 times at the typical corner, each run in its own folder under `spec/BENCH/tt_sample_K`. In place of the kit's `tt` section of `libs.tech/combined/sky130.lib.spice` the header writes out its `tt_mm` section. That section includes the same model files and sets `MC_MM_SWITCH=1`. Run K carries `.option seed=K`, for K from 1 to 40. The row's sigma is the sample standard deviation of the 40 figures. Runs without samples use the `tt` section and seed 1.
+A row with `samples = 40` makes `signoff` run the deck 40 times at the typical corner, or at the corners that the row names, each run in its own folder under `spec/BENCH/CORNER_sample_K`. In place of the kit's `tt` section of `libs.tech/combined/sky130.lib.spice` the header writes out its `tt_mm` section. That section includes the same model files and sets `MC_MM_SWITCH=1`. At ss the header keeps the ss corner's model files, with its high resistor and capacitor, and sets the same switch. Run K carries `.option seed=K`, for K from 1 to 40. The row's sigma is the sample standard deviation of the 40 figures. Runs without samples use the `tt` section and seed 1.
 
 ngspice draws every random term afresh for each device instance as it expands the netlist, so each unit of a test instance gets its own threshold shift, and one seed gives the same draws for the same netlist. The draws follow the order of expansion, which is a hazard. A dummy added to a schematic, or the renumbered devices of an extracted netlist, give other draws under the same seed, so only the statistic compares between netlists, never one sample.
 
