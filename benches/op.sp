@@ -10,6 +10,12 @@ Btemp temp_c 0 V=temper
 set num_threads=1
 op
 source benches/check.ctl
+* Source stepping can end in a false state of the kit's resistor, and a tighter tolerance takes another path.
+if $?check_miss
+  option reltol=1e-5
+  op
+  source benches/check.ctl
+end
 if $?check_miss
   echo op: no figures, the operating point failed its check
 else

@@ -193,12 +193,13 @@ X57 VDD PBIAS VDD VDD pfet_01v8_unit
 X58 VDD PBIAS VDD VDD pfet_01v8_unit
 .ends
 
-* Start-up: a mirror unit on PBIAS sources into OK against an nfet unit on NBIAS, so OK falls while the
-* core runs below about a quarter of its working current. KICK then pulls pbias and pcasc low and, through
-* BIAS_OK, holds the second stage off through STAGE1.
+* Start-up: a mirror unit on PBIAS sources into OK against two nfet units in series on NBIAS, so OK falls
+* while the core runs well below its working current. KICK then pulls pbias and pcasc low and, through
+* BIAS_OK, holds the second stage off through STAGE1. Once KICK falls, X13 adds a second mirror unit to the
+* first, so the start-up acts again only below half the core current at which it let go.
 .subckt startup PBIAS PCASC STAGE1 NBIAS BIAS_OK VDD VSS
 X1 OK PBIAS VDD VDD pfet_01v8_unit
-X2 OK NBIAS VSS VSS nfet_01v8_unit
+X2 OK NBIAS SENSE VSS nfet_01v8_unit
 X3 KICK OK VDD VDD pfet_01v8_unit
 X4 KICK OK VSS VSS nfet_01v8_unit
 X5 PBIAS KICK VSS VSS nfet_01v8_unit
@@ -207,6 +208,9 @@ X7 PCASC KICK VSS VSS nfet_01v8_unit
 X8 BIAS_OK KICK VDD VDD pfet_01v8_unit
 X9 BIAS_OK KICK VSS VSS nfet_01v8_unit
 X10 STAGE1 BIAS_OK VDD VDD pfet_01v8_unit
+X11 SENSE NBIAS VSS VSS nfet_01v8_unit
+X12 OK PBIAS HOLD VDD pfet_01v8_unit
+X13 HOLD KICK VDD VDD pfet_01v8_unit
 .ends
 
 * ZTC outputs, each with a filter of four MiM units to VSS

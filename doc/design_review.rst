@@ -785,3 +785,7 @@ Found by our own benches
        to VDD, costing 0.2 to 0.6 dB at 10 MHz on extracted leaf cells.
      - Four pfet units from ``pbias`` to VDD.
      - ``psr10m_*_extracted_leaves``, ``_card``
+   * - At -40 °C on extracted leaf cells the start-up stayed half on at
+       2.0 V, or cycled with the loop at ss, in some samples.
+     - Two sense units in series, and hysteresis.
+     - ``startup_final_*_extracted_card_*``

@@ -62,11 +62,12 @@ subcircuit each.
        ``pbias`` to VDD.
    * - Start-up
      - ``startup``
-     - One mirror unit under ``pbias`` sources into ``ok`` against one
-       ``nfet_01v8`` unit on ``nbias``. While the core runs below about a
-       quarter of its working current, ``ok`` falls, ``kick`` pulls
-       ``pbias`` and ``pcasc`` low, and ``bias_ok``, the inverse of
-       ``kick``, pulls ``stage1`` high.
+     - One mirror unit under ``pbias`` sources into ``ok`` against two
+       ``nfet_01v8`` units in series on ``nbias``. While the core runs
+       below its release share, ``ok`` falls, ``kick`` pulls ``pbias`` and
+       ``pcasc`` low, and ``bias_ok``, the inverse of ``kick``, pulls
+       ``stage1`` high. Once ``kick`` falls, a second mirror unit joins the
+       first through a pfet switch.
    * - Outputs
      - ``outputs``
      - The three ZTC devices and their filters.
@@ -115,13 +116,27 @@ The start-up holds both gates low while the core is off, because with
 ``pbias`` low alone the cascodes stay off (second review, case 1), and pulls
 ``stage1`` high, which turns the second stage off while it acts. Its sense
 compares one mirror unit under ``pbias``, a quarter of a core branch, with
-one unit on ``nbias``, so it lets go once the core passes 0.20 to 0.42 of its
-working current over corners and temperature (table below). ``bias_ok`` is
-the inverse of ``kick`` and is high once the core runs (R14). On the 10 µs
-ramp the op-amp starts the core even with the start-up's pulls removed
-(``tests/faults/no_startup_pulls.patch``). The pulls guard the dead state
-that ngspice's transient operating point from every node at 0 V reaches
-without them at tt, at -40 and 27 °C.
+two ``nfet_01v8`` units in series on ``nbias``. It lets go once the core
+passes a share of its working current, the release share, which is the
+sense's current over the mirror unit's at the working point (table below).
+Once ``kick`` falls, a pfet switch on ``kick`` adds a second mirror unit to
+the first, so the start-up acts again only when the core falls below half
+the release share. The hysteresis keeps the start-up out of the loop once
+it has let go. ``bias_ok`` is the inverse of ``kick`` and is high once the
+core runs (R14).
+
+The sense's current follows the chain's, which grows with the supply while
+the core's current does not, so the release share is highest at 2.0 V and
+-40 °C. A single sense unit would let go only near two thirds of the working
+current at ss there, and mismatch takes some chips past all of it. A
+start-up that stays half on closes a second path around the core, which the
+loop cannot hold, and without hysteresis it can join a cycle of the loop.
+Two units in series take the share to about half.
+
+On the 10 µs ramp the op-amp starts the core even with the start-up's pulls
+removed (``tests/faults/no_startup_pulls.patch``). The pulls guard the dead
+state that ngspice's transient operating point from every node at 0 V
+reaches without them at tt, at -40 and 27 °C.
 
 .. list-table:: The bias chain and the start-up's release point, from copies
    of the op deck at commit 642a9ba that print the drain currents of the
@@ -319,7 +334,9 @@ Every operating point starts from nodesets near the running state at tt and
 27 °C, and each sweep point from the node voltages of the point before. On
 the present bias, source stepping without them reached the resistor's false
 state at ss and 125 °C in ``op``, and the typical nodesets alone did not keep
-it off at ff and -15 °C in ``temp``.
+it off at ff and -15 °C in ``temp``. Even with them, source stepping reached
+it at ff and 27 °C in ``op`` on the present start-up, so ``op`` solves once
+more at reltol 1e-5 when its first point fails the check.
 
 The start-up bench
 ~~~~~~~~~~~~~~~~~~
@@ -332,9 +349,10 @@ from the node voltages of the same point without mismatch, because from
 source stepping alone some samples at -40 °C ended in a dead core or a false
 state. The transient then starts from every node at 0 V under ``uic``. It
 holds no nodeset, because ngspice starts a ``uic`` transient from
-``.nodeset`` values, and it integrates by Gear's method, because under the
-trapezoidal rule some transients jumped into the resistor's false state as
-the start-up let go. The bench fails a run whose transient takes a node
+``.nodeset`` values. It integrates by Gear's method at reltol 1e-5, because
+under the trapezoidal rule some transients jumped into the resistor's false
+state as the start-up let go, and at sign-off's 1e-4 one sample did during
+the ramp. The bench fails a run whose transient takes a node
 0.3 V above VDD or 1 V below VSS, or drives 1 µA back into VDD. In a normal
 start ``pcasc`` dips some 0.4 V below VSS for a moment at -40 °C, through
 the cascode gates. The error is the largest over the last 100 µs, so that an

@@ -390,7 +390,7 @@ X1 OK PBIAS VDD VDD pfet_01v8_unit
 X2 OK NBIAS SENSE VSS nfet_01v8_unit
 X3 KICK OK VDD VDD pfet_01v8_unit
 X11 SENSE NBIAS VSS VSS nfet_01v8_unit
-X12 HOLD PBIAS VDD VDD pfet_01v8_unit
+X12 OK PBIAS HOLD VDD pfet_01v8_unit
 .ends
 .subckt ztcref VDD VSS vref_svt vref_lvt vref_nvt pbias pcasc bias_ok
 Xmirror e1 top vref_svt vref_lvt vref_nvt pbias pcasc VDD mirror
@@ -532,7 +532,7 @@ def test_the_sensors_sit_in_the_sense_and_the_e1_branch(tmp_path):
     assert path.read_text().splitlines()[1:] == [
         ".subckt startup PBIAS PCASC STAGE1 NBIAS BIAS_OK VDD VSS", "X1 OK PBIAS VDD VDD pfet_01v8_unit",
         "X2 OK_SENSE NBIAS SENSE VSS nfet_01v8_unit", "X3 KICK OK VDD VDD pfet_01v8_unit",
-        "X11 SENSE NBIAS VSS VSS nfet_01v8_unit", "X12 HOLD PBIAS VDD VDD pfet_01v8_unit",
+        "X11 SENSE NBIAS VSS VSS nfet_01v8_unit", "X12 OK PBIAS HOLD VDD pfet_01v8_unit",
         "Vsense_current OK OK_SENSE 0", ".ends",
         ".subckt ztcref VDD VSS vref_svt vref_lvt vref_nvt pbias pcasc bias_ok",
         "Xmirror e1_branch top vref_svt vref_lvt vref_nvt pbias pcasc VDD mirror",
@@ -576,7 +576,7 @@ def test_the_offset_moves_every_sense_gate_of_the_start_up(tmp_path):
         ".subckt opamp INP INN OUT NBIAS VDD VSS", "X13 TAIL NBIAS VSS VSS nfet_01v8_unit", ".ends",
         ".subckt startup PBIAS PCASC STAGE1 NBIAS BIAS_OK VDD VSS", "X1 OK PBIAS VDD VDD pfet_01v8_unit",
         "X2 OK SENSE_GATE SENSE VSS nfet_01v8_unit", "X3 KICK OK VDD VDD pfet_01v8_unit",
-        "X11 SENSE SENSE_GATE VSS VSS nfet_01v8_unit", "X12 HOLD PBIAS VDD VDD pfet_01v8_unit",
+        "X11 SENSE SENSE_GATE VSS VSS nfet_01v8_unit", "X12 OK PBIAS HOLD VDD pfet_01v8_unit",
         "Vsense_offset SENSE_GATE NBIAS {sense_offset}", ".ends", *STARTUP.splitlines()[7:]]
 
 
