@@ -369,7 +369,7 @@ Findings
        row. The plan, sections Current budget and Specification and
        sign-off.
      - ``supply_current_card`` row.
-     - The schematic draws 4.607 µA at tt and 27 °C, 0.36 µA over the
+     - The schematic draws 4.565 µA at tt and 27 °C, 0.32 µA over the
        budget for the op-amp's bias chain, and the branch currents add up
        to it (The ZTC voltage reference, schematic, section
        Current budget). The card-law row is pending under

@@ -94,7 +94,8 @@ units in series with their gates on VSS, into eight ``nfet_01v8`` diodes.
 At a source-gate voltage of 1.8 V each unit works near its
 zero-temperature-coefficient point, so the chain's current moves little over
 corners and temperature (table below), and it flows whether or not the core
-runs. Each tail and sink unit then carries about an eighth of it. An op-amp
+runs. It grows with the supply, from 0.27 µA at 1.6 V to 0.72 µA at 2.0 V at
+tt and 27 °C. Each tail and sink unit then carries about an eighth of it. An op-amp
 biased from the core starves with the core: once a start-up lets go early,
 the second stage holds ``pbias`` up, and at -40 °C the core takes
 milliseconds to recover. A bias of its own keeps the op-amp working at any
@@ -107,7 +108,7 @@ follows VDD, the less the mirror's source-gate voltage moves, so four
 on VDD serve as a capacitor from ``pbias`` to VDD. They carry no current. In
 a copy of the ``op`` deck of the run under Results, at tt and 27 °C, ngspice
 gives each 22.6 fF of gate capacitance, against 17.7 fF for a mirror unit in
-saturation, and all the gates on ``pbias`` 0.44 pF, under the 0.6 pF that
+saturation, and all the gates on ``pbias`` 0.46 pF, under the 0.6 pF that
 the loop's plan allows (R4). Four is the fewest of the counts that we tried
 (one, two and four) that holds the 10 MHz rejection on the extracted leaf
 cells at ff and -40 °C under both resistor laws.
@@ -127,11 +128,12 @@ core runs (R14).
 
 The sense's current follows the chain's, which grows with the supply while
 the core's current does not, so the release share is highest at 2.0 V and
--40 °C. A single sense unit would let go only near two thirds of the working
-current at ss there, and mismatch takes some chips past all of it. A
-start-up that stays half on closes a second path around the core, which the
-loop cannot hold, and without hysteresis it can join a cycle of the loop.
-Two units in series take the share to about half.
+-40 °C and lowest at 1.6 V and 125 °C. A single sense unit would let go only
+near two thirds of the working current at ss, 2.0 V and -40 °C, and mismatch
+takes some chips past all of it. A start-up that stays half on closes a
+second path around the core, which the loop cannot hold, and without
+hysteresis it can join a cycle of the loop. Two units in series take the
+share to about half.
 
 On the 10 µs ramp the op-amp starts the core even with the start-up's pulls
 removed (``tests/faults/no_startup_pulls.patch``). The pulls guard the dead
@@ -139,38 +141,47 @@ state that ngspice's transient operating point from every node at 0 V
 reaches without them at tt, at -40 and 27 °C.
 
 .. list-table:: The bias chain and the start-up's release point, from copies
-   of the op deck at commit 642a9ba that print the drain currents of the
-   chain's last unit, the ``e1`` branch's cascodes and the start-up's sense
-   unit
+   of the op deck at commit 1a17428 that print the drain currents of the
+   chain's last unit, the ``e1`` branch's cascodes and the start-up's upper
+   sense unit, at 1.8 V where no supply is named
    :header-rows: 1
 
    * - Corner
      - Temperature (°C)
      - Chain (µA)
      - ``e1`` branch (µA)
-     - Sense unit on ``nbias`` (nA)
-     - Release, share of the working current
+     - Sense (nA)
+     - Release share at 1.6 V
+     - at 1.8 V
+     - at 2.0 V
    * - tt
      - -40, 27, 125
      - 0.466, 0.469, 0.492
      - 0.784, 1.009, 1.343
-     - 75.7, 74.3, 75.9
-     - 0.386, 0.295, 0.226
+     - 32.9, 32.9, 34.6
+     - 0.085, 0.074, 0.066
+     - 0.168, 0.130, 0.103
+     - 0.277, 0.201, 0.147
    * - ss
      - -40, 27, 125
      - 0.438, 0.444, 0.467
      - 0.682, 0.878, 1.168
-     - 71.2, 70.2, 72.0
-     - 0.417, 0.320, 0.247
+     - 30.8, 31.0, 32.7
+     - 0.090, 0.079, 0.071
+     - 0.181, 0.141, 0.112
+     - 0.301, 0.219, 0.161
    * - ff
      - -40, 27, 125
      - 0.494, 0.496, 0.518
      - 0.921, 1.186, 1.579
-     - 80.5, 78.7, 80.1
-     - 0.350, 0.265, 0.203
+     - 35.0, 34.8, 36.5
+     - 0.078, 0.067, 0.059
+     - 0.152, 0.118, 0.093
+     - 0.249, 0.180, 0.132
 
-The release share is the sense unit's current over a quarter of the ``e1``
-branch, the current of one mirror unit at the working point.
+The start-up bench prints the same share at the end of its transient, and
+the section On the extracted leaf cells gives its largest value in the
+mismatch samples.
 
 Current budget
 --------------
@@ -193,11 +204,11 @@ supply current that ``op`` prints within 0.2 %.
    * - Bias, ``pcasc`` and the ``nbias`` chain
      - 0.535
    * - Start-up
-     - 0.074
+     - 0.033
    * - Total, which ``op`` prints
-     - 4.607
+     - 4.565
 
-The bias chain puts the total 0.36 µA over the plan's budget of 4.25 µA at
+The bias chain puts the total 0.32 µA over the plan's budget of 4.25 µA at
 tt and 27 °C (R20). The budget is the plan's, not a row of the
 specification, and the supply rows hold at every corner (Results).
 
@@ -423,12 +434,12 @@ which issue 25 of our queue has to check.
 Results
 -------
 
-``signoff run signoff/ztcref.toml`` on the tree of commit 642a9ba gave the
+``signoff run signoff/ztcref.toml`` on the tree of commit 1a17428 gave the
 figures below on the schematic. The worst over -40, 27 and 125 °C is given
 where a row holds at each temperature. On the leaf subcircuits every binding
 row with a bench is met, and so are our own card-law rows and
-``startup_final_mismatch``, whose worst sample ends 0.0019 % from its running
-state (sample 30). The layout items stay open in ``signoff/pending``. The
+``startup_final_mismatch``, whose worst sample ends 0.0018 % from its running
+state (sample 37). The layout items stay open in ``signoff/pending``. The
 card-law figures of the low-VT and native outputs come from the same run's
 ``card`` logs, and no row judges them.
 
@@ -442,9 +453,9 @@ card-law figures of the low-VT and native outputs come from the same run's
      - ff, res and cap low
    * - ``supply_current`` (µA)
      - ≤ 10
-     - 5.849
-     - 5.170
-     - 6.750
+     - 5.808
+     - 5.131
+     - 6.707
    * - ``tc_svt`` (ppm/°C)
      - ≤ 250
      - 197.6
@@ -467,9 +478,9 @@ card-law figures of the low-VT and native outputs come from the same run's
      - 194.5
    * - ``supply_current_card`` at 125 °C (µA, our own)
      - ≤ 10
-     - 7.182
-     - 6.433
-     - 8.183
+     - 7.140
+     - 6.393
+     - 8.140
    * - low-VT TC_eff, card law (ppm/°C)
      - none
      - 221.5
@@ -512,19 +523,19 @@ card-law figures of the low-VT and native outputs come from the same run's
      - -70.6
    * - ``psr10m_svt`` (dB)
      - ≤ -30
-     - -39.1
-     - -40.1
-     - -38.3
+     - -39.5
+     - -40.5
+     - -38.6
    * - ``psr10m_lvt`` (dB)
      - ≤ -30
-     - -39.0
-     - -39.9
-     - -38.1
+     - -39.3
+     - -40.3
+     - -38.5
    * - ``psr10m_nvt`` (dB)
      - ≤ -30
-     - -39.0
-     - -40.0
-     - -38.2
+     - -39.4
+     - -40.4
+     - -38.5
    * - ``startup_final`` (%)
      - ≤ 1
      - 0.0019
@@ -532,19 +543,19 @@ card-law figures of the low-VT and native outputs come from the same run's
      - 0.0022
    * - ``startup`` (µs, stretch)
      - ≤ 50
-     - 10.75
-     - 11.65
-     - 11.35
+     - 11.72
+     - 12.57
+     - 10.74
 
 The supply current is highest at 125 °C, and the 10 MHz rejection is
 weakest at ff and 125 °C.
 
-At tt and 125 °C the card law draws 7.182 µA against 5.849 µA under the
+At tt and 125 °C the card law draws 7.140 µA against 5.808 µA under the
 flat law. The card's body at 125 °C is 0.78 of its value at 25 °C, so the
 core and everything mirrored from it draw 1/0.78 = 1.28 times as much. The
-bias chain, the op-amp's tail and sink and the start-up's sense unit, about
-1.04 µA, do not follow the core, so we expect (5.849 - 1.04) × 1.28 + 1.04 =
-7.20 µA. The native chain was sized for the flat law at the locked corners, because no chain holds both laws (Hand analysis of the
+bias chain, the op-amp's tail and sink and the start-up's sense, about
+1.02 µA, do not follow the core, so we expect (5.808 - 1.02) × 1.28 + 1.02 =
+7.15 µA. The native chain was sized for the flat law at the locked corners, because no chain holds both laws (Hand analysis of the
 ZTC outputs), and under the card law its TC_eff lies far past the 400 ppm/°C
 of the flat-law stretch row.
 
@@ -567,40 +578,75 @@ for the worst output, which is the low-VT one at every point.
      - 125 °C
    * - tt
      - flat
-     - -32.21
-     - -31.46
-     - -30.93
+     - -32.56
+     - -31.79
+     - -31.24
    * - tt
      - card
-     - -33.24
-     - -31.43
-     - -29.51
+     - -33.59
+     - -31.76
+     - -29.83
    * - ss
      - flat
-     - -34.18
-     - -33.57
-     - -32.64
+     - -34.53
+     - -33.90
+     - -32.95
    * - ss
      - card
-     - -35.39
-     - -33.54
-     - -31.07
+     - -35.74
+     - -33.87
+     - -31.39
    * - ff
      - flat
-     - -30.01
-     - -29.47
-     - -29.16
+     - -30.36
+     - -29.80
+     - -29.49
    * - ff
      - card
-     - -30.86
-     - -29.45
-     - -27.85
+     - -31.21
+     - -29.78
+     - -28.17
 
 The rejection misses -30 dB at ff at 27 and 125 °C under both laws, and at
 tt at 125 °C under the card law. Extraction adds
 capacitance to ground on ``pbias`` and in the Miller network, and the
 block's own wiring will add more, so the block's layout must win this margin
 back. The rows wait for the layout on ``signoff/pending``.
+
+The same run gave the figures of our start-up rows at -40 °C on the
+extracted leaf cells under the card law, below. Every sample and both
+offset cases settle within 1 % and stay there over the last 100 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Worst error (%)
+     - Longest settling (µs)
+     - Largest release share
+   * - ss, 1.8 V, 40 samples
+     - 0.0012
+     - 15.68
+     - 0.276
+   * - ss, 2.0 V, 40 samples
+     - 0.0012
+     - 13.09
+     - 0.457
+   * - tt, 2.0 V, 40 samples
+     - 0.0011
+     - 12.26
+     - 0.418
+   * - ss, 1.8 V, 20 mV on the sense's gates
+     - 0.0000001
+     - 13.35
+     - 0.350
+   * - tt, 2.0 V, 15 mV on the sense's gates
+     - 0.0000004
+     - 11.21
+     - 0.463
+
+So the start-up lets go before the core reaches half its working current in
+each case, and it would act again only below half of that.
 
 Where the real core puts the standard-VT output
 -----------------------------------------------
@@ -625,7 +671,7 @@ Results, above, gives the locked corners.
 
 .. Begin of the table that benches/crossings.py writes (make crossings).
 
-``make crossings`` at commit 642a9ba gave the figures below. TC_eff is in ppm/°C.
+``make crossings`` at commit 1a17428 gave the figures below. TC_eff is in ppm/°C.
 
 .. list-table::
    :header-rows: 1
@@ -648,8 +694,8 @@ Results, above, gives the locked corners.
      - 276.0
      - 242.9
      - 1436.8
-     - 6.691
-     - 8.123
+     - 6.649
+     - 8.082
    * - tt, res high
      - 1.150
      - 253.1
@@ -658,18 +704,18 @@ Results, above, gives the locked corners.
      - 185.6
      - 492.5
      - 1156.5
-     - 5.228
-     - 6.490
+     - 5.186
+     - 6.448
    * - ss, res low
      - 0.850
      - 108.3
      - 225.8
-     - 81.8
+     - 81.7
      - 304.7
      - 227.7
      - 1363.0
-     - 6.633
-     - 8.066
+     - 6.594
+     - 8.027
    * - ss, res nom
      - 1.000
      - 172.2
@@ -678,8 +724,8 @@ Results, above, gives the locked corners.
      - 246.7
      - 188.8
      - 1171.8
-     - 5.792
-     - 7.125
+     - 5.753
+     - 7.085
    * - ff, res nom
      - 1.000
      - 223.1
@@ -688,8 +734,8 @@ Results, above, gives the locked corners.
      - 198.3
      - 342.5
      - 1534.7
-     - 5.909
-     - 7.242
+     - 5.866
+     - 7.198
    * - ff, res high
      - 1.150
      - 279.6
@@ -698,8 +744,8 @@ Results, above, gives the locked corners.
      - 165.0
      - 526.9
      - 1454.0
-     - 5.288
-     - 6.550
+     - 5.244
+     - 6.506
 
 .. End of the table that benches/crossings.py writes.
 

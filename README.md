@@ -1,6 +1,6 @@
 # Midrib
 
-Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. All six primitives are built, in the Tcl package `midrib/` (`package require midrib` in Magic). The library is to be proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current. The reference exists as a schematic, `cells/ztcref.spice`, held by `signoff run signoff/ztcref.toml` to its DC, AC and start-up rows at every corner, under the resistor's flat law that ngspice simulates and under the model card's law, and to its start-up row in 40 mismatch samples at -40 °C (The ZTC voltage reference, schematic). Our own rows also judge its 10 MHz supply rejection with Magic's extracted leaf cells in place of the leaf subcircuits, where it still misses at ff and, under the card law, at tt at 125 °C. Its layout is not built yet, and `signoff/pending` lists what it still needs.
+Midrib is a Magic Tcl library of SKY130 layout primitives for matched analog devices: common-centroid mirrors, interdigitated pairs with dummies, a 3 x 3 PNP array at 1:8, resistor and MiM unit arrays, and closed p-tap, n-well and deep n-well guard rings. The primitives tile hand-drawn unit leaf cells. All six primitives are built, in the Tcl package `midrib/` (`package require midrib` in Magic). The library is to be proved on `ztcref`, a ZTC voltage reference at 1.8 V whose outputs come from standard-VT, low-VT and native diode-connected NMOS biased by a PTAT current. The reference exists as a schematic, `cells/ztcref.spice`, held by `signoff run signoff/ztcref.toml` to its DC, AC and start-up rows at every corner, under the resistor's flat law that ngspice simulates and under the model card's law, and to its start-up rows at -40 °C in 40 mismatch samples, also with Magic's extracted leaf cells under the card law at ss and at 2.0 V, and with an offset on the start-up's sense (The ZTC voltage reference, schematic). Our own rows also judge its 10 MHz supply rejection with Magic's extracted leaf cells in place of the leaf subcircuits, where it still misses at ff and, under the card law, at tt at 125 °C. Its layout is not built yet, and `signoff/pending` lists what it still needs.
 
 The only process is `$PDK_ROOT/sky130A`.
 
