@@ -234,8 +234,8 @@ def sensed(folder, netlist):
                ("ztcref", r"^(Xmirror\s+)e1(\s.*\smirror\s*)$", r"\1e1_branch\2", "Vbranch_current e1_branch e1 0",
                 "no Xmirror on e1")]
     # The later block first, so that the earlier one's lines keep their numbers
-    for name, pattern, replacement, source, missing in sorted(
-            sensors, key=lambda sensor: -found[sensor[0]][0] if sensor[0] in found else 0):
+    sensors.sort(key=lambda sensor: found.get(sensor[0], (0,))[0], reverse=True)
+    for name, pattern, replacement, source, missing in sensors:
         rewired(found, lines, name, re.compile(pattern, re.I), replacement, source, missing, netlist)
     return copy(folder, "sensed.spice", lines, f"{netlist} with current sensors for the release share")
 

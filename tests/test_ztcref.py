@@ -204,7 +204,8 @@ def test_start_up_figures_equal_a_second_measure(tmp_path):
                             env={**os.environ, "SPICE_USERINIT_DIR": str(init)})
     log = second.stdout + second.stderr
     assert second.returncode == 0 and "aborted" not in log, log
-    found = {name: float(value) for name, value in re.findall(r"^(\w+_(?:svt|lvt|nvt|end))\s*=\s*(\S+)(?:\s+at=.*)?\s*$", log, re.M)}
+    measured = re.findall(r"^(\w+_(?:svt|lvt|nvt|end))\s*=\s*(\S+)(?:\s+at=.*)?\s*$", log, re.M)
+    found = {name: float(value) for name, value in measured}
     assert all(f"{extreme}_{output}" in found for extreme in ("max", "min") for output in OUTPUTS), log
     assert "sense_end" in found and "unit_end" in found, log
 
