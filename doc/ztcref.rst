@@ -648,6 +648,15 @@ offset cases settle within 1 % and stay there over the last 100 µs.
 So the start-up lets go before the core reaches half its working current in
 each case, and it would act again only below half of that.
 
+Outside CI, ``signoff sim signoff/ztcref.toml startup_extracted_card`` at
+tt, ss and ff, at -40, 27 and 125 °C and at 1.6, 1.8 and 2.0 V, and
+``startup`` on the leaf subcircuits at 1.6 and 2.0 V, on the tree of commit
+1a17428, settled within 0.003 % in every case. So did the 40 samples of
+``startup_extracted_card`` at ss, -40 °C and 1.6 V and at ff, 125 °C and
+1.6 V, within 0.009 %. At ff, 125 °C and 1.6 V the release share is lowest,
+0.040 in the worst sample, and the op-amp still takes the core on to its
+working point.
+
 Where the real core puts the standard-VT output
 -----------------------------------------------
 
@@ -832,6 +841,10 @@ and ``peak_source_ua`` wait on ``signoff/pending``. On the 10 µs ramp the
 op-amp starts the core without the start-up's pulls, so this bench cannot see
 a fault in them, and ``tests/test_ztcref.py`` lists that case as an expected
 miss.
+
+The start-up benches find the sense and the ``e1`` branch by the schematic's
+subcircuits, so like the extracted-leaf benches they must be redrawn for the
+layout's netlist.
 
 No bench here runs the mismatch of the DC figures, the saturation margins or
 the loop. Their rows stay on ``signoff/pending``. The loop's margins are
