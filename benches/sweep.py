@@ -16,8 +16,8 @@ TEMPS_C = tuple(range(-40, 126, 5))
 SUPPLIES_V = tuple(round(1.6 + 0.05 * step, 2) for step in range(9))
 T0_C = 27.0
 OUTPUTS = ("svt", "lvt", "nvt")
-KINDS = ("temp", "card", "line", "psr", "psr_extracted", "psr_extracted_card", "startup", "startup_extracted_card",
-         "startup_offset_extracted_card")
+STARTUPS = ("startup", "startup_extracted_card", "startup_offset_extracted_card")
+KINDS = ("temp", "card", "line", "psr", "psr_extracted", "psr_extracted_card", *STARTUPS)
 # A smooth output bends by well under a millivolt between steps; a false point moves it by far more.
 BEND_LIMIT_V = 1e-3
 # Where a solve ends in a false state or overflows, a fresh run takes another path: a tighter tolerance,
@@ -380,7 +380,7 @@ def sweep(kind, folder, header, netlist, temp_c, vdd, ngspice="ngspice"):
         if kind == "psr_extracted_card":
             netlist, _ = card.prepare(folder, header, netlist)
         return psr(folder, header, netlist, temp_c, vdd, ngspice)
-    if kind in ("startup", "startup_extracted_card", "startup_offset_extracted_card"):
+    if kind in STARTUPS:
         extracted = kind != "startup"
         if extracted:
             netlist = leaves.prepare(folder, netlist)

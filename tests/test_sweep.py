@@ -311,11 +311,13 @@ def test_psr_extracted_runs_on_the_extracted_leaves(monkeypatch, tmp_path):
     assert "untied_substrate" in (tmp_path / "run" / "leaves.spice").read_text()
 
 
-def test_psr_extracted_card_runs_on_the_card_netlist_of_the_extracted_leaves(monkeypatch, tmp_path):
-    def resistor(leaf, text):
-        return text.replace(f"kit_{leaf}", "sky130_fd_pr__res_xhigh_po_1p41 l=9.115") if leaf.startswith("res") else text
+def kit_resistor(leaf, text):
+    """The extracted resistor leaf calling the kit's subcircuit, as Magic writes it, and the rest unchanged."""
+    return text.replace(f"kit_{leaf}", "sky130_fd_pr__res_xhigh_po_1p41 l=9.115") if leaf.startswith("res") else text
 
-    monkeypatch.setattr(leaves, "EXTRACTED", extracted(tmp_path / "leaf", resistor))
+
+def test_psr_extracted_card_runs_on_the_card_netlist_of_the_extracted_leaves(monkeypatch, tmp_path):
+    monkeypatch.setattr(leaves, "EXTRACTED", extracted(tmp_path / "leaf", kit_resistor))
     (tmp_path / "cells.sp").write_text(schematic())
     body = "assert any(line.endswith('/run/card.spice') for line in lines), lines\n" + psr_body()
     printed = sweep.sweep("psr_extracted_card", tmp_path / "run", card_header(tmp_path), str(tmp_path / "cells.sp"),
@@ -459,12 +461,14 @@ def test_startup_against_the_settle_line(tmp_path, error, settle):
 
 def test_startup_inside_the_line_throughout_settles_at_0(tmp_path):
     rows = wave((0, 0.009, 0, 0), (100, 0, -0.009, 0), (210, 0, 0, 0.009))
-    assert start(tmp_path, startup_body(rows)) == pytest.approx(FIGURES | {"final_err_pct": 0.9, "settle_us": 0}, rel=1e-9)
+    expected = FIGURES | {"final_err_pct": 0.9, "settle_us": 0}
+    assert start(tmp_path, startup_body(rows)) == pytest.approx(expected, rel=1e-9)
 
 
 def test_startup_that_never_settles(tmp_path):
     rows = wave((0, -1, -1, -1), (100, 0, 0, 0), (210, 0, -0.05, 0))
-    assert start(tmp_path, startup_body(rows)) == pytest.approx(FIGURES | {"final_err_pct": 5, "settle_us": 210}, rel=1e-9)
+    expected = FIGURES | {"final_err_pct": 5, "settle_us": 210}
+    assert start(tmp_path, startup_body(rows)) == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("rails, passes", [
@@ -503,7 +507,8 @@ def test_startup_against_the_false_state_limits(tmp_path, rails, passes):
     ({"running": 'print("point: no figures")'}, "no method solved the point at -40 C and 1.8 V"),
     ({"running": "point(0.0)"}, "an output at 0 V"),
 ], ids=["no data", "empty data", "short row", "long row", "garbled row", "nan row", "short run", "no high", "no low",
-        "no back", "no share", "zero share", "negative share", "nan share", "garbled print", "nan print", "error", "exit 1", "no running point", "dead running point"])
+        "no back", "no share", "zero share", "negative share", "nan share", "garbled print", "nan print", "error",
+        "exit 1", "no running point", "dead running point"])
 def test_a_failed_startup_fails(tmp_path, change, message):
     # a good file from an earlier run must not stand in
     (tmp_path / "run").mkdir()
@@ -607,10 +612,7 @@ def test_an_offset_without_its_files_fails(tmp_path, missing, message):
     ("startup_offset_extracted_card", ("leaves.spice", "sensed.spice", "offset.spice", "card.spice")),
 ], ids=["mismatch", "offset"])
 def test_extracted_startups_run_on_the_card_netlist_of_the_extracted_leaves(monkeypatch, tmp_path, kind, netlists):
-    def resistor(leaf, text):
-        return text.replace(f"kit_{leaf}", "sky130_fd_pr__res_xhigh_po_1p41 l=9.115") if leaf.startswith("res") else text
-
-    monkeypatch.setattr(leaves, "EXTRACTED", extracted(tmp_path / "leaf", resistor))
+    monkeypatch.setattr(leaves, "EXTRACTED", extracted(tmp_path / "leaf", kit_resistor))
     (tmp_path / "cells.sp").write_text(schematic() + SENSED)
     header = card_header(tmp_path)
     Path(header).write_text(Path(header).read_text() + OFFSET)
