@@ -23,7 +23,7 @@ PYTHON := $(VENV)/bin/python
 # The venv's python is a link to the machine's, so its time stamp is not ours.
 INSTALLED := $(VENV)/installed
 
-.PHONY: all leaves extracted-leaves tiles instances rings centroid overhang analysis analysis-check test unit signoff signoff-primitives signoff-ztcref crossings pending venv clean
+.PHONY: all leaves extracted-leaves tiles instances rings centroid thick-oxide overhang analysis analysis-check test unit signoff signoff-primitives signoff-ztcref crossings pending venv clean
 
 all: leaves tiles instances
 
@@ -63,6 +63,10 @@ rings: instances $(INSTALLED)
 
 centroid: instances $(INSTALLED)
 	$(PYTHON) checks/centroid.py tests/cases/matched.tsv build/gds
+
+# The kit's rules at the edge of the thick oxide, which Magic's DRC does not check on tap
+thick-oxide: leaves instances $(INSTALLED)
+	$(PYTHON) checks/thick_oxide.py $(LEAVES:%=build/gds/%.gds) $(INSTANCES:%=build/gds/%.gds)
 
 # How far each leaf's layers reach past its box, the table in leaf/README.md
 overhang: leaves $(INSTALLED)
@@ -113,7 +117,7 @@ pending:
 	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"
 	@cat signoff/pending
 
-test: unit all rings centroid overhang analysis-check signoff
+test: unit all rings centroid thick-oxide overhang analysis-check signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -789,3 +789,19 @@ Found by our own benches
        2.0 V, or cycled with the loop at ss, in some samples.
      - Two sense units in series, and hysteresis.
      - ``startup_final_*_extracted_card_*``
+
+Found by rule checks outside sign-off
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 35 20
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The p-tap ring round the native pair in ``least_spaces`` touched
+       the pair's hvi, against hvdifftap.23, which Magic's DRC does not
+       check on tap.
+     - The p-tap ring's least space round a thick-oxide leaf is 0.71 µm.
+     - ``make thick-oxide``, sign-off fault ``native_ring_close``

@@ -45,12 +45,13 @@ midrib::define dnwell_free 4.10          ;# 4.5 (nwell.7) less the band's 0.4 ou
 
 # Space from the enclosed box to the ring. The least spaces hold for
 # contents drawn to the leaf rules, with tap, li and metal1 up to the box
-# edge, and Magic's full DRC of the GDS fails one grid step below each.
+# edge, and the GDS fails DRC one grid step below each.
 midrib::define ring_space 0.5
 midrib::define least_space {ptap 0.27 nwell 0.20 dnwell 0.20}   ;# diff/tap.3 to a leaf's tap, diff/tap.9 to the band
-# Around a thick-oxide leaf, whose hvi reaches 0.53 past its box: diff/tap.3
-# to the p-tap, and hvi.5 with nsd/psd.5 to the n-tap.
-midrib::define least_space_thick {ptap 0.53 nwell 0.825 dnwell 0.825}
+# Around a thick-oxide leaf, whose hvi reaches 0.53 past its box: hvdifftap.23
+# (0.18) from the hvi to the p-tap, and hvi.5 with nsd/psd.5 to the n-tap.
+# Magic's DRC does not check hvdifftap.23 on tap, checks/thick_oxide.py does.
+midrib::define least_space_thick {ptap 0.71 nwell 0.825 dnwell 0.825}
 midrib::define thick_space 1.0
 # The PNP leaves' n-well lies 0.64 inside their box, so the band keeps 1.64
 # to it (1.27, nwell.2a) and leaves room for the emitter spine.

@@ -4,9 +4,10 @@ import pytest
 
 from scripts import tcl
 
-# Least spaces from midrib/ring.tcl, which Magic's full DRC of the GDS fails one grid step below
+# Least spaces from midrib/rules.tcl. Magic's full DRC of the GDS fails one grid step below each, and the
+# thick-oxide check fails the p-tap ring round a thick-oxide leaf there.
 THIN = {"ptap": 0.27, "nwell": 0.20, "dnwell": 0.20}
-THICK = {"ptap": 0.53, "nwell": 0.825, "dnwell": 0.825}
+THICK = {"ptap": 0.71, "nwell": 0.825, "dnwell": 0.825}
 STEP = 0.005
 
 

@@ -14,9 +14,9 @@ The machine must have Magic, Netgen, KLayout, ngspice and `signoff` on the path,
 |---|---|
 | `make` | builds every layout and view that exists so far into `build/`: now the GDS of each leaf cell, the test tile of each MOS leaf, and the test instances of every primitive |
 | `make analysis` | runs the hand analysis of the ZTC outputs, checks its solution against an ngspice zero crossing, and writes their sizes to `analysis/sizing.json` (about 90 s) |
-| `make test` | runs the unit tests, builds everything, runs the ring closure and centroid checks and the overhang measurement, runs the hand analysis again and compares its sizes with `analysis/sizing.json` (decisive fields exactly, other numbers within a relative tolerance), runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
+| `make test` | runs the unit tests, builds everything, runs the ring closure, centroid and thick-oxide checks and the overhang measurement, runs the hand analysis again and compares its sizes with `analysis/sizing.json` (decisive fields exactly, other numbers within a relative tolerance), runs `signoff run` on `signoff/primitives.toml` and `signoff/ztcref.toml`, and prints `signoff/pending` |
 
-Other targets are `leaves`, `extracted-leaves` (the leaf cells' netlists as Magic extracts them, for the reference's `psr_extracted` benches), `tiles`, `instances`, `rings` (the ring closure check), `centroid` (the centroid check of matched groups), `overhang` (how far each leaf's layers reach past its box), `signoff-primitives`, `signoff-ztcref`, `crossings` (the reference at the pairings of process and resistor corner that the locked corners leave out, outside CI, writing its table into the reference's document), `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
+Other targets are `leaves`, `extracted-leaves` (the leaf cells' netlists as Magic extracts them, for the reference's `psr_extracted` benches), `tiles`, `instances`, `rings` (the ring closure check), `centroid` (the centroid check of matched groups), `thick-oxide` (the kit's rules for diffusion and tap at the edge of the hvi, which Magic's DRC does not check on tap), `overhang` (how far each leaf's layers reach past its box), `signoff-primitives`, `signoff-ztcref`, `crossings` (the reference at the pairings of process and resistor corner that the locked corners leave out, outside CI, writing its table into the reference's document), `pending` and `clean`. `make -j` is safe, because every job works in its own folder under `build/`. CI runs `.ci/run`, which installs what the tests use and calls `make test`.
 
 Our Python scripts import the `.mag` and GDS reader `layout_files.py` by name. The Makefile puts `layout/lib` on `PYTHONPATH` for every recipe, and `pytest.ini` puts `analysis`, `checks` and `layout/lib` on pytest's path. A script run by hand needs the same, as in `PYTHONPATH=layout/lib build/venv/bin/python analysis/res_unit.py`.
 
@@ -48,7 +48,7 @@ Magic, Netgen, KLayout, ngspice, xschem, OpenVAF and `signoff` come with the mac
 | `analysis/` | the hand analysis: the resistor unit's length, the mismatch of the pair and mirror, and the sizes of the ZTC outputs (`doc/hand_analysis.rst`), and studies, with `spice.py`, which reads SPICE and the kit's library, and `ngspice.py`, which runs the decks with one thread, a run folder and a fixed seed |
 | `benches/` | the ngspice decks of the sign-off benches, the sweep command of the reference's temp, line and psr benches with the operating-point check that every reference bench sources, and `benches/README.md` with their conditions and the hand figures |
 | `cells/` | schematics of the test instances |
-| `checks/` | our own layout checks: the leaf pin check, the ring closure check and the centroid check |
+| `checks/` | our own layout checks: the leaf pin check, the ring closure check, the centroid check and the thick-oxide check |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `doc/` | design notes, the hand analysis of the ZTC outputs and the design review |
 | `tests/` | unit tests, the locked `spec.tsv` and our own cases, such as the ring declarations in `rings.tsv` and the matched groups in `matched.tsv` |

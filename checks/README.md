@@ -8,6 +8,7 @@ Sign-off runs DRC, LVS and extraction. The checks here prove what those cannot s
 | `overhang.py` | `make overhang` | measures how far each layer of a leaf's GDS reaches past the leaf's box, for the table in `leaf/README.md`; it judges nothing but fails on any input that it cannot read |
 | `ring.py` | `make rings` | every ring that `tests/cases/rings.tsv` declares is closed in the built GDS |
 | `centroid.py` | `make centroid` | every matched group that `tests/cases/matched.tsv` declares has its devices' unit centroids within one grid step of each other in the built GDS |
+| `thick_oxide.py` | `make thick-oxide` | the diffusion and tap of every built leaf and test instance keep the kit's rules at the edge of the thick oxide (hvi), which Magic's DRC does not check on tap |
 
 `inputs.py` reads the tables of the ring, centroid and overhang scripts and gives every check its command line: the usage, a FAIL for any input that it cannot read, and the PASS or FAIL line. `layout/lib/layout_files.py` reads the `.mag` and GDS files and holds the 5 nm grid and the GDS layer map, named as in the kit's KLayout layer table. The checks import it from the `PYTHONPATH` that the Makefile sets.
 
@@ -116,3 +117,21 @@ Its PNP, resistor and MiM units follow the layers of the leaves as `make leaves`
 A series merge needs both units under one gate net, so a cascode stack is not merged and cannot be named as one device. A node shared by units in parallel on both sides touches more than two terminals and is not merged either. Each device is compared with the first only, so two devices one grid step off on opposite sides pass although they lie two steps apart. The check looks at the units alone, not at contacts or wiring, and it does not compare W, L, emitter size, plate size or device type. A label on a pin datatype, or one that lies on no shape of its conductor, names no net. A group that is drawn but not declared is not checked.
 
 The PNP, resistor and MiM kinds add limits of their own. The PNP kind does not look at implants, so any diffusion in the marker and in n-well counts as an emitter. A via3 that overlaps capm only in part counts as a top plate via. A resistor's shorted dummies are devices of their own on one net and are never named. A body that touches one piece of poly at both ends, such as a poly loop, fails the cell rather than count as a shorted unit. A gate under the poly-resistor marker is not joined to the poly outside it, and diffusion in the PNP marker that is not in n-well fails the cell.
+
+## Thick-oxide edges
+
+The native leaf is drawn in Magic's thick-oxide types, and Magic writes an hvi (75/20) round them that reaches 0.53 µm past the leaf's box. The kit's periphery rules hold diffusion and tap to the hvi edge, and Magic's DRC checks the diffusion but not the tap, so a p-tap ring can touch a native pair's hvi and still pass sign-off. `make thick-oxide` runs `checks/thick_oxide.py` on the GDS of every leaf and test instance that the Makefile names. Each file must hold a cell named as the file. The check flattens it, merges each layer and judges three rules on diffusion (65/20) and tap (65/44) apart.
+
+| Rule | Limit (µm) | What fails |
+|---|---|---|
+| hvdifftap.21 | | a diffusion or tap shape that lies partly inside and partly outside the hvi |
+| hvdifftap.22 | 0.18 | a diffusion or tap shape inside the hvi that comes closer than the limit to its edge |
+| hvdifftap.23 | 0.18 | a diffusion or tap shape outside the hvi, touching it or closer than the limit, measured round corners as well |
+
+A cell that breaks a rule gets one line per rule and layer, with the number of edge pairs, the least figure rounded down to 1 nm and the centre of each edge pair, such as `least_spaces: hvdifftap.23: tap 0.175 um from hvi, under 0.18 um, 2 edge pairs at (23.397, 1.440), (35.552, 1.440)`. The summary line counts the cells that break a rule among those that hold hvi, and the files read. A missing file, a file that is not a GDS, a GDS without its cell and a database unit that does not divide the grid fail the check. A cell without hvi passes.
+
+The sign-off fault `native_ring_close` in `signoff/primitives.toml` sets the p-tap ring's least space around a thick-oxide leaf one grid step below its least in a copy of the project, and the check must fail on `least_spaces` there. `tests/test_thick_oxide.py` builds its layouts in memory. It covers tap and diffusion at the space and one grid step closer, a tap abutting the hvi, a space across a corner just under and just over the limit, the least of two spaces in both orders, an enclosure at the limit and one grid step under it, a tap across the hvi edge, shapes in a child cell, a failing and a passing cell in both orders, a cell without hvi, a finer database unit, and each unreadable input.
+
+### Limits of the thick-oxide check
+
+The check sees only the GDS that the Makefile builds. The leaf tiles exist as `.mag` files alone, so the tile of native leaves is not judged, though it holds thick oxide only. Thick-oxide diffusion that has lost its hvi looks like thin-oxide diffusion and passes. The hvi's own rules, its width and its spaces, are not judged here.

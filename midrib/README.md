@@ -68,15 +68,15 @@ The returned dict holds `kind`, `bbox`, `enclose`, `ports` and an empty `devices
 
 ### Least spaces
 
-Each proc that draws a ring refuses a space below the least that the ring and its contents need to pass Magic's full DRC, and names the least in its message. The least assumes contents drawn to the leaf rules, with tap, li and metal1 up to the box edge. A thick-oxide leaf, the native unit, needs more, because its hvi reaches 0.53 µm past its box. `midrib::ring` does not know its contents, so it holds the thin-oxide least. The pair, the mirror and the resistor array know their leaf and hold the least for it, and they give the native leaf a space of 1.0 µm when `-space` is not given.
+Each proc that draws a ring refuses a space below the least that the ring and its contents need to keep the kit's rules, and names the least in its message. The least assumes contents drawn to the leaf rules, with tap, li and metal1 up to the box edge. A thick-oxide leaf, the native unit, needs more, because its hvi reaches 0.53 µm past its box and tap outside the hvi must keep 0.18 µm from it (hvdifftap.23). `midrib::ring` does not know its contents, so it holds the thin-oxide least, and a `ptap` ring that it draws round a native leaf closer than the thick-oxide least fails `make thick-oxide`. The pair, the mirror and the resistor array know their leaf and hold the least for it, and they give the native leaf a space of 1.0 µm when `-space` is not given.
 
 | Ring | Thin-oxide contents (µm) | Thick-oxide leaf (µm) | Rule that fails one grid step closer |
 |---|---|---|---|
-| `ptap` | 0.27 | 0.53 | diff/tap.3, from the ring's tap to the leaf's tap or thick oxide |
+| `ptap` | 0.27 | 0.71 | diff/tap.3 from the ring's tap to the leaf's tap, and hvdifftap.23 from the leaf's hvi to the ring's tap |
 | `nwell` | 0.20 | 0.825 | diff/tap.9 to an NMOS leaf, and hvi.5 with nsd/psd.5 from the native leaf to the n-tap |
 | `dnwell` | 0.20 | 0.825 | as `nwell` |
 
-We found these values by building each ring around one leaf of every kind, and the pair, mirror and resistor array, over a sweep of spaces, and reading the GDS back into Magic's full DRC as below. Every value failed one grid step lower. The test instance `least_spaces` holds each ring kind at its least, with the native pair in a p-tap and a deep n-well ring and the resistor array beside them, and sign-off runs DRC, LVS and extraction on it. `tests/test_refusals.py` holds each proc to its least, one grid step below and at it.
+We found these values by building each ring around one leaf of every kind, and the pair, mirror and resistor array, over a sweep of spaces, and reading the GDS back into Magic's full DRC as below. Every value failed one grid step lower, except the `ptap` least round a thick-oxide leaf. Magic's DRC does not check hvdifftap.23 on tap, so that least is the hvi's reach and the rule's 0.18 µm, and the thick-oxide check (Our own layout checks, section Thick-oxide edges) fails the ring one grid step closer. The test instance `least_spaces` holds each ring kind at its least, with the native pair in a p-tap and a deep n-well ring and the resistor array beside them, and sign-off runs DRC, LVS and extraction on it. `tests/test_refusals.py` holds each proc to its least, one grid step below and at it.
 
 ## Pair and mirror
 
@@ -412,6 +412,6 @@ Two rings abut in x or in y on their bounding boxes. Their p-tap rails then touc
 | `cap_bank4` | plain bank of four units in two rows, the size of one output filter | `TOP1 BOTTOM1` |
 | `abut_caps` | the array of `cap_pair` with a bank of four abutted on its right and a bank of seven below | `TOP1_1 BOTTOM1_1 TOP2_1 BOTTOM2_1 VSS_1 TOP1_2 BOTTOM1_2 TOP1_3 BOTTOM1_3` |
 | `pnp_bare` | the PNP array with `-ring none`, its bases joined on the metal2 spine | `C B E1 E8` |
-| `least_spaces` | in a row abutted in x, each at its least space: a `ptap` ring (0.27) and an `nwell` ring (0.20) each around one `nfet_01v8_unit`, a `dnwell` ring (0.20) around one `nfet_01v8_lvt_unit`, a native pair of one unit a side in a `ptap` ring (0.53) and in a `dnwell` ring (0.825), and a resistor array of two units in series (0.27) | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3`, the pairs' ports with `_4` and `_5`, `R1_6 R2_6` |
+| `least_spaces` | in a row abutted in x, each at its least space: a `ptap` ring (0.27) and an `nwell` ring (0.20) each around one `nfet_01v8_unit`, a `dnwell` ring (0.20) around one `nfet_01v8_lvt_unit`, a native pair of one unit a side in a `ptap` ring (0.71) and in a `dnwell` ring (0.825), and a resistor array of two units in series (0.27) | `VSS`, `D1 G1 S1`, `VDD2 D2 G2 S2`, `VDD3 D3 G3 S3 B3`, the pairs' ports with `_4` and `_5`, `R1_6 R2_6` |
 
 The schematics are `cells/CELL.spice`, written apart from the layout. Those of the abutted pairs and mirrors instantiate the test instances' subcircuits. `cells/abut_dnwell_pnp.py` writes the schematic of `abut_dnwell_pnp`. `signoff/primitives.toml` runs DRC, LVS and extraction on every cell. `tests/cases/rings.tsv` declares each ring with the leaf box it must enclose, and `make rings` runs `checks/ring.py` on the built GDS. An `nwell` or `dnwell` ring is declared twice, once for its own kind and once as the `ptap` ring of its outer rail. `tests/test_ring_proc.py` runs the ring in `tclsh` with stand-ins for Magic's commands and checks the margins, the outer rail, the deep n-well's free zone, the fill and the errors of each bad call. `tests/test_matched_proc.py` does the same for the pair and mirror. It checks that each pattern keeps its unit counts and puts every device's centroid at the centre, the ABBA order and the series chains, the cascode's pattern, the even row pitch, the ports, and the errors of each bad call. `tests/test_pnp_proc.py` checks that the PNP array places the centre unit on `E1` and the eight on `E8`, that every emitter lands on its own net's track and the two nets stay apart, that every base band reaches the ring's n-tap or, with `-ring none`, the base spine, the via sizes, `-at`, and the errors of each bad call. `tests/test_refusals.py` checks, for every primitive, that a space one grid step below its least, an option of the wrong type and a leaf of the wrong kind each stop the call with its own message before anything is painted or placed, that a call without its leaf or kind gives the usage line, that a space at the least draws, that the native leaf takes 1.0 µm by default, and that a ring's ports carry their layer.
